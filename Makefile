@@ -1,0 +1,32 @@
+SHELL := bash
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: lo test pytest signoff trim
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+lo: $(VENV)/bin/python
+	signoff sim signoff/lo.toml function --corner tt
+
+pytest: $(VENV)/bin/python
+	python -m pytest -q tests
+
+signoff: $(VENV)/bin/python
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+# cal/cm_trim.csv, from the trim search at every corner
+trim: $(VENV)/bin/python
+	python benches/trim_table.py $(CORNERS)

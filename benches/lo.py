@@ -1,0 +1,204 @@
+"""Shared steps of the macro's command benches: corner, trim table, deck rendering, ngspice runs."""
+
+import atexit
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_TABLE = ROOT / "cal" / "cm_trim.csv"
+CENTRE_CODE = 16
+EDGE_CODES = (0, CENTRE_CODE, 31)
+
+# ngspice prints these on a failed or voided run, often with exit status 0
+FAILURE_PATTERNS = (
+    r"^\s*error",
+    r"\berror:",
+    r"simulation\(s\) aborted",
+    r"timestep too small",
+    r"singular matrix",
+    r"no such vector",
+    r"fatal",
+    r"out of interval",
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# simulator time points and cpu seconds of every run, printed when the bench ends
+USAGE = {"points": 0}
+
+
+def print_usage():
+    if USAGE["points"]:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"sim_points = {USAGE['points']}")
+        print(f"sim_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+
+atexit.register(print_usage)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def corner():
+    return {
+        "name": environment("SIGNOFF_CORNER"),
+        "vdd": float(environment("SIGNOFF_VDD")),
+        "temp": float(environment("SIGNOFF_TEMP")),
+        "header": environment("SIGNOFF_HEADER"),
+        "netlist": environment("SIGNOFF_NETLIST"),
+        "dir": Path(environment("SIGNOFF_DIR")),
+    }
+
+
+def trim_code(corner_name, band, table=TRIM_TABLE):
+    if not table.exists():
+        raise BenchError(f"{table} is missing; make trim writes it")
+    found = []
+    with open(table, newline="") as handle:
+        rows = [row for row in csv.reader(handle) if row and not row[0].startswith("#")]
+    header, body = rows[0], rows[1:]
+    try:
+        corner_column = header.index("corner")
+        band_column = header.index("band")
+        code_column = header.index("code")
+    except ValueError:
+        raise BenchError(f"{table}: header {header} lacks corner, band or code")
+    for number, row in enumerate(body, start=2):
+        if len(row) != len(header):
+            raise BenchError(f"{table}: row {number} has {len(row)} fields, {len(header)} expected")
+        if row[corner_column] == corner_name and row[band_column] == str(band):
+            found.append(row[code_column])
+    if len(found) != 1:
+        raise BenchError(f"{table}: {len(found)} rows for corner {corner_name} band {band}, 1 expected")
+    code = int(found[0])
+    if not 0 <= code <= 7:
+        raise BenchError(f"{table}: trim code {code} for {corner_name} band {band} is out of range")
+    return code
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def pin_levels(band, code, trim):
+    """Source values for the static pins, in units of vdd."""
+    levels = {"band": band}
+    for bit, level in enumerate(bits(code, 5)):
+        levels[f"code{bit}"] = level
+    for bit, level in enumerate(bits(trim, 3)):
+        levels[f"trim{bit}"] = level
+    return levels
+
+
+def schedule(value):
+    """A pin group's value as [(time, value), ...], from a plain value or such a list."""
+    return [(0.0, value)] if isinstance(value, int) else sorted(value)
+
+
+def level_at(steps, time):
+    return [value for start, value in steps if start <= time][-1]
+
+
+def pin_sources(band, code, trim, edge=50e-12):
+    """Deck lines that drive every pin through 1 kohm.
+
+    code and trim are each a value, or a list of (time, value) whose later entries step those pins
+    with 50 ps edges, for benches that settle at several codes in one run.
+    """
+    codes, trims = schedule(code), schedule(trim)
+    times = sorted({time for time, _ in codes + trims})
+    states = [pin_levels(band, level_at(codes, time), level_at(trims, time)) for time in times]
+    lines = []
+    for pin, level in states[0].items():
+        if all(state[pin] == level for state in states):
+            value = "{vdd}" if level else "0"
+        else:
+            points, now = ["0", f"{{{level}*vdd}}"], level
+            for time, state in zip(times[1:], states[1:]):
+                if state[pin] != now:
+                    points += [f"{time:.4e}", f"{{{now}*vdd}}", f"{time + edge:.4e}",
+                               f"{{{state[pin]}*vdd}}"]
+                    now = state[pin]
+            value = f"pwl({' '.join(points)})"
+        lines.append(f"v{pin} {pin}_drv 0 {value}")
+        lines.append(f"r{pin} {pin}_drv {pin} 1k")
+    return "\n".join(lines)
+
+
+def render(template, target, values):
+    text = Path(template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[a-z_0-9]+@", text)))
+    if left:
+        raise BenchError(f"{template}: no value for {', '.join(left)}")
+    Path(target).write_text(text)
+    return Path(target)
+
+
+def run(deck, log=None):
+    deck = Path(deck)
+    log = Path(log) if log else deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    USAGE["points"] += sum(int(rows) for rows in re.findall(r"No\. of Data Rows : (\d+)", text))
+    if status != 0:
+        raise BenchError(f"{log}: ngspice exited with status {status}")
+    for number, line in enumerate(text.splitlines(), start=1):
+        for pattern in FAILURE_PATTERNS:
+            if re.search(pattern, line, re.IGNORECASE):
+                raise BenchError(f"{log}:{number}: {line.strip()}")
+    return log
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()
+
+
+def fail(error):
+    print(f"bench failed: {error}", file=sys.stderr)
+    sys.exit(1)
+
+
+# the loop-gain bench's tank noise at tt, 4.5e-22 to 5.3e-22 A^2/Hz, as a gaussian current held
+# 10 ps a sample: sigma = sqrt(S / (2 * 10 ps))
+TANK_NOISE_SIGMA = "5u"
+TEMPLATE = ROOT / "benches" / "lo_run.sp"
+DRAIN = "v(xtop.dp,xtop.dn)"
+SAVES = "v(xtop.dp) v(xtop.dn) v(rf_out) i(vdd)"
+
+
+def macro_run(name, band, code, trim, stop, max_step="1p", supply="{vdd}",
+              vectors=(DRAIN, "v(rf_out)", "i(vdd)"), saves=SAVES, noise=True):
+    """Render and run the whole macro from enable; returns the wrdata table's columns."""
+    from pnoise import read_table
+
+    where = corner()
+    table = where["dir"] / f"{name}.txt"
+    first = code if isinstance(code, int) else code[0][1]
+    deck = render(TEMPLATE, where["dir"] / f"{name}.sp", {
+        "band": band, "code": first, "trim": trim,
+        "header": where["header"], "netlist": where["netlist"], "root": ROOT,
+        "supply": supply, "pins": pin_sources(band, code, trim),
+        "noise_sigma": TANK_NOISE_SIGMA if noise else "0",
+        "stop": stop, "max_step": max_step, "saves": saves,
+        "table": table, "vectors": " ".join(vectors),
+    })
+    run(deck)
+    return read_table(table)

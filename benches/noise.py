@@ -1,0 +1,402 @@
+"""Phase-noise estimate at each band's centre code: trim check, flicker corner, noise at 1 MHz.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
+here is an estimate: device densities come from .noise, and the transient runs give the
+frequency sensitivities and the impulse-sensitivity function they multiply.
+"""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from benches import lo
+from pnoise import (MeasurementError, TrimError, corner, flicker_noise, frequency,
+                    isf, output_phase_noise, phase_shift, read_log, read_table, rising_crossings, sensitivity,
+                    thermal_noise, trim_search, worst_max)
+
+BOLTZMANN = 1.380649e-23
+STEP_V = 10e-3
+CROSSINGS = 50
+# band 0 at tt takes about 35 ns to settle in amplitude and frequency from enable
+SETTLE = 45e-9
+# the seed noise stops once the core is settled, so the windows see only the perturbations
+SEED_NOISE_STOP = 4e-9
+SEED_NOISE_STEP = 10e-12
+# the amplitude, and with it the frequency, settles in about 5 ns after a 10 mV gate step
+STEP_SETTLE = 6e-9
+TRIM_SETTLE = 10e-9
+PHASES = 16
+IMPULSE_CHARGE = 5e-15
+IMPULSE_WIDTH = 1e-12
+IMPULSE_SPACING = 2.5e-9
+SHIFT_SETTLE = 1.2e-9
+OFFSETS = np.logspace(3, 8, 501)
+MAX_STEP = "1p"
+TEMPLATE = lo.ROOT / "benches" / "noise_run.sp"
+DENSITY_TEMPLATE = lo.ROOT / "benches" / "noise_density.sp"
+TANK_TEMPLATE = lo.ROOT / "benches" / "noise_tank.sp"
+
+
+def gate_sources(netlist, target):
+    """Copy the cells with a slow source in series with each pair side's gates."""
+    text = Path(netlist).read_text()
+    start = re.search(r"^\.subckt pair\b.*$", text, re.M | re.I)
+    end = re.search(r"^\.ends\b.*$", text[start.end():], re.M | re.I) if start else None
+    if not start or not end:
+        raise lo.BenchError(f"{netlist}: no .subckt pair to put the gate sources in")
+    body = text[start.end():start.end() + end.start()]
+    swaps = {"gn": "g1", "gp": "g2"}
+    count = 0
+
+    def patch(match):
+        nonlocal count
+        device, drain, gate, rest = match.groups()
+        if gate.lower() not in swaps:
+            return match.group(0)
+        count += 1
+        return f"{device} {drain} {swaps[gate.lower()]} {rest}"
+
+    body = re.sub(r"^(x\S+) (dp|dn) (\S+) (vss vss sg13_hv_nmos.*)$", patch, body, flags=re.M | re.I)
+    if count == 0:
+        raise lo.BenchError(f"{netlist}: no pair devices on dp or dn found")
+    body += "vflicker1 g1 gn dc 0 pwl(@flicker1@)\nvflicker2 g2 gp dc 0 pwl(@flicker2@)\n"
+    Path(target).write_text(text[:start.end()] + body + text[start.end() + end.start():])
+    return count
+
+
+def pwl(points):
+    times = np.array([time for time, _ in points])
+    if np.any(np.diff(times) <= 0):
+        raise lo.BenchError("pwl times do not increase")
+    return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+
+
+def steps(schedule, edge=20e-12):
+    """PWL points of a piecewise-constant schedule [(start time, value), ...] from 0."""
+    level = schedule[0][1] if schedule and schedule[0][0] == 0 else 0.0
+    points = [(0.0, level)]
+    for start, value in schedule:
+        if start == 0:
+            continue
+        points += [(start, level), (start + edge, value)]
+        level = value
+    return points
+
+
+def seed_noise(sigma, seed):
+    """Gaussian current held 10 ps a sample until the core settles, then zero."""
+    rng = np.random.default_rng(seed)
+    times = np.arange(1e-9, SEED_NOISE_STOP, SEED_NOISE_STEP)
+    values = rng.normal(0.0, sigma, times.size)
+    points = [(0.0, 0.0)]
+    for time, value in zip(times, values):
+        points += [(time, value), (time + SEED_NOISE_STEP * 0.99, value)]
+    points.append((points[-1][0] + 1e-12, 0.0))
+    return points
+
+
+class Schedule:
+    """Windows of one perturbation run, each after its own settle time."""
+
+    def __init__(self, period, trim):
+        self.period = period
+        self.time = SETTLE
+        self.windows = {}
+        self.flicker = {1: [], 2: []}
+        self.trims = [(0.0, trim)]
+
+    def window(self, name, settle):
+        start = self.time + settle
+        stop = start + (CROSSINGS + 3) * self.period
+        self.windows[name] = (start, stop)
+        self.time = stop
+
+    def gates(self, name, first, second):
+        self.flicker[1].append((self.time, first))
+        self.flicker[2].append((self.time, second))
+        self.window(name, STEP_SETTLE)
+
+    def trim(self, code):
+        """Gates back to rest and the next trim code, then time to settle."""
+        self.flicker[1].append((self.time, 0.0))
+        self.flicker[2].append((self.time, 0.0))
+        self.trims.append((self.time, code))
+        self.time += TRIM_SETTLE
+
+
+def window_frequency(columns, window, label):
+    time = columns["time"]
+    inside = (time > window[0]) & (time < window[1])
+    return frequency(time[inside], columns[lo.DRAIN][inside], CROSSINGS, label)
+
+
+def run_macro(name, band, trim, noise, extra, stop, netlist):
+    """trim is a code, or a list of (time, code)."""
+    where = lo.corner()
+    table = where["dir"] / f"{name}.txt"
+    deck = lo.render(TEMPLATE, where["dir"] / f"{name}.sp", {
+        "band": band, "code": lo.CENTRE_CODE, "header": where["header"], "netlist": netlist,
+        "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "noise": pwl(noise),
+        "extra": extra, "stop": f"{stop:.6e}", "max_step": MAX_STEP, "table": table,
+        "vectors": lo.DRAIN,
+    })
+    lo.run(deck)
+    return read_table(table)
+
+
+def perturbation_run(band, trim, netlist, seed, devices, neighbours=()):
+    """Settle, two unperturbed windows, both gates together, each pair side alone, and the common
+    gate steps again at each neighbouring trim code."""
+    # windows are sized for the lowest fundamental, so each holds 50 crossings
+    plan = Schedule(1 / 7.2e9, trim)
+    plan.window("a", 0.0)
+    plan.window("b", 0.0)
+    plan.gates("common+", STEP_V, STEP_V)
+    plan.gates("common-", -STEP_V, -STEP_V)
+    if devices:
+        plan.gates("m1+", STEP_V, 0.0)
+        plan.gates("m1-", -STEP_V, 0.0)
+        plan.gates("m2+", 0.0, STEP_V)
+        plan.gates("m2-", 0.0, -STEP_V)
+    for code in neighbours:
+        plan.trim(code)
+        plan.gates(f"common+ at {code}", STEP_V, STEP_V)
+        plan.gates(f"common- at {code}", -STEP_V, -STEP_V)
+    patched = lo.corner()["dir"] / f"noise_b{band}_t{trim}_cells.sp"
+    text = Path(netlist).read_text()
+    text = text.replace("@flicker1@", pwl(steps(plan.flicker[1])))
+    text = text.replace("@flicker2@", pwl(steps(plan.flicker[2])))
+    patched.write_text(text)
+    columns = run_macro(f"noise_b{band}_t{trim}", band, plan.trims, seed_noise(sigma_amps(), seed), "",
+                        plan.time, patched)
+    f = {name: window_frequency(columns, window, f"band {band} trim {trim} {name}")
+         for name, window in plan.windows.items()}
+    return plan, columns, f
+
+
+def common_sensitivity(f, label, at=""):
+    return sensitivity(f["common+" + at], f["common-" + at], f["a"], f["b"], STEP_V, label=label)
+
+
+def impulse_run(band, trim, netlist, seed, reference):
+    """Charge impulses across the tank at 16 phases, one after another once each shift settles."""
+    period = reference["period"]
+    first = reference["crossing"]
+    times, points = [], [(0.0, 0.0)]
+    for phase in range(PHASES):
+        cycle = first + (phase + 1) * IMPULSE_SPACING
+        start = first + np.ceil((cycle - first) / period) * period + phase / PHASES * period
+        times.append(start)
+        amplitude = IMPULSE_CHARGE / IMPULSE_WIDTH
+        points += [(start, 0.0), (start + 1e-13, amplitude),
+                   (start + IMPULSE_WIDTH - 1e-13, amplitude), (start + IMPULSE_WIDTH, 0.0)]
+    extra = f"iimpulse xtop.dn xtop.dp pwl({pwl(points)})"
+    patched = lo.corner()["dir"] / f"noise_b{band}_impulse_cells.sp"
+    text = Path(netlist).read_text().replace("@flicker1@", "0 0").replace("@flicker2@", "0 0")
+    patched.write_text(text)
+    stop = times[-1] + IMPULSE_SPACING
+    columns = run_macro(f"noise_b{band}_impulse", band, trim, seed_noise(sigma_amps(), seed), extra,
+                        stop, patched)
+    return np.array(times), columns
+
+
+def settled_phase(columns, window):
+    time = columns["time"]
+    crossings = rising_crossings(time, columns[lo.DRAIN])
+    inside = crossings[(crossings > window[0]) & (crossings < window[1])]
+    if inside.size < CROSSINGS:
+        raise MeasurementError(f"{inside.size} crossings in the reference window, {CROSSINGS} needed")
+    index = np.arange(inside.size)
+    period, start = np.polyfit(index, inside, 1)
+    return {"period": period, "crossing": start, "line": (start, period)}
+
+
+def impulse_shifts(times, columns, line):
+    """Settled phase shift (rad) that each impulse adds, against the unperturbed line."""
+    start, period = line
+    crossings = rising_crossings(columns["time"], columns[lo.DRAIN])
+    shifts, previous = [], 0.0
+    for index, time in enumerate(times):
+        stop = times[index + 1] if index + 1 < len(times) else crossings[-1] + 1e-15
+        inside = crossings[(crossings > time + SHIFT_SETTLE) & (crossings < stop)]
+        first = np.ceil((inside[0] - start) / period - 0.5) if inside.size else 0
+        reference = start + (first + np.arange(inside.size)) * period
+        total = phase_shift(inside, reference, 1 / period, count=min(10, inside.size),
+                            label=f"impulse {index}")
+        shifts.append(total - previous)
+        previous = total
+    return np.array(shifts)
+
+
+def densities(band_bias):
+    """Drain thermal noise of each pair side at 16 phases, and gate-referred flicker at rest."""
+    where = lo.corner()
+    lines = []
+    for index, (drain, gate) in enumerate(band_bias):
+        lines.append(f"alter vdrain dc = {drain:.6f}")
+        lines.append(f"alter vgate dc = {gate:.6f}")
+        lines.append("noise v(out) vgate lin 1 1e9 1e9")
+        lines.append("let thermal = onoise_spectrum")
+        lines.append(f'echo "thermal{index} = $&thermal"')
+    sweep = "\n".join(lines)
+    deck = lo.render(DENSITY_TEMPLATE, where["dir"] / "noise_density.sp", {
+        "header": where["header"], "netlist": where["netlist"], "sweep": sweep,
+    })
+    log = lo.run(deck)
+    names = [f"thermal{index}" for index in range(len(band_bias))] + ["flicker_1k", "flicker_10k", "white_gate"]
+    values = read_log(log, names)
+    thermal = np.array([values[f"thermal{index}"] ** 2 for index in range(len(band_bias))])
+    low, high, white = values["flicker_1k"] ** 2, values["flicker_10k"] ** 2, values["white_gate"] ** 2
+    if not low > high > white:
+        raise MeasurementError(f"gate noise {low:.3g} at 1 kHz, {high:.3g} at 10 kHz, {white:.3g} white: no 1/f slope")
+    exponent = np.log10((low - white) / (high - white))
+    return thermal, (low - white) * 1e3 ** exponent, exponent
+
+
+def tank_density(band, trim, temp, f0):
+    where = lo.corner()
+    deck = lo.render(TANK_TEMPLATE, where["dir"] / f"noise_tank_b{band}.sp", {
+        "header": where["header"], "netlist": where["netlist"], "root": lo.ROOT,
+        "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "f0": f"{f0:.6e}",
+    })
+    conductance = read_log(lo.run(deck), "tank_g")["tank_g"]
+    if conductance <= 0:
+        raise MeasurementError(f"tank conductance {conductance} S is not positive")
+    return 4 * BOLTZMANN * (temp + 273.15) * conductance
+
+
+def search(band, netlist, seed):
+    """The trim search of make trim.
+
+    Every code is settled and measured in one run, because a run for each code the search asks for
+    would repeat the 45 ns settle each time; the search then reads the codes it asks for.
+    """
+    others = [code for code in range(8) if code != 0]
+    f = perturbation_run(band, 0, netlist, seed, devices=False, neighbours=others)[2]
+
+    def evaluate(code):
+        return common_sensitivity(f, f"band {band} trim {code}", at="" if code == 0 else f" at {code}")
+
+    try:
+        chosen, values = trim_search(evaluate)
+    except TrimError as error:
+        lo.report(f"trim_nearer_end_b{band}", error.nearer)
+        raise
+    for code, value in sorted(values.items()):
+        lo.report(f"trim_sensitivity_b{band}_t{code}_mhz_per_v", value / 1e6)
+    lo.report(f"trim_search_b{band}", chosen)
+    return chosen
+
+
+def trim_check(band, table_trim, f):
+    """The table's code must beat both neighbours on common-gate sensitivity, or the table is stale."""
+    at_table = common_sensitivity(f, f"band {band} trim {table_trim}")
+    lo.report(f"trim_sensitivity_b{band}_t{table_trim}_mhz_per_v", at_table / 1e6)
+    for code in neighbours(table_trim):
+        value = common_sensitivity(f, f"band {band} trim {code}", at=f" at {code}")
+        lo.report(f"trim_sensitivity_b{band}_t{code}_mhz_per_v", value / 1e6)
+        if abs(value) < abs(at_table):
+            raise lo.BenchError(f"band {band}: trim {code} has a smaller common-gate sensitivity "
+                                f"({value / 1e6:.4g} MHz/V) than the table's {table_trim} "
+                                f"({at_table / 1e6:.4g} MHz/V)")
+
+
+def neighbours(code):
+    return [other for other in (code - 1, code + 1) if 0 <= other <= 7]
+
+
+def mismatch_sample():
+    return bool(lo.os.environ.get("SIGNOFF_SEED"))
+
+
+def band_noise(band, where, netlist, seed):
+    temp = where["temp"]
+    trim = lo.trim_code(where["name"], band)
+    # a mismatch sample keeps the table's typical code, as the macro does, so only the nominal
+    # runs check the table against its neighbours
+    checked = () if mismatch_sample() else neighbours(trim)
+    schedule, columns, f = perturbation_run(band, trim, netlist, seed, True, checked)
+    k1 = sensitivity(f["m1+"], f["m1-"], f["a"], f["b"], STEP_V, "pair side 1")
+    k2 = sensitivity(f["m2+"], f["m2-"], f["a"], f["b"], STEP_V, "pair side 2")
+    lo.report(f"k1_b{band}_mhz_per_v", k1 / 1e6)
+    lo.report(f"k2_b{band}_mhz_per_v", k2 / 1e6)
+
+    reference = settled_phase(columns, schedule.windows["a"])
+    f0 = 1 / reference["period"]
+    times, impulses = impulse_run(band, trim, netlist, seed, reference)
+    shifts = impulse_shifts(times, impulses, reference["line"])
+    sensitivity_isf = isf(shifts, IMPULSE_CHARGE)
+
+    thermal_side, flicker_1hz, exponent = densities(phase_bias(columns, reference))
+    opposite = np.roll(thermal_side, PHASES // 2)
+    tank = tank_density(band, trim, temp, f0)
+    # a drain current to ground is half a differential current, so its density counts a quarter
+    thermal = thermal_noise(sensitivity_isf, [thermal_side, opposite, tank], [0.25, 0.25, 1.0], OFFSETS)
+    flicker = flicker_noise([k1, k2], [flicker_1hz, flicker_1hz], OFFSETS, exponent)
+    at_1mhz = np.argmin(np.abs(OFFSETS - 1e6))
+    result = (corner(OFFSETS, thermal, flicker) / 1e3,
+              output_phase_noise(thermal[at_1mhz], flicker[at_1mhz]))
+    lo.report(f"f0_b{band}_ghz", f0 / 1e9)
+    lo.report(f"flicker_corner_b{band}_khz", result[0])
+    lo.report(f"pn_1mhz_b{band}_dbc", result[1])
+    if checked:
+        trim_check(band, trim, f)
+    else:
+        print(f"band {band}: mismatch sample, trim table not checked against its neighbours",
+              file=sys.stderr)
+    return result
+
+
+def phase_bias(columns, reference):
+    """Drain and gate voltage of pair side 1 at 16 phases of one settled period."""
+    start, period = reference["line"]
+    moments = start + 10 * period + np.arange(PHASES) / PHASES * period
+    time = columns["time"]
+    drain = np.interp(moments, time, columns["v(xtop.dp)"])
+    gate = np.interp(moments, time, columns["v(xtop.xcore.gn)"])
+    return list(zip(drain, gate))
+
+
+def fcm_ratio(band, trim):
+    where = lo.corner()
+    deck = lo.render(lo.ROOT / "benches" / "trim_fcm.sp", where["dir"] / f"trim_fcm_b{band}.sp", {
+        "band": band, "trim": trim, "header": where["header"], "netlist": where["netlist"],
+        "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim),
+    })
+    return read_log(lo.run(deck), "fcm_ratio")["fcm_ratio"]
+
+
+def sigma_amps():
+    value = lo.TANK_NOISE_SIGMA
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+def main():
+    where = lo.corner()
+    seed = int(lo.os.environ.get("SIGNOFF_SEED") or 1)
+    netlist = where["dir"] / "noise_cells.sp"
+    gate_sources(where["netlist"], netlist)
+    if sys.argv[1:] == ["--trim"]:
+        with ThreadPoolExecutor(2) as pool:
+            chosen = list(pool.map(lambda band: search(band, netlist, seed), (0, 1)))
+        for band in (0, 1):
+            lo.report(f"fcm_ratio_b{band}", fcm_ratio(band, chosen[band]))
+        return
+    corners, noise = {}, {}
+    for band in (0, 1):
+        corners[band], noise[band] = band_noise(band, where, netlist, seed)
+    lo.report("flicker_corner_khz", worst_max(corners, "flicker corner")[1])
+    lo.report("pn_1mhz_dbc", worst_max(noise, "phase noise")[1])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        lo.fail(error)

@@ -1,0 +1,43 @@
+"""Enable to 90% of the settled output amplitude, lowest, centre and highest codes of both bands."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import lo
+from pnoise import MeasurementError, worst_max
+from pnoise.waveform import envelope, settle_time
+
+ENABLE = 1.025e-9
+WINDOW = 0.12e-9
+
+
+def main():
+    where = lo.corner()
+    times, missing = {}, []
+    for band in (0, 1):
+        trim = lo.trim_code(where["name"], band)
+        for code in lo.EDGE_CODES:
+            columns = lo.macro_run(f"startup_b{band}_c{code}", band, code, trim, stop="31n",
+                                   vectors=("v(rf_out)",))
+            try:
+                ends, swings = envelope(columns["time"], columns["v(rf_out)"], WINDOW, "rf_out")
+                elapsed, _ = settle_time(ends, swings, ENABLE, label=f"band {band} code {code}")
+            except MeasurementError as error:
+                missing.append((band, code))
+                print(f"band {band} code {code}: {error}", file=sys.stderr)
+                continue
+            times[band, code] = elapsed * 1e9
+            lo.report(f"t90_b{band}_c{code}_ns", times[band, code])
+    if missing:
+        print(f"no settled output at {missing}, so t90_ns is not printed", file=sys.stderr)
+    else:
+        lo.report("t90_ns", worst_max(times, "t90")[1])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        lo.fail(error)

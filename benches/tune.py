@@ -1,0 +1,76 @@
+"""Frequency, output spectrum and power at the lowest, centre and highest codes of both bands.
+
+Each band is one run from enable: it starts at code 0, where the loop gain is highest, and steps to
+16 and 31, settling after each step before its window.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from benches import lo
+from pnoise import MeasurementError, frequency, worst_max, worst_min
+from pnoise.waveform import dbm, harmonic
+
+PERIODS = 40
+# start-up to 19 ns, then 10 ns of settling after each code step; each window of 7 ns holds 50
+# periods down to 7.2 GHz
+WINDOWS = {0: (19e-9, 26e-9), 16: (36e-9, 43e-9), 31: (53e-9, 60e-9)}
+STEPS = [(0.0, 0), (26e-9, 16), (43e-9, 31)]
+STOP = "60n"
+
+
+def measure(columns, window, vdd, label):
+    time = columns["time"]
+    inside = (time > window[0]) & (time < window[1])
+    time, out = time[inside], columns["v(rf_out)"][inside]
+    f0 = frequency(time, columns[lo.DRAIN][inside], label=f"{label} drains")
+    levels = [dbm(harmonic(time, out, f0, order, PERIODS, label="rf_out")) for order in (1, 2, 3)]
+    power = -np.mean(columns["i(vdd)"][inside]) * vdd * 1e3
+    return {"f0": f0, "h1": levels[0], "h2": levels[1], "h3": levels[2], "power": power}
+
+
+def main():
+    where = lo.corner()
+    results, missing = {}, []
+    for band in (0, 1):
+        trim = lo.trim_code(where["name"], band)
+        columns = lo.macro_run(f"tune_b{band}", band, STEPS, trim, stop=STOP)
+        for code, window in WINDOWS.items():
+            try:
+                results[band, code] = measure(columns, window, where["vdd"], f"band {band} code {code}")
+            except MeasurementError as error:
+                missing.append((band, code))
+                print(f"band {band} code {code}: {error}", file=sys.stderr)
+                continue
+            item = results[band, code]
+            lo.report(f"fout_b{band}_c{code}_ghz", 3 * item["f0"] / 1e9)
+            lo.report(f"h3_b{band}_c{code}_dbm", item["h3"])
+
+    band0 = [(0, code) for code in lo.EDGE_CODES]
+    band1 = [(1, code) for code in lo.EDGE_CODES]
+    if all(key in results for key in band0):
+        lo.report("fmin_ghz", 3 * min(results[key]["f0"] for key in band0) / 1e9)
+    if all(key in results for key in band1):
+        lo.report("fmax_ghz", 3 * max(results[key]["f0"] for key in band1) / 1e9)
+    if not missing:
+        top0 = max(results[key]["f0"] for key in band0)
+        bottom1 = min(results[key]["f0"] for key in band1)
+        lo.report("overlap_pct", (top0 - bottom1) / ((top0 + bottom1) / 2) * 100)
+        lo.report("h3_dbm", worst_min({k: v["h3"] for k, v in results.items()}, "h3")[1])
+        lo.report("h1_rej_db", worst_min({k: v["h3"] - v["h1"] for k, v in results.items()}, "h1")[1])
+        lo.report("h2_rej_db", worst_min({k: v["h3"] - v["h2"] for k, v in results.items()}, "h2")[1])
+        lo.report("power_mw", worst_max({k: v["power"] for k, v in results.items()}, "power")[1])
+    else:
+        print(f"no settled oscillation at {missing}; figures that need them are not printed",
+              file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        lo.fail(error)

@@ -1,0 +1,64 @@
+Simulation cost
+===============
+
+The whole macro is about 80 PSP devices (50 of them sg13_hv_nmos), 75 rppd resistors, 4 VBIC
+transistors and the lumped coils. ngspice's rusage on a 3 ns run of the macro shows that loading the
+devices takes 80% of the time, about 1 ms an iteration, with two iterations a time point. An
+sg13_hv_nmos instance costs about 8 us an evaluation, far more than an lv device or a resistor, so
+the hv switch count sets the cost.
+
+Measured at tt, with three or four other simulations sharing the machine's 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - simulated time
+     - time points
+     - cpu
+   * - tune bench, both bands (one run a band, three codes in each)
+     - 120 ns
+     - 167,730
+     - 623 s
+   * - noise bench, one band's perturbation run
+     - 93 ns
+     - 110,932
+     - 434 s
+
+That is about 1.2 time points a picosecond and 3.7 ms a time point, or about 4.5 s of cpu for each
+nanosecond of the macro. Every bench prints sim_points and sim_cpu_s, so each corner's figures are in
+the signoff report.
+
+Budget
+------
+
+The benches are laid out to keep the simulated time down. tune and pushing step the codes within one
+run a band, settling 10 ns after each step, instead of starting each code from enable. startup and
+stress start every code from enable, because their rows are about start-up. The noise bench settles
+each band once for its perturbation windows and once more for its impulse run; snapshots cannot
+restore the OSDI devices (see the design notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated time a corner
+     - minutes allowed
+   * - function
+     - 2 x 31 ns
+     - 20
+   * - tune
+     - 2 x 60 ns
+     - 30
+   * - startup, stress
+     - 6 x 31 ns each
+     - 30
+   * - pushing
+     - 2 x 130 ns
+     - 30
+   * - noise
+     - about 2 x 260 ns
+     - 60
+
+The three corners and five mismatch samples of the noise bench come to about 400 cpu minutes, so a
+whole signoff run takes about an hour on 8 cores, against the 30 minutes that CI aims at.

@@ -1,0 +1,124 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .errors import ReadError
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S*)")
+
+
+def _lines(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ReadError(f"{path}: file not found") from None
+    except OSError as error:
+        raise ReadError(f"{path}: cannot be read ({error.strerror})") from None
+    return path, text.splitlines()
+
+
+def _number(token, where):
+    if NUMBER.fullmatch(token):
+        return float(token)
+    if NOT_FINITE.fullmatch(token):
+        raise ReadError(f"{where}: {token} is not a finite number")
+    raise ReadError(f"{where}: {token!r} is not a number")
+
+
+def read_table(path, names=None):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Returns a dict from vector name to array, the scale (time or frequency)
+    first, which must increase from row to row.
+    """
+    path, lines = _lines(path)
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise ReadError(f"{path}: empty, a header of vector names was expected")
+
+    number, header = rows[0]
+    for token in header:
+        if NUMBER.fullmatch(token) or NOT_FINITE.fullmatch(token):
+            raise ReadError(f"{path}:{number}: {token} where a vector name was expected (set wr_vecnames)")
+    seen = set()
+    for name in header:
+        if name.lower() in seen:
+            raise ReadError(f"{path}:{number}: vector {name} repeated in the header (set wr_singlescale)")
+        seen.add(name.lower())
+    if len(rows) < 2:
+        raise ReadError(f"{path}: header only, no rows of data")
+
+    values = []
+    for number, tokens in rows[1:]:
+        if len(tokens) != len(header):
+            raise ReadError(f"{path}:{number}: {len(tokens)} columns, {len(header)} expected")
+        # float() alone would also take digits grouped with underscores
+        try:
+            if "_" in "".join(tokens):
+                raise ValueError
+            values.append([float(token) for token in tokens])
+        except ValueError:
+            for token in tokens:
+                _number(token, f"{path}:{number}")
+    data = np.array(values)
+    bad = np.flatnonzero(~np.isfinite(data).all(axis=1))
+    if bad.size:
+        number, tokens = rows[bad[0] + 1]
+        for token in tokens:
+            _number(token, f"{path}:{number}")
+
+    scale = data[:, 0]
+    step = np.flatnonzero(np.diff(scale) <= 0)
+    if step.size:
+        row = step[0] + 1
+        raise ReadError(
+            f"{path}:{rows[row + 1][0]}: {header[0]} does not increase "
+            f"({scale[row - 1]:.10g} then {scale[row]:.10g})"
+        )
+
+    table = {name: data[:, column].copy() for column, name in enumerate(header)}
+    if names is None:
+        return table
+    lookup = {name.lower(): name for name in header}
+    missing = [name for name in names if name.lower() not in lookup]
+    if missing:
+        raise ReadError(f"{path}:{rows[0][0]}: no vector {', '.join(missing)} in the header ({' '.join(header)})")
+    return {name: table[lookup[name.lower()]] for name in [header[0], *names]}
+
+
+def read_log(path, names):
+    """Values of `name = value` lines (from .meas, meas, print or echo) of an ngspice log.
+
+    Each name must appear exactly once with a finite number, compared without case.
+    """
+    names = [names] if isinstance(names, str) else list(names)
+    path, lines = _lines(path)
+    wanted = {name.lower(): name for name in names}
+    if len(wanted) != len(names):
+        raise ReadError(f"{path}: a name is asked for twice in {list(names)}")
+    found = {}
+    for number, line in enumerate(lines, 1):
+        match = ASSIGNMENT.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = wanted[match.group(1).lower()]
+        if name in found:
+            raise ReadError(f"{path}:{number}: {name} repeated (first at line {found[name][0]})")
+        if not match.group(2):
+            raise ReadError(f"{path}:{number}: {name} has no value, so the log may be cut short")
+        found[name] = (number, _number(match.group(2), f"{path}:{number}: {name}"))
+
+    for name in names:
+        if name not in found:
+            failed = [
+                number
+                for number, line in enumerate(lines, 1)
+                if "failed" in line and re.search(rf"\b{re.escape(name)}\b", line, re.IGNORECASE)
+            ]
+            hint = f", the measure failed at line {failed[0]}" if failed else ""
+            raise ReadError(f"{path}: {name} not found{hint}")
+    return {name: found[name][1] for name in names}

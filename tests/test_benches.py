@@ -1,0 +1,66 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from benches import lo
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = sorted((ROOT / "benches").glob("*.sp"))
+
+
+def starts_from_enable(text):
+    return re.search(r"^ven\s+\S+\s+0\s+pwl\(", text, re.M | re.I) is not None
+
+
+def test_some_decks_start_from_enable():
+    assert sum(starts_from_enable(path.read_text()) for path in TEMPLATES) >= 2
+
+
+@pytest.mark.parametrize("path", TEMPLATES, ids=lambda path: path.name)
+def test_every_run_from_enable_carries_tank_noise(path):
+    # a symmetric core started without noise grows from rounding error (design review R9)
+    text = path.read_text()
+    if starts_from_enable(text):
+        assert re.search(r"^itank\s+xtop\.dp\s+xtop\.dn\s+(trrandom|pwl)\(", text, re.M | re.I), path.name
+
+
+def test_trim_table_rejects_a_missing_corner(tmp_path):
+    table = tmp_path / "cm_trim.csv"
+    table.write_text("# generated\ncorner,band,code,fcm_ratio\ntt,0,3,2.1\ntt,1,4,2.1\n")
+    assert lo.trim_code("tt", 1, table) == 4
+    with pytest.raises(lo.BenchError, match="0 rows"):
+        lo.trim_code("ff_cold", 0, table)
+
+
+def test_trim_table_rejects_a_garbled_row(tmp_path):
+    table = tmp_path / "cm_trim.csv"
+    table.write_text("corner,band,code,fcm_ratio\ntt,0,9,2.1\ntt,1\n")
+    with pytest.raises(lo.BenchError, match="fields"):
+        lo.trim_code("tt", 0, table)
+    table.write_text("corner,band,code,fcm_ratio\ntt,0,9,2.1\n")
+    with pytest.raises(lo.BenchError, match="out of range"):
+        lo.trim_code("tt", 0, table)
+
+
+def test_pin_levels_follow_the_code_bits():
+    levels = lo.pin_levels(band=1, code=0b10110, trim=0b101)
+    assert [levels[f"code{bit}"] for bit in range(5)] == [0, 1, 1, 0, 1]
+    assert [levels[f"trim{bit}"] for bit in range(3)] == [1, 0, 1]
+    assert levels["band"] == 1
+
+
+def test_render_refuses_an_unfilled_placeholder(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nv1 a 0 @value@\nr1 a 0 @load@\n")
+    with pytest.raises(lo.BenchError, match="@load@"):
+        lo.render(template, tmp_path / "out.sp", {"value": 1})
+
+
+def test_pin_sources_step_only_the_pins_that_change():
+    lines = lo.pin_sources(0, [(0.0, 0), (25e-9, 16)], [(0.0, 3), (30e-9, 2)]).splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert sources["vcode4"].endswith("pwl(0 {0*vdd} 2.5000e-08 {0*vdd} 2.5050e-08 {1*vdd})")
+    assert sources["vtrim0"].endswith("pwl(0 {1*vdd} 3.0000e-08 {1*vdd} 3.0050e-08 {0*vdd})")
+    assert sources["vtrim1"].endswith("{vdd}") and sources["vcode0"].endswith(" 0")
+    assert sum(line.startswith("r") and line.endswith(" 1k") for line in lines) == 9

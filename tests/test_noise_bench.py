@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from benches import lo, noise
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+F0 = 8.7e9
+
+
+def phase_jumps(times, jumps, shifts):
+    phase = np.zeros_like(times)
+    for at, shift in zip(jumps, shifts):
+        phase += np.where(times >= at, shift, 0.0)
+    return phase
+
+
+def test_impulse_shifts_recover_known_jumps():
+    period = 1 / F0
+    times = np.arange(0, 50e-9, 0.25e-12)
+    jumps = 5e-9 + np.arange(16) * noise.IMPULSE_SPACING + 0.3 * period
+    known = 4e-3 * np.sin(2 * np.pi * np.arange(16) / 16 + 0.5)
+    volts = np.sin(2 * np.pi * F0 * times + phase_jumps(times, jumps, known))
+    line = (0.0, period)
+    shifts = noise.impulse_shifts(jumps, {"time": times, lo.DRAIN: volts}, line)
+    # an advance in phase gives earlier crossings and a positive shift
+    assert np.allclose(shifts, known, atol=2e-5)
+
+
+def test_settled_phase_fits_period_and_start():
+    period = 1 / F0
+    times = np.arange(0, 20e-9, 0.3e-12)
+    volts = np.sin(2 * np.pi * F0 * (times - 3e-12))
+    fit = noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 12e-9))
+    assert fit["period"] == pytest.approx(period, rel=1e-6)
+    first = 3e-12 + np.ceil((2e-9 - 3e-12) / period) * period
+    assert fit["crossing"] == pytest.approx(first, abs=0.05e-12)
+
+
+def test_settled_phase_needs_fifty_crossings():
+    times = np.arange(0, 20e-9, 0.3e-12)
+    volts = np.sin(2 * np.pi * F0 * times)
+    with pytest.raises(Exception, match="50 needed"):
+        noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 6e-9))
+
+
+def test_steps_hold_each_level_until_the_next():
+    points = noise.steps([(0.0, 0.5), (10e-9, 1.0), (20e-9, -1.0)], edge=1e-12)
+    assert points[0] == (0.0, 0.5)
+    assert points[1:3] == [(10e-9, 0.5), (10e-9 + 1e-12, 1.0)]
+    assert points[3:] == [(20e-9, 1.0), (20e-9 + 1e-12, -1.0)]
+
+
+def test_pwl_refuses_times_that_do_not_increase():
+    with pytest.raises(lo.BenchError, match="do not increase"):
+        noise.pwl([(0.0, 0.0), (1e-9, 1.0), (1e-9, 0.0)])
+
+
+def test_gate_sources_patch_only_the_pair_devices(tmp_path):
+    target = tmp_path / "cells.sp"
+    assert noise.gate_sources(CASES / "noise_pair_cells.sp", target) == 4
+    text = target.read_text()
+    assert text.count("dp g1 vss vss") == 2 and text.count("dn g2 vss vss") == 2
+    assert "vflicker1 g1 gn" in text and "vflicker2 g2 gp" in text
+    assert "xrep vb vb vss vss" in text
+    assert "xm9 a gn vss vss" in text
+
+
+def test_gate_sources_fail_without_a_pair(tmp_path):
+    source = tmp_path / "cells.sp"
+    source.write_text(".subckt bank a b\n.ends bank\n")
+    with pytest.raises(lo.BenchError, match="no .subckt pair"):
+        noise.gate_sources(source, tmp_path / "out.sp")
+
+
+def test_seed_noise_stops_and_repeats_with_its_seed():
+    first = noise.seed_noise(5e-6, seed=3)
+    again = noise.seed_noise(5e-6, seed=3)
+    other = noise.seed_noise(5e-6, seed=4)
+    assert first == again and first != other
+    assert first[-1][1] == 0.0
+    values = np.array([value for _, value in first[1:-1:2]])
+    assert np.std(values) == pytest.approx(5e-6, rel=0.1)
