@@ -4,20 +4,23 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: lo test pytest signoff trim
+.PHONY: lo test pytest signoff trim venv
 
-$(VENV)/bin/python: requirements.txt
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-lo: $(VENV)/bin/python
+lo: $(VENV)/installed
 	signoff sim signoff/lo.toml function --corner tt
 
-pytest: $(VENV)/bin/python
+pytest: $(VENV)/installed
 	python -m pytest -q tests
 
-signoff: $(VENV)/bin/python
+signoff: $(VENV)/installed
+	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
@@ -28,5 +31,5 @@ signoff: $(VENV)/bin/python
 test: pytest signoff
 
 # cal/cm_trim.csv, from the trim search at every corner
-trim: $(VENV)/bin/python
+trim: $(VENV)/installed
 	python benches/trim_table.py $(CORNERS)

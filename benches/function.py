@@ -35,14 +35,11 @@ def main():
     powers = {}
     for band in (0, 1):
         trim = lo.trim_code(where["name"], band)
-        columns = lo.macro_run(f"function_b{band}", band, lo.CENTRE_CODE, trim, stop="31n")
+        columns = lo.macro_run(f"function_b{band}", band, lo.CENTRE_CODE, trim, stop="36n")
         powers[band] = output_power(columns["time"], columns[lo.DRAIN], columns["v(rf_out)"], band)
         lo.report(f"pout_b{band}_dbm", powers[band])
     lo.report("pout_dbm", worst_min(powers, "pout_dbm")[1])
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        lo.fail(error)
+    lo.bench(main)

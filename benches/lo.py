@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_TABLE = ROOT / "cal" / "cm_trim.csv"
 CENTRE_CODE = 16
@@ -166,6 +168,25 @@ def run(deck, log=None):
     return log
 
 
+# a window is an oscillation only with this differential drain swing, steady to within 5%
+RUNNING_V = 0.05
+STEADY = 0.05
+
+
+def steady_swing(time, drains, label):
+    """The drains' half swing (V) over a window, which must be running and neither growing nor dying."""
+    from pnoise import MeasurementError
+
+    thirds = np.array_split(np.asarray(drains), 3)
+    swings = [np.ptp(part) / 2 for part in thirds if part.size]
+    if len(swings) < 3 or min(swings) < RUNNING_V:
+        raise MeasurementError(f"{label}: drain swing {min(swings or [0]):.3g} V, the core is not running")
+    if abs(swings[2] - swings[0]) > STEADY * swings[0]:
+        raise MeasurementError(f"{label}: drain swing moves from {swings[0]:.3g} to {swings[2]:.3g} V "
+                               "across the window, not settled")
+    return float(np.mean(swings))
+
+
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
     sys.stdout.flush()
@@ -174,6 +195,22 @@ def report(name, value, digits=4):
 def fail(error):
     print(f"bench failed: {error}", file=sys.stderr)
     sys.exit(1)
+
+
+def bench(main):
+    """Run a bench's main; any error fails the bench with its message and a non-zero exit."""
+    try:
+        main()
+    except Exception as error:
+        fail(error)
+
+
+def report_worst(name, values, missing, pick):
+    """Print the worst of values, or say why not when some codes gave no figure."""
+    if missing:
+        print(f"no settled oscillation at {missing}, so {name} is not printed", file=sys.stderr)
+    else:
+        report(name, pick(values, name)[1])
 
 
 # the loop-gain bench's tank noise at tt, 4.5e-22 to 5.3e-22 A^2/Hz, as a gaussian current held

@@ -36,6 +36,8 @@ IMPULSE_WIDTH = 1e-12
 IMPULSE_SPACING = 2.5e-9
 SHIFT_SETTLE = 1.2e-9
 OFFSETS = np.logspace(3, 8, 501)
+# the plan's common-mode resonance, used for a band whose core does not run
+FCM_TARGET = 2.1
 MAX_STEP = "1p"
 TEMPLATE = lo.ROOT / "benches" / "noise_run.sp"
 DENSITY_TEMPLATE = lo.ROOT / "benches" / "noise_density.sp"
@@ -130,9 +132,12 @@ class Schedule:
 
 
 def window_frequency(columns, window, label):
+    """Frequency over the window's last 50 crossings, only if the core is running there."""
     time = columns["time"]
     inside = (time > window[0]) & (time < window[1])
-    return frequency(time[inside], columns[lo.DRAIN][inside], CROSSINGS, label)
+    drains = columns[lo.DRAIN][inside]
+    lo.steady_swing(time[inside], drains, label)
+    return frequency(time[inside], drains, CROSSINGS, label)
 
 
 def run_macro(name, band, trim, noise, extra, stop, netlist):
@@ -271,25 +276,45 @@ def tank_density(band, trim, temp, f0):
 
 
 def search(band, netlist, seed):
-    """The trim search of make trim.
+    """The trim search of make trim: the chosen code, and whether a sign change bracketed it.
 
     Every code is settled and measured in one run, because a run for each code the search asks for
-    would repeat the 45 ns settle each time; the search then reads the codes it asks for.
+    would repeat the 45 ns settle each time; the search then reads the codes it asks for. Where
+    codes 0 and 7 have one sign, the search names the nearer end, and that end is returned marked
+    as unbracketed, so that the table says so and the common-mode bench can show whether the
+    resonance is misplaced there.
     """
     others = [code for code in range(8) if code != 0]
     f = perturbation_run(band, 0, netlist, seed, devices=False, neighbours=others)[2]
+    values = {}
 
     def evaluate(code):
-        return common_sensitivity(f, f"band {band} trim {code}", at="" if code == 0 else f" at {code}")
+        at = "" if code == 0 else f" at {code}"
+        values[code] = common_sensitivity(f, f"band {band} trim {code}", at=at)
+        return values[code]
 
     try:
-        chosen, values = trim_search(evaluate)
+        chosen, bracketed = trim_search(evaluate)[0], True
     except TrimError as error:
-        lo.report(f"trim_nearer_end_b{band}", error.nearer)
-        raise
+        print(f"band {band}: {error}", file=sys.stderr)
+        chosen, bracketed = error.nearer, False
     for code, value in sorted(values.items()):
         lo.report(f"trim_sensitivity_b{band}_t{code}_mhz_per_v", value / 1e6)
     lo.report(f"trim_search_b{band}", chosen)
+    lo.report(f"trim_bracketed_b{band}", int(bracketed))
+    return chosen
+
+
+def search_or_fcm(band, netlist, seed):
+    """The search's code; where the core does not run, the code whose f_cm is nearest 2.1 f0."""
+    try:
+        return search(band, netlist, seed)
+    except MeasurementError as error:
+        print(f"band {band}: no search, the core does not run: {error}", file=sys.stderr)
+    ratios = {code: fcm_ratio(band, code) for code in range(8)}
+    chosen = min(ratios, key=lambda code: abs(ratios[code] - FCM_TARGET))
+    lo.report(f"trim_search_b{band}", chosen)
+    lo.report(f"trim_bracketed_b{band}", -1)
     return chosen
 
 
@@ -384,7 +409,7 @@ def main():
     gate_sources(where["netlist"], netlist)
     if sys.argv[1:] == ["--trim"]:
         with ThreadPoolExecutor(2) as pool:
-            chosen = list(pool.map(lambda band: search(band, netlist, seed), (0, 1)))
+            chosen = list(pool.map(lambda band: search_or_fcm(band, netlist, seed), (0, 1)))
         for band in (0, 1):
             lo.report(f"fcm_ratio_b{band}", fcm_ratio(band, chosen[band]))
         return
@@ -396,7 +421,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        lo.fail(error)
+    lo.bench(main)

@@ -17,9 +17,9 @@ from pnoise import MeasurementError, frequency, worst_max
 STEP_V = 0.02
 EDGE = 50e-12
 WINDOW = 7e-9
-# 19 ns of start-up, then 15 ns after each code step; 6 ns after the supply step for the feed coil
+# 30 ns of start-up, then 15 ns after each code step; 6 ns after the supply step for the feed coil
 # and the amplitude to settle
-START = 19e-9
+START = 30e-9
 SETTLE = 15e-9
 RING = 6e-9
 SEGMENT = 3 * WINDOW + RING + SETTLE
@@ -37,6 +37,7 @@ def windows(index):
 
 def fitted(time, drains, window, label):
     inside = (time > window[0]) & (time < window[1])
+    lo.steady_swing(time[inside], drains[inside], label)
     return frequency(time[inside], drains[inside], label=label)
 
 
@@ -69,14 +70,8 @@ def main():
             at_vdd = f2 + (f2 - f1) * (centres[2] - centres[1]) / (centres[1] - centres[0])
             pushing[band, code] = abs(3 * (f3 - at_vdd) / STEP_V) / 1e6
             lo.report(f"pushing_b{band}_c{code}_mhz_per_v", pushing[band, code])
-    if missing:
-        print(f"no settled oscillation at {missing}, so mhz_per_v is not printed", file=sys.stderr)
-    else:
-        lo.report("mhz_per_v", worst_max(pushing, "pushing")[1])
+    lo.report_worst("mhz_per_v", pushing, missing, worst_max)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        lo.fail(error)
+    lo.bench(main)

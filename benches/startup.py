@@ -19,7 +19,7 @@ def main():
     for band in (0, 1):
         trim = lo.trim_code(where["name"], band)
         for code in lo.EDGE_CODES:
-            columns = lo.macro_run(f"startup_b{band}_c{code}", band, code, trim, stop="31n",
+            columns = lo.macro_run(f"startup_b{band}_c{code}", band, code, trim, stop="41n",
                                    vectors=("v(rf_out)",))
             try:
                 ends, swings = envelope(columns["time"], columns["v(rf_out)"], WINDOW, "rf_out")
@@ -30,14 +30,8 @@ def main():
                 continue
             times[band, code] = elapsed * 1e9
             lo.report(f"t90_b{band}_c{code}_ns", times[band, code])
-    if missing:
-        print(f"no settled output at {missing}, so t90_ns is not printed", file=sys.stderr)
-    else:
-        lo.report("t90_ns", worst_max(times, "t90")[1])
+    lo.report_worst("t90_ns", times, missing, worst_max)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        lo.fail(error)
+    lo.bench(main)

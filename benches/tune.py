@@ -1,7 +1,8 @@
 """Frequency, output spectrum and power at the lowest, centre and highest codes of both bands.
 
 Each band is one run from enable: it starts at code 0, where the loop gain is highest, and steps to
-16 and 31, settling after each step before its window.
+16 and 31, settling after each step before its window. A window counts only where the drain swing
+is steady.
 """
 
 import sys
@@ -16,18 +17,19 @@ from pnoise import MeasurementError, frequency, worst_max, worst_min
 from pnoise.waveform import dbm, harmonic
 
 PERIODS = 40
-# start-up to 19 ns, then 10 ns of settling after each code step; each window of 7 ns holds 50
+# start-up to 30 ns, then 15 ns of settling after each code step; each window of 7 ns holds 50
 # periods down to 7.2 GHz
-WINDOWS = {0: (19e-9, 26e-9), 16: (36e-9, 43e-9), 31: (53e-9, 60e-9)}
-STEPS = [(0.0, 0), (26e-9, 16), (43e-9, 31)]
-STOP = "60n"
+WINDOWS = {0: (30e-9, 37e-9), 16: (52e-9, 59e-9), 31: (74e-9, 81e-9)}
+STEPS = [(0.0, 0), (37e-9, 16), (59e-9, 31)]
+STOP = "81n"
 
 
 def measure(columns, window, vdd, label):
     time = columns["time"]
     inside = (time > window[0]) & (time < window[1])
-    time, out = time[inside], columns["v(rf_out)"][inside]
-    f0 = frequency(time, columns[lo.DRAIN][inside], label=f"{label} drains")
+    time, out, drains = time[inside], columns["v(rf_out)"][inside], columns[lo.DRAIN][inside]
+    lo.steady_swing(time, drains, label)
+    f0 = frequency(time, drains, label=f"{label} drains")
     levels = [dbm(harmonic(time, out, f0, order, PERIODS, label="rf_out")) for order in (1, 2, 3)]
     power = -np.mean(columns["i(vdd)"][inside]) * vdd * 1e3
     return {"f0": f0, "h1": levels[0], "h2": levels[1], "h3": levels[2], "power": power}
@@ -70,7 +72,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        lo.fail(error)
+    lo.bench(main)

@@ -1,13 +1,14 @@
 Simulation cost
 ===============
 
-The whole macro is about 80 PSP devices (50 of them sg13_hv_nmos), 75 rppd resistors, 4 VBIC
+The whole macro is about 110 PSP devices (73 of them sg13_hv_nmos), 88 rppd resistors, 4 VBIC
 transistors and the lumped coils. ngspice's rusage on a 3 ns run of the macro shows that loading the
 devices takes 80% of the time, about 1 ms an iteration, with two iterations a time point. An
 sg13_hv_nmos instance costs about 8 us an evaluation, far more than an lv device or a resistor, so
 the hv switch count sets the cost.
 
-Measured at tt, with three or four other simulations sharing the machine's 8 cores:
+Measured at tt on an earlier cut of the bank and trim (about 10 fewer hv devices), with three or four
+other simulations sharing the machine's 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,8 @@ Budget
 ------
 
 The benches are laid out to keep the simulated time down. tune and pushing step the codes within one
-run a band, settling 10 ns after each step, instead of starting each code from enable. startup and
+run a band, settling 15 ns after each step, instead of starting each code
+from enable. startup and
 stress start every code from enable, because their rows are about start-up. The noise bench settles
 each band once for its perturbation windows and once more for its impulse run; snapshots cannot
 restore the OSDI devices (see the design notes).
@@ -45,20 +47,27 @@ restore the OSDI devices (see the design notes).
      - simulated time a corner
      - minutes allowed
    * - function
-     - 2 x 31 ns
-     - 20
+     - 2 x 36 ns
+     - 40
    * - tune
-     - 2 x 60 ns
-     - 30
-   * - startup, stress
-     - 6 x 31 ns each
-     - 30
-   * - pushing
-     - 2 x 130 ns
-     - 30
-   * - noise
-     - about 2 x 260 ns
+     - 2 x 81 ns
      - 60
+   * - startup
+     - 6 x 41 ns
+     - 60
+   * - stress
+     - 6 x 31 ns
+     - 60
+   * - pushing
+     - 2 x 141 ns
+     - 60
+   * - noise, nominal corner
+     - 2 x 213 ns of perturbation run and 2 x 89 ns of impulse run
+     - 120
+   * - noise, mismatch sample (no trim check)
+     - 2 x 140 ns and 2 x 89 ns
+     - 120
 
-The three corners and five mismatch samples of the noise bench come to about 400 cpu minutes, so a
-whole signoff run takes about an hour on 8 cores, against the 30 minutes that CI aims at.
+About 1,550 ns a corner and 460 ns a mismatch sample make about 6,900 ns, or roughly 9 cpu hours:
+a whole signoff run takes over an hour on 8 cores, against the 30 minutes that CI aims at. The
+trim search of make trim is one run of about 340 ns a band and corner, outside CI.

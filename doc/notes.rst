@@ -110,6 +110,38 @@ Hierarchical node names
 A source connected to xtop.xcore.dp created a floating node, because inside lo_core the port dp takes
 the parent's name (xtop.dp). The benches probe ports by the parent's name.
 
+Start-up from rounding error
+----------------------------
+
+With the seeded tank-noise current switched off, band 0 code 16 at tt had an output envelope of only
+0.04 mV after 40 ns; with it, the output reached 90% of its settled 0.18 V in 17 ns. Every run that
+starts from enable therefore carries the noise current.
+
+Common-mode resonance above 2.2 f0
+----------------------------------
+
+After the transformer was scaled, the core_ac bench put the common-mode resonance at 2.79 to 2.41 f0
+in band 0 and 2.55 to 2.21 f0 in band 1 over the trim range: the fixed 200 fF a drain was far too
+little for the 71 pH common-mode inductance. The trim's fixed part is now about 360 fF a drain and
+its elements 1.33 times larger, so band 0 passes 2.1 f0 near trim 6 and band 1 near trim 1 at tt.
+
+Trim search finds no sign change
+--------------------------------
+
+The common-gate sensitivity of the core does not change sign across the trim range at tt or
+ff_hot. In band 0 it falls in magnitude from -204 to -104 MHz/V from trim 0 to 7; in band 1 it stays
+between -788 and -839 MHz/V. The gate capacitance of the pair moves with its gate bias, and that
+part of the sensitivity does not depend on the common-mode tank. The search therefore names the
+nearer end, and cal/cm_trim.csv holds that end marked as unbracketed. At those codes the core_ac
+bench puts the resonance at 2.07 f0 (band 0, trim 7) and 2.15 f0 (band 1, trim 0) at tt.
+
+Low band edge short at tt
+-------------------------
+
+The tune bench gave 24.30 GHz at band 0 code 31 at tt, above the 24.25 GHz the specification asks
+for and with no room for the corners. The bank units and the band element were made 17% larger in
+area, with their switches widened to keep the on/off ratio.
+
 Random source step
 ------------------
 

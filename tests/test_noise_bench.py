@@ -80,3 +80,13 @@ def test_seed_noise_stops_and_repeats_with_its_seed():
     assert first[-1][1] == 0.0
     values = np.array([value for _, value in first[1:-1:2]])
     assert np.std(values) == pytest.approx(5e-6, rel=0.1)
+
+
+def test_window_frequency_refuses_a_core_that_is_not_running():
+    times = np.arange(0, 10e-9, 0.3e-12)
+    quiet = 1e-4 * np.sin(2 * np.pi * F0 * times)
+    with pytest.raises(Exception, match="not running"):
+        noise.window_frequency({"time": times, lo.DRAIN: quiet}, (1e-9, 9e-9), "quiet")
+    running = 0.3 * np.sin(2 * np.pi * F0 * times)
+    assert noise.window_frequency({"time": times, lo.DRAIN: running}, (1e-9, 9e-9), "running") == \
+        pytest.approx(F0, rel=1e-6)
