@@ -213,9 +213,33 @@ def report_worst(name, values, missing, pick):
         report(name, pick(values, name)[1])
 
 
-# the loop-gain bench's tank noise at tt, 4.5e-22 to 5.3e-22 A^2/Hz, as a gaussian current held
+# the loop-gain bench's tank noise at tt, 4.0e-22 to 5.7e-22 A^2/Hz, as a gaussian current held
 # 10 ps a sample: sigma = sqrt(S / (2 * 10 ps))
-TANK_NOISE_SIGMA = "5u"
+TANK_NOISE_SIGMA = 5e-6
+NOISE_STEP = 10e-12
+# the noise runs from enable until the core has grown out of it, then stops
+NOISE_STOP = 4e-9
+
+
+def seed_noise(sigma=TANK_NOISE_SIGMA, seed=None):
+    """PWL points of a seeded gaussian current held 10 ps a sample from enable, then zero."""
+    if seed is None:
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    rng = np.random.default_rng(seed)
+    times = np.arange(1e-9, NOISE_STOP, NOISE_STEP)
+    values = rng.normal(0.0, sigma, times.size)
+    points = [(0.0, 0.0)]
+    for time, value in zip(times, values):
+        points += [(time, value), (time + NOISE_STEP * 0.99, value)]
+    points.append((points[-1][0] + 1e-12, 0.0))
+    return points
+
+
+def pwl(points):
+    times = np.array([time for time, _ in points])
+    if np.any(np.diff(times) <= 0):
+        raise BenchError("pwl times do not increase")
+    return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 TEMPLATE = ROOT / "benches" / "lo_run.sp"
 DRAIN = "v(xtop.dp,xtop.dn)"
 SAVES = "v(xtop.dp) v(xtop.dn) v(rf_out) i(vdd)"
@@ -233,7 +257,7 @@ def macro_run(name, band, code, trim, stop, max_step="1p", supply="{vdd}",
         "band": band, "code": first, "trim": trim,
         "header": where["header"], "netlist": where["netlist"], "root": ROOT,
         "supply": supply, "pins": pin_sources(band, code, trim),
-        "noise_sigma": TANK_NOISE_SIGMA if noise else "0",
+        "noise": pwl(seed_noise() if noise else [(0.0, 0.0), (1e-9, 0.0)]),
         "stop": stop, "max_step": max_step, "saves": saves,
         "table": table, "vectors": " ".join(vectors),
     })

@@ -18,8 +18,9 @@ ren en_drv en 1k
 xtop en band code0 code1 code2 code3 code4 trim0 trim1 trim2 rf_out vdd 0 lo_top
 rport rf_out 0 50
 
-* tank noise from the loop-gain bench's .noise, so start-up grows from noise
-itank xtop.dp xtop.dn trrandom(2 10p 0 @noise_sigma@ 0)
+* seeded tank noise from enable, sized from the loop-gain bench's .noise, so start-up grows
+* from noise; it stops once the core has grown out of it
+itank xtop.dp xtop.dn pwl(@noise@)
 
 .options method=gear
 .tran 0.5p @stop@ 0 @max_step@

@@ -24,9 +24,6 @@ STEP_V = 10e-3
 CROSSINGS = 50
 # band 0 at tt takes about 35 ns to settle in amplitude and frequency from enable
 SETTLE = 45e-9
-# the seed noise stops once the core is settled, so the windows see only the perturbations
-SEED_NOISE_STOP = 4e-9
-SEED_NOISE_STEP = 10e-12
 # the amplitude, and with it the frequency, settles in about 5 ns after a 10 mV gate step
 STEP_SETTLE = 6e-9
 TRIM_SETTLE = 10e-9
@@ -71,13 +68,6 @@ def gate_sources(netlist, target):
     return count
 
 
-def pwl(points):
-    times = np.array([time for time, _ in points])
-    if np.any(np.diff(times) <= 0):
-        raise lo.BenchError("pwl times do not increase")
-    return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
-
-
 def steps(schedule, edge=20e-12):
     """PWL points of a piecewise-constant schedule [(start time, value), ...] from 0."""
     level = schedule[0][1] if schedule and schedule[0][0] == 0 else 0.0
@@ -87,18 +77,6 @@ def steps(schedule, edge=20e-12):
             continue
         points += [(start, level), (start + edge, value)]
         level = value
-    return points
-
-
-def seed_noise(sigma, seed):
-    """Gaussian current held 10 ps a sample until the core settles, then zero."""
-    rng = np.random.default_rng(seed)
-    times = np.arange(1e-9, SEED_NOISE_STOP, SEED_NOISE_STEP)
-    values = rng.normal(0.0, sigma, times.size)
-    points = [(0.0, 0.0)]
-    for time, value in zip(times, values):
-        points += [(time, value), (time + SEED_NOISE_STEP * 0.99, value)]
-    points.append((points[-1][0] + 1e-12, 0.0))
     return points
 
 
@@ -146,7 +124,7 @@ def run_macro(name, band, trim, noise, extra, stop, netlist):
     table = where["dir"] / f"{name}.txt"
     deck = lo.render(TEMPLATE, where["dir"] / f"{name}.sp", {
         "band": band, "code": lo.CENTRE_CODE, "header": where["header"], "netlist": netlist,
-        "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "noise": pwl(noise),
+        "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "noise": lo.pwl(noise),
         "extra": extra, "stop": f"{stop:.6e}", "max_step": MAX_STEP, "table": table,
         "vectors": lo.DRAIN,
     })
@@ -174,10 +152,10 @@ def perturbation_run(band, trim, netlist, seed, devices, neighbours=()):
         plan.gates(f"common- at {code}", -STEP_V, -STEP_V)
     patched = lo.corner()["dir"] / f"noise_b{band}_t{trim}_cells.sp"
     text = Path(netlist).read_text()
-    text = text.replace("@flicker1@", pwl(steps(plan.flicker[1])))
-    text = text.replace("@flicker2@", pwl(steps(plan.flicker[2])))
+    text = text.replace("@flicker1@", lo.pwl(steps(plan.flicker[1])))
+    text = text.replace("@flicker2@", lo.pwl(steps(plan.flicker[2])))
     patched.write_text(text)
-    columns = run_macro(f"noise_b{band}_t{trim}", band, plan.trims, seed_noise(sigma_amps(), seed), "",
+    columns = run_macro(f"noise_b{band}_t{trim}", band, plan.trims, lo.seed_noise(seed=seed), "",
                         plan.time, patched)
     f = {name: window_frequency(columns, window, f"band {band} trim {trim} {name}")
          for name, window in plan.windows.items()}
@@ -200,12 +178,12 @@ def impulse_run(band, trim, netlist, seed, reference):
         amplitude = IMPULSE_CHARGE / IMPULSE_WIDTH
         points += [(start, 0.0), (start + 1e-13, amplitude),
                    (start + IMPULSE_WIDTH - 1e-13, amplitude), (start + IMPULSE_WIDTH, 0.0)]
-    extra = f"iimpulse xtop.dn xtop.dp pwl({pwl(points)})"
+    extra = f"iimpulse xtop.dn xtop.dp pwl({lo.pwl(points)})"
     patched = lo.corner()["dir"] / f"noise_b{band}_impulse_cells.sp"
     text = Path(netlist).read_text().replace("@flicker1@", "0 0").replace("@flicker2@", "0 0")
     patched.write_text(text)
     stop = times[-1] + IMPULSE_SPACING
-    columns = run_macro(f"noise_b{band}_impulse", band, trim, seed_noise(sigma_amps(), seed), extra,
+    columns = run_macro(f"noise_b{band}_impulse", band, trim, lo.seed_noise(seed=seed), extra,
                         stop, patched)
     return np.array(times), columns
 
@@ -394,12 +372,6 @@ def fcm_ratio(band, trim):
         "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim),
     })
     return read_log(lo.run(deck), "fcm_ratio")["fcm_ratio"]
-
-
-def sigma_amps():
-    value = lo.TANK_NOISE_SIGMA
-    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
-    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
 
 
 def main():

@@ -26,7 +26,7 @@ def main():
                 elapsed, _ = settle_time(ends, swings, ENABLE, label=f"band {band} code {code}")
             except MeasurementError as error:
                 missing.append((band, code))
-                print(f"band {band} code {code}: {error}", file=sys.stderr)
+                print(error, file=sys.stderr)
                 continue
             times[band, code] = elapsed * 1e9
             lo.report(f"t90_b{band}_c{code}_ns", times[band, code])

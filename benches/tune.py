@@ -1,8 +1,7 @@
 """Frequency, output spectrum and power at the lowest, centre and highest codes of both bands.
 
-Each band is one run from enable: it starts at code 0, where the loop gain is highest, and steps to
-16 and 31, settling after each step before its window. A window counts only where the drain swing
-is steady.
+Each code is one run from enable, measured in its last 7 ns, which count only where the drain swing
+is steady there.
 """
 
 import sys
@@ -17,11 +16,10 @@ from pnoise import MeasurementError, frequency, worst_max, worst_min
 from pnoise.waveform import dbm, harmonic
 
 PERIODS = 40
-# start-up to 30 ns, then 15 ns of settling after each code step; each window of 7 ns holds 50
-# periods down to 7.2 GHz
-WINDOWS = {0: (30e-9, 37e-9), 16: (52e-9, 59e-9), 31: (74e-9, 81e-9)}
-STEPS = [(0.0, 0), (37e-9, 16), (59e-9, 31)]
-STOP = "81n"
+# a code step within one run collapsed the swing at the low-gain codes, so each code starts from
+# enable; the window of 7 ns holds 50 periods down to 7.2 GHz
+WINDOW = (38e-9, 45e-9)
+STOP = "45n"
 
 
 def measure(columns, window, vdd, label):
@@ -40,13 +38,13 @@ def main():
     results, missing = {}, []
     for band in (0, 1):
         trim = lo.trim_code(where["name"], band)
-        columns = lo.macro_run(f"tune_b{band}", band, STEPS, trim, stop=STOP)
-        for code, window in WINDOWS.items():
+        for code in lo.EDGE_CODES:
+            columns = lo.macro_run(f"tune_b{band}_c{code}", band, code, trim, stop=STOP)
             try:
-                results[band, code] = measure(columns, window, where["vdd"], f"band {band} code {code}")
+                results[band, code] = measure(columns, WINDOW, where["vdd"], f"band {band} code {code}")
             except MeasurementError as error:
                 missing.append((band, code))
-                print(f"band {band} code {code}: {error}", file=sys.stderr)
+                print(error, file=sys.stderr)
                 continue
             item = results[band, code]
             lo.report(f"fout_b{band}_c{code}_ghz", 3 * item["f0"] / 1e9)

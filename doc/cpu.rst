@@ -33,12 +33,11 @@ the signoff report.
 Budget
 ------
 
-The benches are laid out to keep the simulated time down. tune and pushing step the codes within one
-run a band, settling 15 ns after each step, instead of starting each code
-from enable. startup and
-stress start every code from enable, because their rows are about start-up. The noise bench settles
-each band once for its perturbation windows and once more for its impulse run; snapshots cannot
-restore the OSDI devices (see the design notes).
+Every code of the top-level benches starts from enable. Stepping the code within one run was tried
+for tune and pushing, but at the low-gain codes a step left the swing still moving 15 ns later
+(band 0 at tt) or let it die (band 1 at ss_cold). The noise bench settles each band once for its
+perturbation windows, which include the trim check, and once more for its impulse run; snapshots
+cannot restore the OSDI devices (see the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +49,7 @@ restore the OSDI devices (see the design notes).
      - 2 x 36 ns
      - 40
    * - tune
-     - 2 x 81 ns
+     - 6 x 45 ns
      - 60
    * - startup
      - 6 x 41 ns
@@ -59,7 +58,7 @@ restore the OSDI devices (see the design notes).
      - 6 x 31 ns
      - 60
    * - pushing
-     - 2 x 141 ns
+     - 6 x 58 ns
      - 60
    * - noise, nominal corner
      - 2 x 213 ns of perturbation run and 2 x 89 ns of impulse run
@@ -68,6 +67,6 @@ restore the OSDI devices (see the design notes).
      - 2 x 140 ns and 2 x 89 ns
      - 120
 
-About 1,550 ns a corner and 460 ns a mismatch sample make about 6,900 ns, or roughly 9 cpu hours:
+About 1,730 ns a corner and 460 ns a mismatch sample make about 7,500 ns, or roughly 9 cpu hours:
 a whole signoff run takes over an hour on 8 cores, against the 30 minutes that CI aims at. The
 trim search of make trim is one run of about 340 ns a band and corner, outside CI.

@@ -142,8 +142,20 @@ The tune bench gave 24.30 GHz at band 0 code 31 at tt, above the 24.25 GHz the s
 for and with no room for the corners. The bank units and the band element were made 17% larger in
 area, with their switches widened to keep the on/off ratio.
 
-Random source step
-------------------
+Code steps within a run
+-----------------------
 
-trrandom with a 1 ps hold forced two time points a picosecond for the whole run. The hold is now
-10 ps, with the amplitude scaled to keep the same density.
+To save simulated time, tune and pushing first stepped the codes within one run a band. At the
+low-gain codes the step disturbed the swing: at tt band 0's swing was still moving by 12% a window
+15 ns after the step, and at ss_cold band 1 died after the step to code 16, although it starts from
+enable at that code. Each code now starts from enable.
+
+Random source steps
+-------------------
+
+trrandom with a 1 ps hold forced two time points a picosecond for the whole run, so the hold went to
+10 ps with the amplitude scaled to keep the density. At ff_hot, band 0 then stopped twice at about
+38.5 ns with "timestep too small" in a buffer npn13G2, long after start-up; the same deck with the
+noise as a seeded PWL that stops 3 ns after enable ran to its end. Every run from enable now carries
+that seeded PWL, 5 uA rms in 10 ps steps from the same density, which ends once the core has grown
+out of it.

@@ -52,7 +52,7 @@ def test_steps_hold_each_level_until_the_next():
 
 def test_pwl_refuses_times_that_do_not_increase():
     with pytest.raises(lo.BenchError, match="do not increase"):
-        noise.pwl([(0.0, 0.0), (1e-9, 1.0), (1e-9, 0.0)])
+        lo.pwl([(0.0, 0.0), (1e-9, 1.0), (1e-9, 0.0)])
 
 
 def test_gate_sources_patch_only_the_pair_devices(tmp_path):
@@ -73,9 +73,9 @@ def test_gate_sources_fail_without_a_pair(tmp_path):
 
 
 def test_seed_noise_stops_and_repeats_with_its_seed():
-    first = noise.seed_noise(5e-6, seed=3)
-    again = noise.seed_noise(5e-6, seed=3)
-    other = noise.seed_noise(5e-6, seed=4)
+    first = lo.seed_noise(5e-6, seed=3)
+    again = lo.seed_noise(5e-6, seed=3)
+    other = lo.seed_noise(5e-6, seed=4)
     assert first == again and first != other
     assert first[-1][1] == 0.0
     values = np.array([value for _, value in first[1:-1:2]])

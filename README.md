@@ -34,12 +34,26 @@ lumped models in `coils/`, because the kit has no inductor model.
 
 ## Results
 
-Schematic figures (no layout is drawn yet), each from the run named beside it at the tt corner (1.2
-V, 27 C). The whole list of rows, with what is met and what is pending, is printed by `make test`.
+Schematic figures; no layout is drawn yet. They come from the signoff run that `make test` starts
+(each bench at tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V, 85 C), and the full
+list of rows, met or pending, is printed at its end. Block-bench figures are in `doc/blocks.rst`.
 
-| figure | value | specification | run |
-|---|---|---|---|
-| output power, band centre codes | see below | at least -12 dBm | `signoff sim signoff/lo.toml function --corner tt` |
+| figure | tt | ss_cold | ff_hot | specification |
+|---|---|---|---|---|
+| output power at band centres (function) | -4.8 dBm | band 0 does not start | -2.4 dBm | at least -12 dBm |
+| output frequency at band centres | 23.9, 26.7 GHz | -, 26.5 GHz | 24.4, 26.9 GHz | |
+| flicker corner, worse band (noise) | 651 kHz | band 0 does not start | 869 kHz | at most 1 MHz (200 kHz stretch) |
+| flicker corner, five mismatch samples at tt | 624 to 641 kHz | | | at most 1 MHz |
+| phase noise at 1 MHz, worse band (noise) | -106.3 dBc/Hz | band 0 does not start | -107.7 dBc/Hz | at most -93 dBc/Hz |
+| enable to 90% (startup), band 1 codes | 8.6 to 12.7 ns | | | at most 20 ns |
+| small-signal loop gain, band 0 code 31 (loop_gain) | 1.09 | 0.78 | 1.32 | plan: at least 1.5 |
+| buffer mu, smallest (stability) | 1.16 | 1.17 | 1.15 | at least 1 |
+
+Phase-noise figures are estimates: ngspice has no periodic noise analysis and its devices are
+silent in transient, so device densities from .noise are combined with sensitivities from
+transient runs (`pnoise/`, `benches/noise.py`). Band 0 does not start at ss_cold, power at tt is
+about 30 mW, and the pushing, tuning-range and start-up rows are not met; `signoff/pending` gives
+each reason.
 
 ## Use
 
