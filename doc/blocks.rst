@@ -76,8 +76,8 @@ Core common mode (core_ac)
 --------------------------
 
 The closed core with the buffer at code 16, small-signal at the operating point. f_cm is the peak
-of the drain common-mode impedance, f0 that of the differential one; the supply share is the part of
-a common-mode current at 2 f0 that returns through the feed coil and header.
+of the drain common-mode impedance and f0 that of the differential one. The supply share is the part
+of a common-mode current at 2 f0 that returns through the feed coil and header.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ a common-mode current at 2 f0 that returns through the feed coil and header.
      - 0.08 to 0.15
      - 0.06 to 0.10
 
-The plan asks for at most 5% through the supply; the 1 nH feed coil gives 6 to 15%.
+The plan asks for at most 5% through the supply, and the 1 nH feed coil gives 6 to 15%.
 
 Loop gain (loop_gain)
 ---------------------

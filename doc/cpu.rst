@@ -36,8 +36,8 @@ Budget
 Every code of the top-level benches starts from enable. Stepping the code within one run was tried
 for tune and pushing, but at the low-gain codes a step left the swing still moving 15 ns later
 (band 0 at tt) or let it die (band 1 at ss_cold). The noise bench settles each band once for its
-perturbation windows, which include the trim check, and once more for its impulse run; snapshots
-cannot restore the OSDI devices (see the design notes).
+perturbation windows, which include the trim check, and once more for its impulse run, because
+snapshots cannot restore the OSDI devices (see the design notes).
 
 .. list-table::
    :header-rows: 1

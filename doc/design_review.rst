@@ -30,27 +30,27 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
    * - R3
      - A 40 to 60 um pair gives a loop gain of 1.0 to 1.4 at band 0 code 31 at ss_cold.
      - high
-     - Pair of 160 um in 2-finger instances at about 1.05 V of gate bias; the transformer scaled to
-       200 pH and 0.8 nH to keep the band top with that gate load. The loop gain at band 0 code 31 is
-       1.03 at tt, below the plan's 1.5, and is pending.
+     - Pair of 160 um in sixteen 2-finger instances a side at about 1.0 V of gate bias, and the
+       transformer scaled to 200 pH and 0.8 nH to keep the band top with that gate load. The loop
+       gain at band 0 code 31 is 1.09 at tt and 0.78 at ss_cold, below the plan's 1.5 (pending).
      - loop_gain bench (four codes, every corner); startup bench
    * - R4
      - An hv switch reaches a Q(r - 1) of about 14 at 9.5 GHz, not the 30 that Q 20 at a ratio of 2.5
        needs.
      - high
-     - The switch was chosen on the one-unit bench: 12 um at 0.45 um, Q(r - 1) of 10.4 at ss_cold and
-       13.5 at tt. Budgets use that figure.
+     - The switch was chosen on the one-unit bench: 14 um at 0.45 um, Q(r - 1) of 11.0 at ss_cold and
+       13.8 at tt. Budgets use that figure.
      - bank_unit bench, every corner
    * - R5
      - Off-state switch nodes pulled to vdd put 14 to 32 fF/V on the supply.
      - high
      - Off-state nodes are fed from vref through per-bit inverters. The on-state switches still follow
-       the supply through their gates (see the design notes); pending.
+       the supply through their gates (see the design notes), which is pending.
      - bank_code bench (dC/dV per code); pushing bench
    * - R6
      - Equal band step and code span leave no overlap once each band's trim code is applied.
      - high
-     - Code span 83 fF against a band step of 68 fF at tt, band edges taken with each band's own
+     - Code span 98 fF against a band step of 80 fF at tt, band edges taken with each band's own
        trim code.
      - tune bench overlap_pct; the model bench (pending)
    * - R7
@@ -79,7 +79,7 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - The filter capacitor grounds the secondary centre tap at RF, and the secondary's own
        common-mode tank splits the drain common-mode resonance into peaks at 1.9 and 2.4 f0.
      - high
-     - 1 kohm rppd between the filter and the centre tap; an ideal-capacitor run showed peaks at 17.3
+     - 1 kohm rppd between the filter and the centre tap. An ideal-capacitor run showed peaks at 17.3
        and 22.3 GHz without it and a single peak at 19.5 GHz with it.
      - core_ac bench (f_cm/f0)
    * - C2
@@ -96,5 +96,5 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
    * - C4
      - Cell-by-cell extraction leaves out the wiring between the core's blocks.
      - high
-     - The core is to be drawn as one cell with its wiring; not built yet.
+     - The core is to be drawn as one cell with its wiring. Not built yet.
      - pending (layout)

@@ -11,10 +11,10 @@ The planned pair (about 100 um of sg13_hv_nmos at 0.45 um) could not start the c
 bench, with the pair at 160 um and the gate bias at 0.92 V, gave 0.74 at band 0 code 31 and 0.95 at
 band 1 code 0. The hv device at minimum length reaches only about 0.09 mS/um at the gate bias that
 1.08 V of supply allows, and its transconductance lags by about 30 degrees at 10 GHz. With a lossless
-bank and trim the same bench gave 0.96 at band 0 code 31, so no switch design alone can reach the
-plan's 1.5. The gate bias was raised to about 1.05 V at tt (replica at 1/213 of the pair). The loop-gain bench at
-tt now gives 1.03 at band 0 code 31, 1.08 and 1.25 at the band centres and 1.37 at band 1 code 0, so
-every code starts, but slowly, and the plan's 1.5 is not reached. This is listed as pending.
+bank and trim the same bench gave 0.96 at band 0 code 31, so no switch design alone could reach the
+plan's 1.5. Splitting the pair into short instances (next note) and raising the gate bias to about
+1.0 V at tt brought band 0 code 31 to 1.25. The common-mode capacitance added later (below) took it
+back to 1.09 at tt and 0.78 at ss_cold, so band 0 does not start at ss_cold. This is pending.
 
 Transformer scaled to 200 pH and 0.8 nH
 ---------------------------------------
@@ -29,10 +29,12 @@ and is entered in the design review.
 Gate resistance of multi-finger hv devices
 ------------------------------------------
 
-One 160 um instance with 16 fingers reported a gate resistance of 37 ohm, because the model's
-per-device contact term does not fall with the finger count. Its transconductance lagged by 45
-degrees at 8.3 GHz. The pair is written as eight 2-finger instances a side, which is how the
-layout's fingers will extract.
+One 160 um instance with 16 fingers reported a gate resistance of 37 ohm, because the model's 35 ohm
+contact term is per instance and does not fall with the finger count. Its transconductance lagged by
+45 degrees at 8.3 GHz. At band 0 code 16 the loop-gain bench gave 1.08 with eight 2-finger instances
+a side, 1.22 with eight 4-finger instances and 1.34 with sixteen 2-finger instances of 10 um, which
+is how the pair is written. A drawn pair extracted as one device would bring the 35 ohm back, so the
+layout must keep the instances apart or the extraction must be checked for it.
 
 Supply header too slow
 ----------------------
@@ -70,7 +72,7 @@ Bank and trim follow the supply through their on switches
 The off-state nodes are biased from vref and do not move with the supply, but an on switch's gate
 sits at vdd, so its resistance, and the effective capacitance of the unit, follows the supply. The
 bank_code bench gives 15 fF/V at tt and 47 fF/V at ss_cold for the bank, and about 19 fF/V a drain for
-the trim at tt. This is not fixed; the pushing bench records it.
+the trim at tt. This is not fixed, and the pushing bench records it.
 
 Buffer input divider
 --------------------
@@ -86,14 +88,14 @@ Buffer stability and output at ss_cold
 The first buffer had mu of -1.06 near 20 GHz, from under-neutralised base-collector capacitance and an
 almost lossless input. The neutralisation capacitors were set at the minimum of S12 and the base bias
 resistor was cut to 293 ohm. The ss_cold output was first 8 dB below tt, because the tail current
-falls with the supply; a larger tank3 coil and wider tails recovered it. npn tails could not be used,
+falls with the supply. A larger tank3 coil and wider tails recovered it. npn tails could not be used,
 because the emitters sit only 0.19 V above vss at ss_cold.
 
 HBT self-heating stalled the transient
 --------------------------------------
 
 At band 1 the transient stopped at 23 ns with "timestep too small" in a stage 1 npn13G2. The
-self-heating node is switched off on the buffer's devices (selft=0); its time constant is far beyond
+self-heating node is switched off on the buffer's devices (selft=0), because its time constant is far beyond
 any run here.
 
 Snapshots do not restore the devices
@@ -114,7 +116,7 @@ Start-up from rounding error
 ----------------------------
 
 With the seeded tank-noise current switched off, band 0 code 16 at tt had an output envelope of only
-0.04 mV after 40 ns; with it, the output reached 90% of its settled 0.18 V in 17 ns. Every run that
+0.04 mV after 40 ns. With it, the output reached 90% of its settled 0.18 V in 17 ns. Every run that
 starts from enable therefore carries the noise current.
 
 Common-mode resonance above 2.2 f0
@@ -129,7 +131,7 @@ Trim search finds no sign change
 --------------------------------
 
 The common-gate sensitivity of the core does not change sign across the trim range at tt or
-ff_hot. In band 0 it falls in magnitude from -204 to -104 MHz/V from trim 0 to 7; in band 1 it stays
+ff_hot. In band 0 it falls in magnitude from -204 to -104 MHz/V from trim 0 to 7, and in band 1 it stays
 between -788 and -839 MHz/V. The gate capacitance of the pair moves with its gate bias, and that
 part of the sensitivity does not depend on the common-mode tank. The search therefore names the
 nearer end, and cal/cm_trim.csv holds that end marked as unbracketed. At those codes the core_ac
@@ -155,7 +157,8 @@ Random source steps
 
 trrandom with a 1 ps hold forced two time points a picosecond for the whole run, so the hold went to
 10 ps with the amplitude scaled to keep the density. At ff_hot, band 0 then stopped twice at about
-38.5 ns with "timestep too small" in a buffer npn13G2, long after start-up; the same deck with the
-noise as a seeded PWL that stops 3 ns after enable ran to its end. Every run from enable now carries
+38.5 ns with "timestep too small" in a buffer npn13G2, long after start-up. The same deck with the
+noise as a seeded PWL that stops 3 ns after enable ran to its end, and so did two stress runs at 1.32 V
+and -20 C that had stopped the same way at 10 and 27 ns. Every run from enable now carries
 that seeded PWL, 5 uA rms in 10 ps steps from the same density, which ends once the core has grown
 out of it.
