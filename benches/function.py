@@ -5,39 +5,39 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np
-
 from benches import lo
 from pnoise import MeasurementError, frequency, worst_min
 from pnoise.waveform import dbm, harmonic
 
-# below this differential drain swing the core is taken as not running
-RUNNING_V = 0.01
-TAIL = 5e-9
+STOP = "36n"
+# the drains must be running and steady over the last 7 ns, or no figure is printed
+TAIL = 7e-9
+HARMONIC_PERIODS = 40
 
 
 def output_power(time, drains, out, band):
-    """Third harmonic at rf_out, or the whole output power over the last 5 ns if the core is not running."""
-    try:
-        f0 = frequency(time, drains, label=f"band {band} drains")
-        if harmonic(time, drains, f0, 1, 40, label="drains") > RUNNING_V:
-            lo.report(f"fout_b{band}_ghz", 3 * f0 / 1e9)
-            return dbm(harmonic(time, out, f0, 3, 40, label="rf_out"))
-    except MeasurementError as error:
-        print(f"band {band}: {error}", file=sys.stderr)
-    print(f"band {band}: core not running, whole output power printed", file=sys.stderr)
-    tail = time > time[-1] - TAIL
-    return dbm(np.sqrt(2 * np.mean(out[tail] ** 2)) or 1e-9)
+    """Third harmonic at rf_out (dBm) of a core that is running and steady at the end of the run."""
+    lo.steady_tail(time, drains, TAIL, f"band {band}")
+    f0 = frequency(time, drains, label=f"band {band} drains")
+    lo.report(f"fout_b{band}_ghz", 3 * f0 / 1e9)
+    return dbm(harmonic(time, out, f0, 3, HARMONIC_PERIODS, label="rf_out"))
 
 
 def main():
     where = lo.corner()
-    powers = {}
+    powers, missing = {}, []
     for band in (0, 1):
         trim = lo.trim_code(where["name"], band)
-        columns = lo.macro_run(f"function_b{band}", band, lo.CENTRE_CODE, trim, stop="36n")
-        powers[band] = output_power(columns["time"], columns[lo.DRAIN], columns["v(rf_out)"], band)
+        columns = lo.macro_run(f"function_b{band}", band, lo.CENTRE_CODE, trim, stop=STOP)
+        try:
+            powers[band] = output_power(columns["time"], columns[lo.DRAIN], columns["v(rf_out)"], band)
+        except MeasurementError as error:
+            missing.append(band)
+            print(error, file=sys.stderr)
+            continue
         lo.report(f"pout_b{band}_dbm", powers[band])
+    if missing:
+        raise MeasurementError(f"band {missing} not running and steady, so pout_dbm is not printed")
     lo.report("pout_dbm", worst_min(powers, "pout_dbm")[1])
 
 

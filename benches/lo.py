@@ -114,8 +114,8 @@ def level_at(steps, time):
     return [value for start, value in steps if start <= time][-1]
 
 
-def pin_sources(band, code, trim, edge=50e-12):
-    """Deck lines that drive every pin through 1 kohm.
+def pin_sources(band, code, trim, edge=50e-12, high="vdd"):
+    """Deck lines that drive every pin through 1 kohm, a high pin at the supply expression high.
 
     code and trim are each a value, or a list of (time, value) whose later entries step those pins
     with 50 ps edges, for benches that settle at several codes in one run.
@@ -123,16 +123,17 @@ def pin_sources(band, code, trim, edge=50e-12):
     codes, trims = schedule(code), schedule(trim)
     times = sorted({time for time, _ in codes + trims})
     states = [pin_levels(band, level_at(codes, time), level_at(trims, time)) for time in times]
+    supply = high if high.isidentifier() else f"({high})"
     lines = []
     for pin, level in states[0].items():
         if all(state[pin] == level for state in states):
-            value = "{vdd}" if level else "0"
+            value = f"{{{high}}}" if level else "0"
         else:
-            points, now = ["0", f"{{{level}*vdd}}"], level
+            points, now = ["0", f"{{{level}*{supply}}}"], level
             for time, state in zip(times[1:], states[1:]):
                 if state[pin] != now:
-                    points += [f"{time:.4e}", f"{{{now}*vdd}}", f"{time + edge:.4e}",
-                               f"{{{state[pin]}*vdd}}"]
+                    points += [f"{time:.4e}", f"{{{now}*{supply}}}", f"{time + edge:.4e}",
+                               f"{{{state[pin]}*{supply}}}"]
                     now = state[pin]
             value = f"pwl({' '.join(points)})"
         lines.append(f"v{pin} {pin}_drv 0 {value}")
@@ -171,6 +172,13 @@ def run(deck, log=None):
 # a window is an oscillation only with this differential drain swing, steady to within 5%
 RUNNING_V = 0.05
 STEADY = 0.05
+
+
+def steady_tail(time, drains, span, label):
+    """The drains' half swing over the last span (s) of a run, which must be running and steady."""
+    time, drains = np.asarray(time), np.asarray(drains)
+    tail = time > time[-1] - span
+    return steady_swing(time[tail], drains[tail], label)
 
 
 def steady_swing(time, drains, label):
@@ -245,9 +253,12 @@ DRAIN = "v(xtop.dp,xtop.dn)"
 SAVES = "v(xtop.dp) v(xtop.dn) v(rf_out) i(vdd)"
 
 
-def macro_run(name, band, code, trim, stop, max_step="1p", supply="{vdd}",
+def macro_run(name, band, code, trim, stop, max_step="1p", supply="vdd",
               vectors=(DRAIN, "v(rf_out)", "i(vdd)"), saves=SAVES, noise=True):
-    """Render and run the whole macro from enable; returns the wrdata table's columns."""
+    """Render and run the whole macro from enable; returns the wrdata table's columns.
+
+    supply is the expression of the supply voltage, which en and every high pin follow.
+    """
     from pnoise import read_table
 
     where = corner()
@@ -256,7 +267,7 @@ def macro_run(name, band, code, trim, stop, max_step="1p", supply="{vdd}",
     deck = render(TEMPLATE, where["dir"] / f"{name}.sp", {
         "band": band, "code": first, "trim": trim,
         "header": where["header"], "netlist": where["netlist"], "root": ROOT,
-        "supply": supply, "pins": pin_sources(band, code, trim),
+        "supply": f"{{{supply}}}", "pins": pin_sources(band, code, trim, high=supply),
         "noise": pwl(seed_noise() if noise else [(0.0, 0.0), (1e-9, 0.0)]),
         "stop": stop, "max_step": max_step, "saves": saves,
         "table": table, "vectors": " ".join(vectors),

@@ -10,7 +10,7 @@ lo macro from enable, band @band@ code @code@ trim @trim@
 
 * supply, enable at 1 ns and static pins, each through 1 kohm
 vdd vdd 0 @supply@
-ven en_drv 0 pwl(0 0 1n 0 1.05n {vdd})
+ven en_drv 0 pwl(0 0 1n 0 1.05n @supply@)
 ren en_drv en 1k
 @pins@
 

@@ -1,9 +1,8 @@
 """Output frequency against supply at the lowest, centre and highest codes of both bands.
 
-Each code is one run from enable. The frequency is fitted in two windows at vdd, the supply steps
-up by 20 mV, and it is fitted again. The core's frequency still drifts by about 3e-5 a window as
-its amplitude settles, so the frequency at vdd is extrapolated from the two windows to the centre
-of the third.
+Each code is run twice from enable, once at vdd and once at vdd + 20 mV, each from its own
+operating point, so the gate bias, vref and the pins (driven from the supply, as the logic that
+sets them shares it) are settled at each supply. The frequencies are fitted in the same window.
 """
 
 import sys
@@ -11,23 +10,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np
+
 from benches import lo
 from pnoise import MeasurementError, frequency, worst_max
 
 STEP_V = 0.02
-EDGE = 50e-12
-# windows of 7 ns from 31 ns; the supply steps at 45 ns and the feed coil and the amplitude get
-# 6 ns before the third window
-WINDOWS = ((31e-9, 38e-9), (38e-9, 45e-9), (51e-9, 58e-9))
-STEP_AT = 45e-9
-STOP = "58n"
-SUPPLY = f"pwl(0 {{vdd}} {STEP_AT:.4e} {{vdd}} {STEP_AT + EDGE:.4e} {{vdd + {STEP_V}}})"
+SUPPLIES = ("vdd", f"vdd + {STEP_V}")
+STOP = "40n"
+WINDOW = (33e-9, 40e-9)
+GATE_BIAS = "v(xtop.xcore.sct)"
 
 
-def fitted(time, drains, window, label):
-    inside = (time > window[0]) & (time < window[1])
-    lo.steady_swing(time[inside], drains[inside], label)
-    return frequency(time[inside], drains[inside], label=label)
+def settled(columns, label):
+    """Frequency (Hz) and gate bias (V) in the window, where the drains must be steady."""
+    time = columns["time"]
+    inside = (time > WINDOW[0]) & (time < WINDOW[1])
+    drains = columns[lo.DRAIN][inside]
+    lo.steady_swing(time[inside], drains, label)
+    return frequency(time[inside], drains, label=label), float(np.mean(columns[GATE_BIAS][inside]))
 
 
 def main():
@@ -37,19 +38,20 @@ def main():
         trim = lo.trim_code(where["name"], band)
         for code in lo.EDGE_CODES:
             label = f"band {band} code {code}"
-            columns = lo.macro_run(f"pushing_b{band}_c{code}", band, code, trim, stop=STOP,
-                                   supply=SUPPLY, vectors=(lo.DRAIN,))
-            time, drains = columns["time"], columns[lo.DRAIN]
             try:
-                f1, f2, f3 = (fitted(time, drains, window, label) for window in WINDOWS)
+                (f_low, bias_low), (f_high, bias_high) = (
+                    settled(lo.macro_run(f"pushing_b{band}_c{code}_{step}", band, code, trim,
+                                         stop=STOP, supply=supply, vectors=(lo.DRAIN, GATE_BIAS),
+                                         saves=f"{lo.SAVES} {GATE_BIAS}"), f"{label} at {supply}")
+                    for step, supply in enumerate(SUPPLIES))
             except MeasurementError as error:
                 missing.append((band, code))
                 print(error, file=sys.stderr)
                 continue
-            centres = [sum(window) / 2 for window in WINDOWS]
-            at_vdd = f2 + (f2 - f1) * (centres[2] - centres[1]) / (centres[1] - centres[0])
-            pushing[band, code] = abs(3 * (f3 - at_vdd) / STEP_V) / 1e6
+            pushing[band, code] = abs(3 * (f_high - f_low) / STEP_V) / 1e6
             lo.report(f"pushing_b{band}_c{code}_mhz_per_v", pushing[band, code])
+            lo.report(f"sct_b{band}_c{code}_v", bias_low)
+            lo.report(f"dsct_dvdd_b{band}_c{code}", (bias_high - bias_low) / STEP_V)
     lo.report_worst("mhz_per_v", pushing, missing, worst_max)
 
 

@@ -11,6 +11,18 @@ from pnoise.waveform import envelope, settle_time
 
 ENABLE = 1.025e-9
 WINDOW = 0.12e-9
+STOP = "41n"
+# a dead or still-growing core gives a small envelope that settles early, so the drains must be
+# running and steady over the last 5 ns before an envelope time counts
+TAIL = 5e-9
+
+
+def start_time(time, drains, out, label):
+    """Enable to 90% of the settled rf_out envelope (s), for a core running and steady at the end."""
+    lo.steady_tail(time, drains, TAIL, label)
+    ends, swings = envelope(time, out, WINDOW, "rf_out")
+    elapsed, _ = settle_time(ends, swings, ENABLE, label=label)
+    return elapsed
 
 
 def main():
@@ -19,11 +31,11 @@ def main():
     for band in (0, 1):
         trim = lo.trim_code(where["name"], band)
         for code in lo.EDGE_CODES:
-            columns = lo.macro_run(f"startup_b{band}_c{code}", band, code, trim, stop="41n",
-                                   vectors=("v(rf_out)",))
+            columns = lo.macro_run(f"startup_b{band}_c{code}", band, code, trim, stop=STOP,
+                                   vectors=(lo.DRAIN, "v(rf_out)"))
             try:
-                ends, swings = envelope(columns["time"], columns["v(rf_out)"], WINDOW, "rf_out")
-                elapsed, _ = settle_time(ends, swings, ENABLE, label=f"band {band} code {code}")
+                elapsed = start_time(columns["time"], columns[lo.DRAIN], columns["v(rf_out)"],
+                                     f"band {band} code {code}")
             except MeasurementError as error:
                 missing.append((band, code))
                 print(error, file=sys.stderr)
