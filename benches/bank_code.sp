@@ -56,6 +56,10 @@ set omega = 5.654867e10
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let bank_level = v(xbank.bias0)
+let trim_level = v(xtrim.bias2)
+set bank_level = "$&bank_level"
+set trim_level = "$&trim_level"
 
 setplot new
 set store = $curplot
@@ -140,6 +144,36 @@ let vref_on = v(vref)
 set vref_on = "$&vref_on"
 destroy $curplot
 
+* off-state capacitance against vref, every switch off in band 1
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vcode4 dc = 0
+alter vband dc = $supply
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+op
+let vref_off = v(vref)
+set vref_off = "$&vref_off"
+destroy $curplot
+set bank_off_high = 0
+set trim_off_high = 0
+foreach level 0.9 0.92
+  alter vref_source dc = $level
+  ac lin 1 9e9 9e9
+  let y = -i(vgp) / (v(gp) - v(gn))
+  let bank_off = imag(y) / $omega * 1e15
+  let y = -i(vdp) / v(dp)
+  let trim_off = imag(y) / $omega * 1e15
+  set bank_off_low = "$bank_off_high"
+  set trim_off_low = "$trim_off_high"
+  set bank_off_high = "$&bank_off"
+  set trim_off_high = "$&trim_off"
+  destroy $curplot
+end
+
 setplot $store
 let band0 = bank_c[0,31]
 let band1 = bank_c[32,63]
@@ -178,7 +212,14 @@ echo "trim_lsb_max_ff = $&trim_lsb_max_ff"
 echo "trim_span_ff = $&trim_span_ff"
 echo "trim_cmin_ff = $&trim_cmin_ff"
 echo "trim_dcdv_ff_per_v = $&trim_dcdv_ff_per_v"
+let bank_dcdvref = ($bank_off_high - $bank_off_low) / 0.02
+let trim_dcdvref = ($trim_off_high - $trim_off_low) / 0.02
+echo "bank_dcdvref_ff_per_v = $&bank_dcdvref"
+echo "trim_dcdvref_ff_per_v = $&trim_dcdvref"
 echo "vref_v = $vref_on"
+echo "vref_off_v = $vref_off"
+echo "bank_node_v = $bank_level"
+echo "trim_node_v = $trim_level"
 .endc
 
 .end

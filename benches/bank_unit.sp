@@ -22,26 +22,46 @@ vcode code_source 0 {vdd}
 rcode code_source code 1k
 
 * node bias, as each bit has it
-xbank_biasp bank_bias code vref vdd sg13_lv_pmos w=0.3u l=0.13u
+xshift vref vnode vdd vss bank_shift
+xbank_biasp bank_bias code vnode vdd sg13_lv_pmos w=0.3u l=0.13u
 xbank_biasn bank_bias code vss vss sg13_lv_nmos w=0.3u l=0.13u
-xtrim_biasp trim_bias code vref vdd sg13_lv_pmos w=0.3u l=0.13u
+xtrim_shift vref trim_vnode vdd vss trim_shift
+xtrim_biasp trim_bias code trim_vnode vdd sg13_lv_pmos w=0.3u l=0.13u
 xtrim_biasn trim_bias code vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bank unit on the secondary, driven differentially through 50 ohm
-vgp gp_source 0 dc 0.85 ac 0.5 sin(0.85 1.5 9e9)
-vgn gn_source 0 dc 0.85 ac 0.5 180 sin(0.85 -1.5 9e9)
+* the transient swing is 1 v a side, twice the largest drain amplitude
+vgp gp_source 0 dc 0.97 ac 0.5 sin(0.97 1.0 9e9)
+vgn gn_source 0 dc 0.97 ac 0.5 180 sin(0.97 -1.0 9e9)
 rgp gp_source gp 50
 rgn gn_source gn 50
-* a unit's gate feed, as the bank has one for each bit
-xgate code bank_gate vss rppd w=0.5u l=20u b=0
+* a unit's gate feed and divider, as the bank has one for each bit
+xdivide code bank_tap vss rppd w=0.5u l=20u b=0
+xhold bank_tap vss vss rppd w=0.5u l=640u b=0
+xgate bank_tap bank_gate vss rppd w=0.5u l=40u b=0
 xbank gp gn bank_gate bank_bias vss bank_unit
 
-* trim unit on a drain, driven through 50 ohm
-vdp dp_source 0 dc {vdd} ac 1 sin({vdd} 0.9 9e9)
+* trim unit on a drain, driven through 50 ohm at the largest drain amplitude
+vdp dp_source 0 dc {vdd} ac 1 sin({vdd} 0.5 9e9)
 rdp dp_source dp 50
-* a trim unit with the gate feed its bit has
-xtrim_gate code trim_gate vss rppd w=0.5u l=40u b=0
+* a trim unit with the gate feed and divider its bit has
+xtrim_divide code trim_tap vss rppd w=0.5u l=20u b=0
+xtrim_hold trim_tap vss vss rppd w=0.5u l=640u b=0
+xtrim_gate trim_tap trim_gate vss rppd w=0.5u l=40u b=0
 xtrim dp trim_gate trim_bias vss trim_unit
+
+* band element and largest trim element, for the stress runs only
+* 10 ohm sources, so the large elements still see the full swing
+vbp bp_source 0 dc 0.97 sin(0.97 1.0 9e9)
+vbn bn_source 0 dc 0.97 sin(0.97 -1.0 9e9)
+rbp bp_source bp 10
+rbn bn_source bn 10
+xband_gate bank_tap band_gate vss rppd w=0.5u l=40u b=0
+xband bp bn band_gate bank_bias vss bank_band
+vqp qp_source 0 dc {vdd} sin({vdd} 0.5 9e9)
+rqp qp_source qp 10
+xquad_gate trim_tap quad_gate vss rppd w=0.5u l=40u b=0
+xquad qp quad_gate trim_bias vss trim_quad
 
 .control
 set omega = 5.969026e10
@@ -84,17 +104,51 @@ echo "trim_q_off = $&trim_q_off"
 echo "trim_ratio = $&trim_ratio"
 echo "trim_qr = $&trim_qr"
 
-* full swing on the off units with the reference at its lowest
-alter vref_source dc = 0.8
-tran 2p 3n 1n
-let bank_low = (v(xbank.np) + v(xbank.nn) - abs(v(xbank.np) - v(xbank.nn))) / 2
-let bank_vgs = v(bank_gate) - bank_low
-meas tran bank_off_node_min_v min bank_low from=2n to=3n
-meas tran bank_off_vgs_max_v max bank_vgs from=2n to=3n
-meas tran trim_off_node_min_v min v(xtrim.node) from=2n to=3n
-let trim_low = (v(xtrim.node) - abs(v(xtrim.node))) / 2
-let trim_vgs = v(trim_gate) - trim_low
-meas tran trim_off_vgs_max_v max trim_vgs from=2n to=3n
+* switch stress at full swing: off with vref high and low, then on
+define pairmax(first, second, third) (abs(first - second) + abs(second - third) + abs(third - first)) / 2
+define larger(first, second) (first + second + abs(first - second)) / 2
+define smaller(first, second) (first + second - abs(first - second)) / 2
+op
+let supply = v(vdd)
+set supply = "$&supply"
+setplot new
+set store = $curplot
+let bank_vmax = 0
+let trim_vmax = 0
+let node_min = 10
+foreach run 1 2 3
+  if $run = 1
+    alter vcode dc = 0
+    alter vref_source dc = 0.9
+  end
+  if $run = 2
+    alter vref_source dc = 0.75
+  end
+  if $run = 3
+    alter vcode dc = $supply
+    alter vref_source dc = 0.9
+  end
+  tran 2p 6n 4n
+  let bank_stress = larger(pairmax(v(xbank.np), v(xbank.nn), v(bank_gate)), larger(pairmax(v(xbank.np), v(bank_gate), 0), pairmax(v(xbank.nn), v(bank_gate), 0)))
+  let band_stress = larger(pairmax(v(xband.np), v(xband.nn), v(band_gate)), larger(pairmax(v(xband.np), v(band_gate), 0), pairmax(v(xband.nn), v(band_gate), 0)))
+  let bank_stress = larger(bank_stress, band_stress)
+  let trim_stress = larger(pairmax(v(xtrim.node), v(trim_gate), 0), pairmax(v(xquad.node), v(quad_gate), 0))
+  let lowest = smaller(smaller(v(xbank.np), v(xbank.nn)), smaller(v(xband.np), v(xband.nn)))
+  let lowest = smaller(lowest, smaller(v(xtrim.node), v(xquad.node)))
+  meas tran bank_run_max max bank_stress from=5n to=6n
+  meas tran trim_run_max max trim_stress from=5n to=6n
+  meas tran node_run_min min lowest from=5n to=6n
+  let {$store}.bank_vmax = larger({$store}.bank_vmax, bank_run_max)
+  let {$store}.trim_vmax = larger({$store}.trim_vmax, trim_run_max)
+  let {$store}.node_min = smaller({$store}.node_min, node_run_min)
+  destroy $curplot
+end
+setplot $store
+let switch_vmax = larger(bank_vmax, trim_vmax)
+echo "bank_switch_vmax_v = $&bank_vmax"
+echo "trim_switch_vmax_v = $&trim_vmax"
+echo "switch_vmax_v = $&switch_vmax"
+echo "switch_node_min_v = $&node_min"
 .endc
 
 .end

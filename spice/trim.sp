@@ -1,42 +1,60 @@
 .subckt trim_unit drain gate bias vss
-xplate drain node cap_cmim w=5.35u l=5.35u
-* 86u: wider switches raise q only slowly and add off-state capacitance to the common-mode budget
-xswitch node gate vss vss sg13_hv_nmos w=86u l=0.45u ng=43
+xplate drain node cap_cmim w=5.2u l=5.2u
+* 48u holds the off-state capacitance of the hv design, so the common-mode tank stays in place
+xswitch node gate vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xbias node bias vss rppd w=0.5u l=45u b=0
 .ends
 
 .subckt trim_double drain gate bias vss
 * two unit areas in one element
-xplate drain node cap_cmim w=7.57u l=7.57u
-xswitch node gate vss vss sg13_hv_nmos w=172u l=0.45u ng=86
+xplate drain node cap_cmim w=7.36u l=7.36u
+xswitch node gate vss vss sg13_lv_nmos w=96u l=0.13u ng=48
 xbias node bias vss rppd w=0.5u l=22u b=0
 .ends
 
 .subckt trim_quad drain gate bias vss
 * four unit areas in one element
-xplate drain node cap_cmim w=10.7u l=10.7u
-xswitch node gate vss vss sg13_hv_nmos w=344u l=0.45u ng=172
+xplate drain node cap_cmim w=10.4u l=10.4u
+xswitch node gate vss vss sg13_lv_nmos w=192u l=0.13u ng=96
 xbias node bias vss rppd w=0.5u l=11u b=0
+.ends
+
+.subckt trim_shift vref vnode vdd vss
+* the off switches leak up to about 1 ua from node to vss at ff_hot, so the nodes take their level from a follower
+* vref sees only a gate, and the pair draws about 1 ua from vdd
+xfollow vdd vref vnode vss sg13_lv_nmos w=4u l=2u
+xsink vnode vref vss vss sg13_lv_nmos w=0.3u l=20u
 .ends
 
 .subckt trim dp dn trim0 trim1 trim2 vref vdd vss
 * fixed part, about 360 fF a drain: band 1 reaches 2.1 f0 near trim 1 and band 0 near trim 6
-xfixedp dp vss cap_cmim w=15.4u l=15.4u
-xfixedn dn vss cap_cmim w=15.4u l=15.4u
+xfixedp dp vss cap_cmim w=15.6u l=15.6u
+xfixedn dn vss cap_cmim w=15.6u l=15.6u
 
-* node bias from vref, low while the bit is on
-* the n-wells sit on vdd to keep their leakage off vref
-xbias0p bias0 trim0 vref vdd sg13_lv_pmos w=0.3u l=0.13u
+* off-state node level, shifted down from vref
+xshift vref vnode vdd vss trim_shift
+
+* node bias from vnode, low while the bit is on
+* the n-wells sit on vdd to keep their leakage off vnode
+xbias0p bias0 trim0 vnode vdd sg13_lv_pmos w=0.3u l=0.13u
 xbias0n bias0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbias1p bias1 trim1 vref vdd sg13_lv_pmos w=0.3u l=0.13u
+xbias1p bias1 trim1 vnode vdd sg13_lv_pmos w=0.3u l=0.13u
 xbias1n bias1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbias2p bias2 trim2 vref vdd sg13_lv_pmos w=0.3u l=0.13u
+xbias2p bias2 trim2 vnode vdd sg13_lv_pmos w=0.3u l=0.13u
 xbias2n bias2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * gate feeds, one a bit, shared by both drains' elements
-xgate0 trim0 gate0 vss rppd w=0.5u l=10u b=0
-xgate1 trim1 gate1 vss rppd w=0.5u l=10u b=0
-xgate2 trim2 gate2 vss rppd w=0.5u l=10u b=0
+* the divider sets the on-state gate 3% under vdd, so the rf ripple on the nodes keeps vgs under 1.32 v
+* the feed keeps the divider's poly capacitance off the gate
+xdivide0 trim0 tap0 vss rppd w=0.5u l=20u b=0
+xhold0 tap0 vss vss rppd w=0.5u l=640u b=0
+xgate0 tap0 gate0 vss rppd w=0.5u l=40u b=0
+xdivide1 trim1 tap1 vss rppd w=0.5u l=20u b=0
+xhold1 tap1 vss vss rppd w=0.5u l=640u b=0
+xgate1 tap1 gate1 vss rppd w=0.5u l=40u b=0
+xdivide2 trim2 tap2 vss rppd w=0.5u l=20u b=0
+xhold2 tap2 vss vss rppd w=0.5u l=640u b=0
+xgate2 tap2 gate2 vss rppd w=0.5u l=40u b=0
 
 * weights 1:2:4, one element a bit on each drain
 xtrim0p dp gate0 bias0 vss trim_unit
