@@ -1,4 +1,4 @@
-bank and trim capacitance per code at 9 ghz, at vdd and vdd + 20 mv
+bank and trim capacitance per code at 9 ghz, at vdd and vdd + 20 mv, and against vref
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -158,19 +158,18 @@ op
 let vref_off = v(vref)
 set vref_off = "$&vref_off"
 destroy $curplot
-set bank_off_high = 0
-set trim_off_high = 0
-foreach level 0.9 0.92
+setplot $store
+let bank_off = vector(2) * 0
+let trim_off = vector(2) * 0
+foreach step 0 1
+  let level = 0.9 + 0.02 * $step
+  set level = "$&level"
   alter vref_source dc = $level
   ac lin 1 9e9 9e9
   let y = -i(vgp) / (v(gp) - v(gn))
-  let bank_off = imag(y) / $omega * 1e15
+  let {$store}.bank_off[$step] = imag(y) / $omega * 1e15
   let y = -i(vdp) / v(dp)
-  let trim_off = imag(y) / $omega * 1e15
-  set bank_off_low = "$bank_off_high"
-  set trim_off_low = "$trim_off_high"
-  set bank_off_high = "$&bank_off"
-  set trim_off_high = "$&trim_off"
+  let {$store}.trim_off[$step] = imag(y) / $omega * 1e15
   destroy $curplot
 end
 
@@ -212,8 +211,8 @@ echo "trim_lsb_max_ff = $&trim_lsb_max_ff"
 echo "trim_span_ff = $&trim_span_ff"
 echo "trim_cmin_ff = $&trim_cmin_ff"
 echo "trim_dcdv_ff_per_v = $&trim_dcdv_ff_per_v"
-let bank_dcdvref = ($bank_off_high - $bank_off_low) / 0.02
-let trim_dcdvref = ($trim_off_high - $trim_off_low) / 0.02
+let bank_dcdvref = (bank_off[1] - bank_off[0]) / 0.02
+let trim_dcdvref = (trim_off[1] - trim_off[0]) / 0.02
 echo "bank_dcdvref_ff_per_v = $&bank_dcdvref"
 echo "trim_dcdvref_ff_per_v = $&trim_dcdvref"
 echo "vref_v = $vref_on"

@@ -1,4 +1,4 @@
-bank and trim unit admittance at 9.5 ghz, on and off
+bank and trim unit admittance at 9.5 ghz, on and off, and switch stress at full swing
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

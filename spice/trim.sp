@@ -27,9 +27,9 @@ xsink vnode vref vss vss sg13_lv_nmos w=0.3u l=20u
 .ends
 
 .subckt trim dp dn trim0 trim1 trim2 vref vdd vss
-* fixed part, about 360 fF a drain: band 1 reaches 2.1 f0 near trim 1 and band 0 near trim 6
-xfixedp dp vss cap_cmim w=15.6u l=15.6u
-xfixedn dn vss cap_cmim w=15.6u l=15.6u
+* fixed part, about 350 fF a drain, for f_cm near 2.06 f0 at band 0 trim 7 and 2.15 f0 at band 1 trim 0
+xfixedp dp vss cap_cmim w=15.2u l=15.2u
+xfixedn dn vss cap_cmim w=15.2u l=15.2u
 
 * off-state node level, shifted down from vref
 xshift vref vnode vdd vss trim_shift
