@@ -21,7 +21,7 @@ xbiasn nn bias vss rppd w=0.5u l=180u b=0
 
 .subckt bank_shift vref vnode vdd vss
 * off-state node level near 0.6 v, so np and nn stay between -0.3 and 1.32 v at full swing, which vref at 0.8 to 0.9 v does not allow
-* vref sees only a gate, and the pair draws about 1 ua from vdd
+* vref sees only a gate, and the follower draws about 1 ua from vdd
 xfollow vdd vref vnode vss sg13_lv_nmos w=4u l=2u
 xsink vnode vref vss vss sg13_lv_nmos w=0.3u l=20u
 .ends

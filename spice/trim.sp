@@ -1,6 +1,6 @@
 .subckt trim_unit drain gate bias vss
 xplate drain node cap_cmim w=5.2u l=5.2u
-* 48u holds the off-state capacitance of the hv design, so the common-mode tank stays in place
+* 48u gives about 14 fF off, which the common-mode plan counts on
 xswitch node gate vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xbias node bias vss rppd w=0.5u l=45u b=0
 .ends
@@ -21,7 +21,7 @@ xbias node bias vss rppd w=0.5u l=11u b=0
 
 .subckt trim_shift vref vnode vdd vss
 * the off switches leak up to about 1 ua from node to vss at ff_hot, so the nodes take their level from a follower
-* vref sees only a gate, and the pair draws about 1 ua from vdd
+* vref sees only a gate, and the follower draws about 1 ua from vdd
 xfollow vdd vref vnode vss sg13_lv_nmos w=4u l=2u
 xsink vnode vref vss vss sg13_lv_nmos w=0.3u l=20u
 .ends
