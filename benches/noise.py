@@ -15,9 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import lo
-from pnoise import (MeasurementError, TrimError, corner, flicker_noise, frequency,
-                    isf, output_phase_noise, phase_shift, read_log, read_table, rising_crossings, sensitivity,
-                    thermal_noise, trim_search, worst_max)
+from pnoise import (MeasurementError, TrimError, baseband_noise, corner, density_on, flicker_noise,
+                    frequency, isf, output_phase_noise, phase_shift, power_sum, read_log, read_table,
+                    rising_crossings, sensitivity, thermal_noise, trim_search, worst_max)
 
 BOLTZMANN = 1.380649e-23
 STEP_V = 10e-3
@@ -39,6 +39,9 @@ MAX_STEP = "1p"
 TEMPLATE = lo.ROOT / "benches" / "noise_run.sp"
 DENSITY_TEMPLATE = lo.ROOT / "benches" / "noise_density.sp"
 TANK_TEMPLATE = lo.ROOT / "benches" / "noise_tank.sp"
+BIAS_TEMPLATE = lo.ROOT / "benches" / "noise_bias.sp"
+# offsets at which each term's share of the non-thermal line is printed
+SHARE_OFFSETS = {"100k": 1e5, "1m": 1e6}
 
 
 def gate_sources(netlist, target):
@@ -253,6 +256,19 @@ def tank_density(band, trim, temp, f0):
     return 4 * BOLTZMANN * (temp + 273.15) * conductance
 
 
+def bias_density():
+    """Noise density at the gate-bias node sct (V^2/Hz) on OFFSETS, from .noise of the bias network."""
+    where = lo.corner()
+    table = where["dir"] / "noise_bias.txt"
+    deck = lo.render(BIAS_TEMPLATE, where["dir"] / "noise_bias.sp", {
+        "header": where["header"], "netlist": where["netlist"], "table": table,
+    })
+    lo.run(deck)
+    columns = read_table(table)
+    frequencies = columns["frequency"]
+    return density_on(OFFSETS, frequencies, columns["onoise_spectrum"] ** 2, "sct noise")
+
+
 def search(band, netlist, seed):
     """The trim search of make trim: the chosen code, and whether a sign change bracketed it.
 
@@ -340,10 +356,20 @@ def band_noise(band, where, netlist, seed):
     tank = tank_density(band, trim, temp, f0)
     # a drain current to ground is half a differential current, so its density counts a quarter
     thermal = thermal_noise(sensitivity_isf, [thermal_side, opposite, tank], [0.25, 0.25, 1.0], OFFSETS)
-    flicker = flicker_noise([k1, k2], [flicker_1hz, flicker_1hz], OFFSETS, exponent)
+    pair = flicker_noise([k1, k2], [flicker_1hz, flicker_1hz], OFFSETS, exponent)
+    # the bias noise at sct reaches both gates together, so it counts through the common-gate
+    # sensitivity with its whole filtered density
+    common = common_sensitivity(f, f"band {band} common gate")
+    lo.report(f"kcg_b{band}_mhz_per_v", common / 1e6)
+    gate_bias = baseband_noise(common, bias_density(), OFFSETS)
+    nonthermal = power_sum(pair, gate_bias)
+    for name, offset in SHARE_OFFSETS.items():
+        index = np.argmin(np.abs(OFFSETS - offset))
+        for term, level in (("pair", pair), ("sct", gate_bias)):
+            lo.report(f"share_{term}_b{band}_{name}", 10 ** ((level[index] - nonthermal[index]) / 10))
     at_1mhz = np.argmin(np.abs(OFFSETS - 1e6))
-    result = (corner(OFFSETS, thermal, flicker) / 1e3,
-              output_phase_noise(thermal[at_1mhz], flicker[at_1mhz]))
+    result = (corner(OFFSETS, thermal, nonthermal) / 1e3,
+              output_phase_noise(thermal[at_1mhz], nonthermal[at_1mhz]))
     lo.report(f"f0_b{band}_ghz", f0 / 1e9)
     lo.report(f"flicker_corner_b{band}_khz", result[0])
     lo.report(f"pn_1mhz_b{band}_dbc", result[1])

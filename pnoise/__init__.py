@@ -1,6 +1,6 @@
 from .corner import corner, corner_from_coefficients
 from .errors import MeasurementError, NoCrossingError, NotResolvedError, ReadError, TrimError
-from .flicker import flicker_coefficient, flicker_noise, sensitivity
+from .flicker import baseband_noise, density_on, flicker_coefficient, flicker_noise, sensitivity
 from .frequency import fit_period, frequency, rising_crossings
 from .isf import isf, normalised_isf, phase_shift, thermal_coefficient, thermal_noise
 from .output import at_output, output_phase_noise, power_sum
@@ -15,8 +15,10 @@ __all__ = [
     "ReadError",
     "TrimError",
     "at_output",
+    "baseband_noise",
     "corner",
     "corner_from_coefficients",
+    "density_on",
     "fit_period",
     "flicker_coefficient",
     "flicker_noise",

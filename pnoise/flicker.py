@@ -65,3 +65,34 @@ def flicker_noise(sensitivities, densities, offsets, exponents=1.0):
     fm = positive_offsets(offsets)[:, None]
     power = np.sum(sensitivities**2 * densities / fm**exponents, axis=1) / (2 * fm[:, 0] ** 2)
     return shaped(10 * np.log10(power), offsets)
+
+
+def baseband_noise(sensitivity, density, offsets):
+    """Phase noise (dBc/Hz) of the fundamental from one baseband source at offsets (Hz).
+
+    density is the source's voltage density (V^2/Hz) at each offset, whatever its shape (a
+    filtered bias is neither 1/f nor white), and sensitivity its frequency sensitivity (Hz/V).
+    """
+    sensitivity = finite_number(sensitivity, "baseband sensitivity")
+    fm = positive_offsets(offsets)
+    density = finite_array(np.atleast_1d(density), "baseband density")
+    if density.shape != fm.shape:
+        raise MeasurementError(f"{density.size} densities against {fm.size} offsets")
+    if np.any(density <= 0):
+        raise MeasurementError("baseband density: a density is not above zero")
+    return shaped(10 * np.log10(sensitivity**2 * density / (2 * fm**2)), offsets)
+
+
+def density_on(offsets, frequencies, density, label="density"):
+    """A tabulated density (V^2/Hz) interpolated onto offsets, log against log."""
+    fm = positive_offsets(offsets)
+    frequencies = positive_offsets(frequencies)
+    density = finite_array(density, label)
+    if density.shape != frequencies.shape or np.any(density <= 0):
+        raise MeasurementError(f"{label}: {density.size} positive values expected, one a frequency")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"{label}: frequencies do not increase")
+    if fm.min() < frequencies[0] * (1 - 1e-9) or fm.max() > frequencies[-1] * (1 + 1e-9):
+        raise MeasurementError(f"{label}: offsets {fm.min():.4g} to {fm.max():.4g} Hz lie outside "
+                               f"the table's {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
+    return 10 ** np.interp(np.log10(fm), np.log10(frequencies), np.log10(density))

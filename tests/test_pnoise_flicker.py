@@ -3,6 +3,8 @@ import pytest
 
 from pnoise import (
     MeasurementError,
+    baseband_noise,
+    density_on,
     NotResolvedError,
     corner,
     corner_from_coefficients,
@@ -69,3 +71,41 @@ def test_corner_from_a_known_flicker_to_thermal_ratio():
 def test_negative_density_refused():
     with pytest.raises(MeasurementError, match="negative"):
         flicker_noise([1e7], [-1e-9], 1e6)
+
+
+def test_baseband_noise_of_a_white_source():
+    # 1 GHz/V on 1e-16 V^2/Hz is 100 Hz^2/Hz of frequency noise, 50 / fm^2 of phase noise
+    offsets = np.array([1e5, 1e6])
+    expected = 10 * np.log10(100 / (2 * offsets**2))
+    assert np.allclose(baseband_noise(1e9, [1e-16, 1e-16], offsets), expected, atol=1e-9)
+
+
+def test_baseband_noise_keeps_the_shape_of_a_filtered_density():
+    # a plateau that falls 20 dB a decade above its corner gives a 40 dB a decade skirt
+    offsets = np.array([1e3, 1e6, 1e7])
+    density = 1e-14 / (1 + (offsets / 1e4) ** 2)
+    levels = baseband_noise(5e8, density, offsets)
+    assert levels[1] - levels[2] == pytest.approx(40, abs=0.01)
+    assert levels[0] > levels[1] + 60
+
+
+def test_baseband_noise_refuses_bad_densities():
+    with pytest.raises(MeasurementError):
+        baseband_noise(1e9, [1e-16], [1e5, 1e6])
+    with pytest.raises(MeasurementError):
+        baseband_noise(1e9, [1e-16, 0.0], [1e5, 1e6])
+    with pytest.raises(MeasurementError):
+        baseband_noise(1e9, [1e-16, float("nan")], [1e5, 1e6])
+
+
+def test_density_on_interpolates_a_power_law_exactly():
+    frequencies = np.array([1e3, 1e5, 1e7])
+    table = 1e-12 / frequencies
+    assert density_on([1e4, 1e6], frequencies, table) == pytest.approx([1e-16, 1e-18], rel=1e-9)
+
+
+def test_density_on_refuses_offsets_outside_its_table():
+    with pytest.raises(MeasurementError, match="outside"):
+        density_on([1e2, 1e6], [1e3, 1e7], [1e-15, 1e-17])
+    with pytest.raises(MeasurementError, match="increase"):
+        density_on([1e4], [1e7, 1e3], [1e-15, 1e-17])

@@ -1,0 +1,22 @@
+gate-bias node noise with the pair's gates as its load
+
+.include @header@
+.include @netlist@
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+* drains on the supply and gates on the secondary's dc path, as at the operating point
+vdp dp 0 {vdd}
+vdn dn 0 {vdd}
+rgp gp sct 1
+rgn gn sct 1
+xpair dp dn gp gn sct pct_sw vref en vdd 0 pair
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(sct) vdd dec 20 900 1.1e8
+setplot noise1
+wrdata @table@ onoise_spectrum
+.endc
+.end
