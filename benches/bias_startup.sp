@@ -1,5 +1,6 @@
 pair bias and switch-node reference from a dead supply
 
+.include spice/bias.sp
 .include spice/pair.sp
 
 * supply ramps from zero in 1 us, enable held low so only the bias runs
@@ -14,7 +15,8 @@ cgn gn 0 150f
 rdp dp 0 1meg
 rdn dn 0 1meg
 
-.tran 1n 400u
+.save v(sct) v(vref) i(vdd)
+.tran 50n 400u
 .control
 run
 meas tran vb_end find v(sct) at=399u
@@ -23,13 +25,13 @@ let vb90 = 0.9 * vb_end
 meas tran t_vb when v(sct)=vb90 rise=1
 let vr90 = 0.9 * vref_end
 meas tran t_vref when v(vref)=vr90 rise=1
-let ref_ua = v(xpair.ns) / 10e3 * 1e6
-meas tran iref_end find ref_ua at=399u
+let supply_ua = -i(vdd) * 1e6
+meas tran supply_end find supply_ua at=399u
 let t_vb_us = t_vb * 1e6
 let t_vref_us = t_vref * 1e6
 echo "bias_vb_v = $&vb_end"
 echo "bias_vref_v = $&vref_end"
-echo "bias_ref_ua = $&iref_end"
+echo "bias_supply_ua = $&supply_end"
 echo "bias_t90_us = $&t_vb_us"
 echo "vref_t90_us = $&t_vref_us"
 .endc
