@@ -46,16 +46,11 @@ xinv9n node9 code vss vss sg13_lv_nmos w=0.3u l=0.13u
 * so the overshoot is read below the value 5 us after the step
 istep 0 xbias.vb pulse(0 0.2u 120u 20n 20n 1 1)
 
-* gm probe: two pair units 10 mV apart around the bias, drains on their own supply at vdd
+* gm probe: one pair unit at the bias with its drain on its own supply at vdd
 vprobe_supply probe_drain 0 {vdd}
-vprobe_upper probe_upper_drain probe_drain 0
-vprobe_lower probe_lower_drain probe_drain 0
-eupper upper_shift 0 sct 0 1
-vupper upper_gate upper_shift 5m
-elower lower_shift 0 sct 0 1
-vlower lower_gate lower_shift -5m
-xprobe_upper probe_upper_drain upper_gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
-xprobe_lower probe_lower_drain lower_gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+eprobe probe_shift 0 sct 0 1
+vprobe_gate probe_gate probe_shift dc 0 ac 0
+xprobe probe_drain probe_gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
 
 .control
 set vnom = $&vdd_nominal
@@ -85,7 +80,6 @@ let dvg = (v(sct)[index_upper] - vb_nominal) / 0.02
 let dvref = (v(vref)[index_upper] - vref_nominal) / 0.02
 let vb_low = v(sct)[8]
 let dvg_low = (v(sct)[10] - vb_low) / 0.02
-let gm_per_um = (i(vprobe_lower)[index_nominal] - i(vprobe_upper)[index_nominal]) / 0.01 / 10 * 1e3
 let state_error = abs(core_nominal - $core_settled)
 set vb_nominal = "$&vb_nominal"
 set vref_nominal = "$&vref_nominal"
@@ -93,7 +87,6 @@ set dvg = "$&dvg"
 set dvref = "$&dvref"
 set vb_low = "$&vb_low"
 set dvg_low = "$&dvg_low"
-set gm_per_um = "$&gm_per_um"
 set state_error = "$&state_error"
 
 * operating point that ac and noise start from
@@ -118,6 +111,13 @@ set noise_1m = "$&noise_1m"
 noise v(sct) vdd lin 1 10e6 10e6
 let noise_10m = onoise_spectrum * 1e9
 set noise_10m = "$&noise_10m"
+
+* gm of the probe unit, with the supply's ac drive taken off
+alter @vdd[acmag] = 0
+alter @vprobe_gate[acmag] = 1
+ac lin 1 1 1
+let gm_per_um = -real(i(vprobe_supply)) / 10 * 1e3
+set gm_per_um = "$&gm_per_um"
 
 * the dc sweep must sit in the state the ramp reached, the start-up must be idle,
 * and the resistors must be noisy (the series element alone gives about 2.8 nv at 10 mhz)
