@@ -3,6 +3,7 @@ core common-mode tank at the band centres, trim 0 and 7
 .include spice/pair.sp
 .include spice/bank.sp
 .include spice/trim.sp
+.include spice/cdm.sp
 .include spice/decap.sp
 .include spice/buffer.sp
 .include spice/core_wires.sp
@@ -39,10 +40,13 @@ foreach band 0 1
     alter idiff acmag = 1
     alter icmp acmag = 0
     alter icmn acmag = 0
-    ac lin 701 6e9 11e9
+    ac lin 3401 6e9 40e9
     let zd = mag(v(dp) - v(dn))
-    meas ac f0 max_at zd
+    meas ac f0 max_at zd from=6e9 to=11e9
+    meas ac fh max_at zd from=18e9 to=40e9
     set f0v = "$&f0"
+    let hratio = fh / f0
+    set hratiov = "$&hratio"
     alter idiff acmag = 0
     alter icmp acmag = 1
     alter icmn acmag = 1
@@ -57,6 +61,7 @@ foreach band 0 1
     let ratio = fcm / $f0v
     let code = $trim * 7
     echo "fcm_ratio_b{$band}_t{$&code} = $&ratio"
+    echo "fh_ratio_b{$band}_t{$&code} = $hratiov"
     echo "supply_share_b{$band}_t{$&code} = $&share"
   end
 end

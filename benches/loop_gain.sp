@@ -3,6 +3,7 @@ core small-signal loop gain, with the loop broken at the pair's gates
 .include spice/pair.sp
 .include spice/bank.sp
 .include spice/trim.sp
+.include spice/cdm.sp
 .include spice/decap.sp
 .include spice/core_wires.sp
 .include spice/buffer.sp
@@ -24,6 +25,7 @@ xpair dp dn ta tb sct pct_sw vref en vdd 0 pair
 xtf dp dn pct sp sn sct transformer
 xbank sp sn low low low low msb band vref vdd 0 bank
 xtrim dp dn trim0 trim0 trim2 vref vdd 0 trim
+xcdm dp dn cdm
 xfeed pct_sw pct feed_coil
 xdecap pct ret decap
 xret ret 0 tap_return

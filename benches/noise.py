@@ -16,14 +16,15 @@ import numpy as np
 
 from benches import lo
 from pnoise import (MeasurementError, TrimError, baseband_noise, corner, density_on, flicker_noise,
+                    interior_minimum,
                     frequency, isf, output_phase_noise, phase_shift, power_sum, read_log, read_table,
                     rising_crossings, sensitivity, thermal_noise, trim_search, worst_max)
 
 BOLTZMANN = 1.380649e-23
 STEP_V = 10e-3
 CROSSINGS = 50
-# band 0 at tt takes about 35 ns to settle in amplitude and frequency from enable
-SETTLE = 45e-9
+# the centre codes settle in amplitude and frequency within about 25 ns of enable at every corner
+SETTLE = 30e-9
 # the amplitude, and with it the frequency, settles in about 5 ns after a 10 mV gate step
 STEP_SETTLE = 6e-9
 TRIM_SETTLE = 10e-9
@@ -273,10 +274,10 @@ def search(band, netlist, seed):
     """The trim search of make trim: the chosen code, and whether a sign change bracketed it.
 
     Every code is settled and measured in one run, because a run for each code the search asks for
-    would repeat the 45 ns settle each time; the search then reads the codes it asks for. Where
-    codes 0 and 7 have one sign, the search names the nearer end, and that end is returned marked
-    as unbracketed, so that the table says so and the common-mode bench can show whether the
-    resonance is misplaced there.
+    would repeat the settle each time; the search then reads the codes it asks for. Where codes 0
+    and 7 have one sign, a parabola fitted to the magnitude over all eight codes may still place an
+    interior minimum; otherwise the nearer end is returned marked as unbracketed, so that the table
+    says so and the common-mode bench can show whether the resonance is misplaced there.
     """
     others = [code for code in range(8) if code != 0]
     f = perturbation_run(band, 0, netlist, seed, devices=False, neighbours=others)[2]
@@ -288,10 +289,18 @@ def search(band, netlist, seed):
         return values[code]
 
     try:
-        chosen, bracketed = trim_search(evaluate)[0], True
+        chosen, bracketed = trim_search(evaluate)[0], 1
     except TrimError as error:
         print(f"band {band}: {error}", file=sys.stderr)
-        chosen, bracketed = error.nearer, False
+        chosen, bracketed = error.nearer, 0
+        for code in range(8):
+            if code not in values:
+                evaluate(code)
+        spread = abs(f["a"] - f["b"]) / (2 * STEP_V)
+        try:
+            chosen, bracketed = interior_minimum(values, spread), 2
+        except TrimError as fit:
+            print(f"band {band}: {fit}", file=sys.stderr)
     for code, value in sorted(values.items()):
         lo.report(f"trim_sensitivity_b{band}_t{code}_mhz_per_v", value / 1e6)
     lo.report(f"trim_search_b{band}", chosen)

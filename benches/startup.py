@@ -10,7 +10,10 @@ from pnoise import MeasurementError, worst_max
 from pnoise.waveform import envelope, settle_time
 
 ENABLE = 1.025e-9
-WINDOW = 0.12e-9
+# an envelope window shorter than one fundamental period sees the fundamental's own share of
+# rf_out as a ripple of about 10% at the lowest code, so each window holds two periods
+WINDOW = 0.27e-9
+SETTLED_WINDOWS = 12
 STOP = "41n"
 # a dead or still-growing core gives a small envelope that settles early, so the drains must be
 # running and steady over the last 5 ns before an envelope time counts
@@ -21,7 +24,7 @@ def start_time(time, drains, out, label):
     """Enable to 90% of the settled rf_out envelope (s), for a core running and steady at the end."""
     lo.steady_tail(time, drains, TAIL, label)
     ends, swings = envelope(time, out, WINDOW, "rf_out")
-    elapsed, _ = settle_time(ends, swings, ENABLE, label=label)
+    elapsed, _ = settle_time(ends, swings, ENABLE, settled_windows=SETTLED_WINDOWS, label=label)
     return elapsed
 
 

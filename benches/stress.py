@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import lo
-from pnoise import MeasurementError, worst_max
+from pnoise import MeasurementError, worst_max, worst_min
 
 CORE = "xtop.xcore"
 BUFFER = "xtop.xbuf"
@@ -17,6 +17,29 @@ STOP = "41n"
 TAIL = 5e-9
 NODES = ["xtop.dp", "xtop.dn", f"{CORE}.gp", f"{CORE}.gn",
     "xtop.c1p", "xtop.c1n", "xtop.c2p", "xtop.c2n", f"{BUFFER}.e1", f"{BUFFER}.e2"]
+# lv switches as (drain, gate, source): the bank's least and most significant units and band
+# element, and the trim's smallest and largest element on one drain; bulks sit on vss
+SWITCHES = {
+    "bank lsb": (f"{CORE}.xbank.xcode0.np", f"{CORE}.xbank.gate0", f"{CORE}.xbank.xcode0.nn"),
+    "bank msb": (f"{CORE}.xbank.xcode4_1.np", f"{CORE}.xbank.gate4", f"{CORE}.xbank.xcode4_1.nn"),
+    "bank band": (f"{CORE}.xbank.xband.np", f"{CORE}.xbank.gateband", f"{CORE}.xbank.xband.nn"),
+    "trim lsb": (f"{CORE}.xtrim.xtrim0p.node", f"{CORE}.xtrim.gate0", "0"),
+    "trim msb": (f"{CORE}.xtrim.xtrim2p.node", f"{CORE}.xtrim.gate2", "0"),
+}
+SWITCH_NODES = sorted({node for nodes in SWITCHES.values() for node in nodes if node != "0"})
+
+
+def switch_figures(v):
+    """Largest terminal-to-terminal voltage on an lv switch, and its lowest node against the bulk (V)."""
+    largest, lowest = 0.0, np.inf
+    for drain, gate, source in SWITCHES.values():
+        terminals = [v[node] if node != "0" else 0.0 * v[drain] for node in (drain, gate, source)]
+        terminals.append(0.0 * v[drain])
+        for first in range(4):
+            for second in range(first + 1, 4):
+                largest = max(largest, float(np.max(np.abs(terminals[first] - terminals[second]))))
+        lowest = min(lowest, float(np.min(terminals[0])), float(np.min(terminals[2])))
+    return largest, lowest
 
 
 def terminal_figures(time, v, label):
@@ -32,22 +55,27 @@ def terminal_figures(time, v, label):
 
 def main():
     where = lo.corner()
-    pair, npn, missing = {}, {}, []
-    saves = " ".join(f"v({node})" for node in NODES)
+    pair, npn, switch, node_low, missing = {}, {}, {}, {}, []
+    probes = NODES + SWITCH_NODES
+    saves = " ".join(f"v({node})" for node in probes)
     for band in (0, 1):
         trim = lo.trim_code(where["name"], band)
         for code in lo.EDGE_CODES:
             columns = lo.macro_run(f"stress_b{band}_c{code}", band, code, trim, stop=STOP,
-                                   saves=saves, vectors=tuple(f"v({node})" for node in NODES))
+                                   saves=saves, vectors=tuple(f"v({node})" for node in probes))
             v = {node.split(".")[-1]: columns[f"v({node})"] for node in NODES}
+            switches = {node: columns[f"v({node})"] for node in SWITCH_NODES}
             try:
                 pair[band, code], npn[band, code] = terminal_figures(
                     columns["time"], v, f"band {band} code {code}")
+                switch[band, code], node_low[band, code] = switch_figures(switches)
             except MeasurementError as error:
                 missing.append((band, code))
                 print(error, file=sys.stderr)
     lo.report_worst("pair_vmax_v", pair, missing, worst_max)
     lo.report_worst("npn_vce_max_v", npn, missing, worst_max)
+    lo.report_worst("switch_vmax_v", switch, missing, worst_max)
+    lo.report_worst("switch_node_min_v", node_low, missing, worst_min)
 
 
 if __name__ == "__main__":

@@ -36,7 +36,8 @@ def rows(corner):
             bracketed = int(float(figures[f"trim_bracketed_b{band}"]))
         except KeyError as missing:
             raise SystemExit(f"trim search at {corner} printed no {missing}; see {log}")
-        rule = {1: "bracketed", 0: "nearer end with no sign change",
+        rule = {1: "bracketed", 2: "interior minimum of the fitted magnitude",
+                0: "nearer end with no sign change",
                 -1: "core not running so f_cm nearest 2.1 f0"}[bracketed]
         found.append(f"{corner},{band},{code},{ratio:.4f},{rule}")
     return found

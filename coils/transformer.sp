@@ -1,14 +1,14 @@
 .subckt transformer dp dn pct gp gn sct
-* halves of a 200 pH : 0.8 nH transformer, series r sets q 12 and 15 at 8.7 ghz
+* halves of a 122 pH : 488 pH transformer, series r sets q 12 and 15 at 8.7 ghz
 * half-to-half k 0.1, so each half is l_diff / 2.2
-lp1 dp p1 90.909p
-rp1 p1 pct 0.4555
-lp2 pct p2 90.909p
-rp2 p2 dn 0.4555
-ls1 gp s1 363.64p
-rs1 s1 sct 1.4577
-ls2 sct s2 363.64p
-rs2 s2 gn 1.4577
+lp1 dp p1 55.454p
+rp1 p1 pct 0.27786
+lp2 pct p2 55.454p
+rp2 p2 dn 0.27786
+ls1 gp s1 221.82p
+rs1 s1 sct 0.8892
+ls2 sct s2 221.82p
+rs2 s2 gn 0.8892
 
 * ka + kb = 0.75 * 1.1 gives k 0.75 differential
 * ka - kb = 0.3 * 0.9 gives k 0.3 between the common modes

@@ -5,7 +5,7 @@ from .frequency import fit_period, frequency, rising_crossings
 from .isf import isf, normalised_isf, phase_shift, thermal_coefficient, thermal_noise
 from .output import at_output, output_phase_noise, power_sum
 from .readers import read_log, read_table
-from .trim import trim_search
+from .trim import interior_minimum, trim_search
 from .worst import worst_max, worst_min
 
 __all__ = [
@@ -23,6 +23,7 @@ __all__ = [
     "flicker_coefficient",
     "flicker_noise",
     "frequency",
+    "interior_minimum",
     "isf",
     "normalised_isf",
     "output_phase_noise",

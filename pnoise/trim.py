@@ -38,3 +38,59 @@ def trim_search(evaluate, low=LOWEST, high=HIGHEST):
             high = middle
     best = low if abs(values[low]) <= abs(values[high]) else high
     return best, dict(sorted(values.items()))
+
+
+def interior_minimum(values, spread, low=LOWEST, high=HIGHEST):
+    """Code nearest the minimum of |sensitivity| fitted by a parabola over every code (code to Hz/V).
+
+    Used where no sign change brackets the optimum. The fit must open upwards with its vertex
+    strictly inside the range, and the spread (Hz/V) of the measurement must lie well under the
+    step between neighbouring codes, or codes cannot be ranked at all.
+    """
+    codes = list(range(low, high + 1))
+    missing = [code for code in codes if code not in values]
+    if missing:
+        raise TrimError(f"codes {missing} have no sensitivity for the fit")
+    magnitude = [abs(finite_number(values[code], f"trim code {code} sensitivity")) for code in codes]
+    spread = abs(finite_number(spread, "sensitivity spread"))
+    steps = [abs(later - earlier) for earlier, later in zip(magnitude, magnitude[1:])]
+    if spread >= RANK_SHARE * (sum(steps) / len(steps)):
+        raise TrimError(f"sensitivity spread {spread:.4g} Hz/V is not well under the mean step "
+                        f"{sum(steps) / len(steps):.4g} Hz/V between codes, so codes cannot be ranked",
+                        values=values)
+    n = len(codes)
+    sx = sum(codes); sxx = sum(c * c for c in codes); sxxx = sum(c**3 for c in codes)
+    sxxxx = sum(c**4 for c in codes)
+    sy = sum(magnitude); sxy = sum(c * m for c, m in zip(codes, magnitude))
+    sxxy = sum(c * c * m for c, m in zip(codes, magnitude))
+    matrix = [[sxxxx, sxxx, sxx], [sxxx, sxx, sx], [sxx, sx, n]]
+    right = [sxxy, sxy, sy]
+    a, b, _ = _solve(matrix, right)
+    if a <= 0:
+        raise TrimError("the fitted |sensitivity| has no minimum across the trim range",
+                        nearer=low if magnitude[0] <= magnitude[-1] else high, values=values)
+    vertex = -b / (2 * a)
+    if not low < vertex < high:
+        raise TrimError(f"the fitted minimum lies at code {vertex:.2f}, outside the trim range",
+                        nearer=low if vertex <= low else high, values=values)
+    return min(codes, key=lambda code: abs(code - vertex))
+
+
+# the spread must stay under this share of the mean step between neighbouring codes
+RANK_SHARE = 0.25
+
+
+def _solve(matrix, right):
+    """Gaussian elimination for the 3 by 3 normal equations of the parabola fit."""
+    rows = [list(row) + [value] for row, value in zip(matrix, right)]
+    size = len(rows)
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        if rows[column][column] == 0:
+            raise TrimError("the parabola fit is singular")
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]

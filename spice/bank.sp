@@ -1,8 +1,8 @@
 .subckt bank_unit gp gn gate bias vss
-xplatep gp np cap_cmim w=2.59u l=2.59u
-xplaten gn nn cap_cmim w=2.59u l=2.59u
-* 8u holds the off-state vds under 1.32 v at 1 v a side, and an odd ng gives np and nn the same diffusion
-xswitch np gate nn vss sg13_lv_nmos w=8u l=0.13u ng=5
+xplatep gp np cap_cmim w=3.17u l=3.17u
+xplaten gn nn cap_cmim w=3.17u l=3.17u
+* 12u holds the off-state vds under 1.32 v at 1 v a side, and an odd ng gives np and nn the same diffusion
+xswitch np gate nn vss sg13_lv_nmos w=12u l=0.13u ng=5
 * node feeds of about 18 kohm, because the model puts half of the poly capacitance on the node
 xbiasp np bias vss rppd w=0.5u l=36u b=0
 xbiasn nn bias vss rppd w=0.5u l=36u b=0
@@ -10,10 +10,10 @@ xbiasn nn bias vss rppd w=0.5u l=36u b=0
 
 .subckt bank_band gp gn gate bias vss
 * one element for the 80 fF band step, not built from code units
-* 254u keeps its off-state vds under 1.32 v, as in the unit
-xplatep gp np cap_cmim w=13u l=13u
-xplaten gn nn cap_cmim w=13u l=13u
-xswitch np gate nn vss sg13_lv_nmos w=254u l=0.13u ng=127
+* 381u keeps its off-state vds under 1.32 v, as in the unit
+xplatep gp np cap_cmim w=15.9u l=15.9u
+xplaten gn nn cap_cmim w=15.9u l=15.9u
+xswitch np gate nn vss sg13_lv_nmos w=381u l=0.13u ng=127
 * the node is 25 units wide, so its feed can be longer for the same q off
 xbiasp np bias vss rppd w=0.5u l=180u b=0
 xbiasn nn bias vss rppd w=0.5u l=180u b=0

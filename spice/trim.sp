@@ -27,9 +27,9 @@ xsink vnode vref vss vss sg13_lv_nmos w=0.3u l=20u
 .ends
 
 .subckt trim dp dn trim0 trim1 trim2 vref vdd vss
-* fixed part, about 350 fF a drain, for f_cm near 2.06 f0 at band 0 trim 7 and 2.15 f0 at band 1 trim 0
-xfixedp dp vss cap_cmim w=15.2u l=15.2u
-xfixedn dn vss cap_cmim w=15.2u l=15.2u
+* fixed part, about 450 fF a drain, so trim 0 to 7 spans f_cm of 2.38 to 2.15 f0 in band 0 and 2.20 to 1.99 f0 in band 1
+xfixedp dp vss cap_cmim w=17.3u l=17.3u
+xfixedn dn vss cap_cmim w=17.3u l=17.3u
 
 * off-state node level, shifted down from vref
 xshift vref vnode vdd vss trim_shift

@@ -43,7 +43,8 @@ def test_function_fails_on_a_core_that_is_not_running_and_steady(swing):
 def test_startup_times_a_running_core():
     rise = np.clip((TIME - 1.025e-9) / 10e-9, 0, 1)
     elapsed = startup.start_time(TIME, drains(0.5) * rise, output(0.2) * rise, "rising")
-    assert elapsed == pytest.approx(9e-9, abs=0.2e-9)
+    # the envelope is read in windows of 0.27 ns, which set the resolution
+    assert elapsed == pytest.approx(9e-9, abs=startup.WINDOW)
 
 
 @pytest.mark.parametrize("swing", [drains(1e-3), growing()], ids=["dead", "growing"])
@@ -69,3 +70,17 @@ def test_stress_fails_on_a_core_that_is_not_running_and_steady(swing):
 def test_steady_tail_takes_only_the_end_of_the_run():
     late = drains(0.4) * (TIME > 20e-9)
     assert lo.steady_tail(TIME, late, 7e-9, "late") == pytest.approx(0.4, rel=0.01)
+
+
+def test_switch_figures_take_every_terminal_pair_and_the_lowest_node():
+    # drain 1.0 + 0.3 sin, source 1.0 - 0.3 sin, gate at 0: the drain-to-gate pair peaks at 1.3 V,
+    # and the trim switches' sources on vss are the lowest nodes
+    swing = 0.3 * np.sin(2 * np.pi * F0 * TIME)
+    nodes = {}
+    for name, (drain, gate, source) in stress.SWITCHES.items():
+        nodes[drain], nodes[gate] = 1.0 + swing, 0 * TIME
+        if source != "0":
+            nodes[source] = 1.0 - swing
+    largest, lowest = stress.switch_figures(nodes)
+    assert largest == pytest.approx(1.3, abs=1e-3)
+    assert lowest == pytest.approx(0.0, abs=1e-3)

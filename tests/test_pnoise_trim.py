@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from pnoise import MeasurementError, TrimError, trim_search
+from pnoise import MeasurementError, TrimError, interior_minimum, trim_search
 
 
 class Table:
@@ -76,3 +76,31 @@ def test_garbled_values():
         trim_search(Table([-40e6, -30e6, -20e6, -5e6, 12e6, 25e6, 38e6, math.nan]))
     with pytest.raises(MeasurementError, match="trim code 0 sensitivity: '-4e7' is not a number"):
         trim_search(Table(["-4e7", -30e6, -20e6, -5e6, 12e6, 25e6, 38e6, 50e6]))
+
+
+def test_interior_minimum_of_one_signed_sensitivity():
+    # |K| = 2 (code - 4.3)^2 + 30 MHz/V keeps one sign, and its minimum lies between 4 and 5
+    values = {code: -(2e6 * (code - 4.3) ** 2 + 30e6) for code in range(8)}
+    assert interior_minimum(values, spread=1e5) == 4
+    flipped = {code: -value for code, value in values.items()}
+    assert interior_minimum(flipped, spread=1e5) == 4
+
+
+def test_interior_minimum_refuses_a_monotonic_sensitivity():
+    values = {code: -(800e6 - 7e6 * code) for code in range(8)}
+    with pytest.raises(TrimError) as error:
+        interior_minimum(values, spread=1e5)
+    assert error.value.nearer == 7
+
+
+def test_interior_minimum_refuses_codes_it_cannot_rank():
+    # band 1 of the first cut: about 7 MHz/V a code against some 80 MHz/V of admitted scatter
+    values = {code: -(2e6 * (code - 4.3) ** 2 + 30e6) for code in range(8)}
+    with pytest.raises(TrimError, match="cannot be ranked"):
+        interior_minimum(values, spread=80e6)
+
+
+def test_interior_minimum_needs_every_code():
+    values = {code: 1e6 * code for code in range(7)}
+    with pytest.raises(TrimError, match="no sensitivity"):
+        interior_minimum(values, spread=0)
