@@ -37,8 +37,23 @@ let soo = s_3_3
 
 * edwards-sinsky mu, above 1 exactly where that two-port is unconditionally stable
 let delta = sdd * soo - sdo * sod
-let mu = (1 - mag(sdd)^2) / (mag(soo - delta * conj(sdd)) + mag(sdo * sod))
-let mu_min = vecmin(mu)
+let mu_dm = (1 - mag(sdd)^2) / (mag(soo - delta * conj(sdd)) + mag(sdo * sod))
+
+* common mode of ports 1 and 2 (25 ohm) against port 3, the differential mode in its 100 ohm
+let scc = (s_1_1 + s_1_2 + s_2_1 + s_2_2) / 2
+let sco = (s_1_3 + s_2_3) / sqrt(2)
+let soc = (s_3_1 + s_3_2) / sqrt(2)
+let delta_cm = scc * soo - sco * soc
+let mu_cm = (1 - mag(scc)^2) / (mag(soo - delta_cm * conj(scc)) + mag(sco * soc))
+
+let mu_min_dm = vecmin(mu_dm)
+let mu_min_cm = vecmin(mu_cm)
+let mu_min = mu_min_dm
+if mu_min_cm lt mu_min_dm
+  let mu_min = mu_min_cm
+end
+echo "mu_min_dm = $&mu_min_dm"
+echo "mu_min_cm = $&mu_min_cm"
 echo "mu_min = $&mu_min"
 .endc
 

@@ -1,20 +1,23 @@
 .subckt tank3 a b ct
-* 800 pH differential, halves coupled at 0.3, series r sets q 10 at 26 ghz
-l1 a n1 307.69p
-r1 n1 ct 6.535
-l2 ct n2 307.69p
-r2 n2 b 6.535
+* 1.2 nH differential, halves coupled at 0.3, series r sets q 10 at 26 ghz
+* the larger coil holds more of the third harmonic at the band edges once the corners detune it
+l1 a n1 461.54p
+r1 n1 ct 9.802
+l2 ct n2 461.54p
+r2 n2 b 9.802
 k12 l1 l2 0.3
 .ends
 
 .subckt balun a b ct out gnd
-* 600 pH centre-tapped primary, 300 pH secondary, q 10 at 26 ghz
-lp1 a n1 230.77p
-rp1 n1 ct 4.901
-lp2 ct n2 230.77p
-rp2 n2 b 4.901
-ls out n3 300p
-rs n3 gnd 4.901
+* 400 pH centre-tapped primary, 200 pH secondary, q 10 at 26 ghz
+* the small primary keeps the fundamental off the output, and the 2:1 ratio still
+* presents about 100 ohm to stage 2
+lp1 a n1 153.85p
+rp1 n1 ct 3.267
+lp2 ct n2 153.85p
+rp2 n2 b 3.267
+ls out n3 200p
+rs n3 gnd 3.267
 
 * each half couples at 0.6047, so the differential primary couples at 0.75
 kpp lp1 lp2 0.3
