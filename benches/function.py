@@ -9,7 +9,7 @@ from benches import lo
 from pnoise import MeasurementError, frequency, worst_min
 from pnoise.waveform import dbm, harmonic
 
-STOP = "36n"
+STOP = "32n"
 # the drains must be running and steady over the last 7 ns, or no figure is printed
 TAIL = 7e-9
 HARMONIC_PERIODS = 40

@@ -1,10 +1,13 @@
-gate-bias node noise with the pair's gates as its load
+gate-bias node and vref noise with the pair's gates as the load
 
 .include @header@
 .include @netlist@
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+* .noise needs an input source with an ac value, and only the output densities are read
+vreference reference 0 dc 0 ac 1
+rreference reference 0 1k
 * drains on the supply and gates on the secondary's dc path, as at the operating point
 vdp dp 0 {vdd}
 vdn dn 0 {vdd}
@@ -15,8 +18,11 @@ xpair dp dn gp gn sct pct_sw vref en vdd 0 pair
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(sct) vdd dec 20 900 1.1e8
+noise v(sct) vreference dec 20 900 1.1e8
 setplot noise1
-wrdata @table@ onoise_spectrum
+wrdata @sct_table@ onoise_spectrum
+noise v(vref) vreference dec 20 900 1.1e8
+setplot noise3
+wrdata @vref_table@ onoise_spectrum
 .endc
 .end

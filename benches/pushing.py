@@ -17,8 +17,8 @@ from pnoise import MeasurementError, frequency, worst_max
 
 STEP_V = 0.02
 SUPPLIES = ("vdd", f"vdd + {STEP_V}")
-STOP = "40n"
-WINDOW = (33e-9, 40e-9)
+STOP = "33n"
+WINDOW = (26e-9, 33e-9)
 GATE_BIAS = "v(xtop.xcore.sct)"
 
 

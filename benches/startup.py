@@ -14,7 +14,7 @@ ENABLE = 1.025e-9
 # rf_out as a ripple of about 10% at the lowest code, so each window holds two periods
 WINDOW = 0.27e-9
 SETTLED_WINDOWS = 12
-STOP = "41n"
+STOP = "32n"
 # a dead or still-growing core gives a small envelope that settles early, so the drains must be
 # running and steady over the last 5 ns before an envelope time counts
 TAIL = 5e-9

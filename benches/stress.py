@@ -13,7 +13,7 @@ from pnoise import MeasurementError, worst_max, worst_min
 CORE = "xtop.xcore"
 BUFFER = "xtop.xbuf"
 # the swing is largest once settled, so a code counts only where the drains are steady at the end
-STOP = "41n"
+STOP = "32n"
 TAIL = 5e-9
 NODES = ["xtop.dp", "xtop.dn", f"{CORE}.gp", f"{CORE}.gn",
     "xtop.c1p", "xtop.c1n", "xtop.c2p", "xtop.c2n", f"{BUFFER}.e1", f"{BUFFER}.e2"]

@@ -17,9 +17,10 @@ from pnoise.waveform import dbm, harmonic
 
 PERIODS = 40
 # a code step within one run collapsed the swing at the low-gain codes, so each code starts from
-# enable; the window of 7 ns holds 50 periods down to 7.2 GHz
-WINDOW = (38e-9, 45e-9)
-STOP = "45n"
+# enable; the slowest code is steady by about 24 ns at ss_cold, and the window of 7 ns holds 50
+# periods down to 7.2 GHz
+WINDOW = (29e-9, 36e-9)
+STOP = "36n"
 
 
 def measure(columns, window, vdd, label):
@@ -30,7 +31,10 @@ def measure(columns, window, vdd, label):
     f0 = frequency(time, drains, label=f"{label} drains")
     levels = [dbm(harmonic(time, out, f0, order, PERIODS, label="rf_out")) for order in (1, 2, 3)]
     power = -np.mean(columns["i(vdd)"][inside]) * vdd * 1e3
-    return {"f0": f0, "h1": levels[0], "h2": levels[1], "h3": levels[2], "power": power}
+    # the class-F23 waveform: third harmonic of the differential drain voltage over its fundamental
+    drain = [harmonic(time, drains, f0, order, PERIODS, label="drains") for order in (1, 3)]
+    return {"f0": f0, "h1": levels[0], "h2": levels[1], "h3": levels[2], "power": power,
+            "drain_h3": 20 * np.log10(drain[1] / drain[0])}
 
 
 def main():
@@ -49,6 +53,8 @@ def main():
             item = results[band, code]
             lo.report(f"fout_b{band}_c{code}_ghz", 3 * item["f0"] / 1e9)
             lo.report(f"h3_b{band}_c{code}_dbm", item["h3"])
+            lo.report(f"drain_h3_b{band}_c{code}_db", item["drain_h3"])
+            lo.report(f"power_b{band}_c{code}_mw", item["power"])
 
     band0 = [(0, code) for code in lo.EDGE_CODES]
     band1 = [(1, code) for code in lo.EDGE_CODES]

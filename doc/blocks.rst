@@ -9,7 +9,8 @@ Bank and trim units (bank_unit)
 -------------------------------
 
 One bank unit (differential) and one trim unit (single-ended) at 9.5 GHz, with the gate feed of their
-bit. The switch is chosen on Q(r - 1), the on-state Q times the on/off ratio less one.
+bit. The switches are sg13_lv_nmos at 0.13 um, chosen on Q(r - 1), the on-state Q times the on/off
+ratio less one. The stress runs drive 1 V a side on the secondary and 0.5 V on a drain.
 
 .. list-table::
    :header-rows: 1
@@ -19,21 +20,25 @@ bit. The switch is chosen on Q(r - 1), the on-state Q times the on/off ratio les
      - ss_cold
      - ff_hot
    * - bank unit on, off (fF)
-     - 5.44, 2.29
-     - 5.87, 2.38
-     - 4.94, 2.18
+     - 7.78, 2.90
+     - 8.52, 3.03
+     - 7.03, 2.76
    * - bank unit Q on, ratio, Q(r - 1)
-     - 10.0, 2.38, 13.8
-     - 7.5, 2.46, 11.0
-     - 11.8, 2.27, 15.0
+     - 37.5, 2.68, 63.2
+     - 27.9, 2.81, 50.6
+     - 41.8, 2.55, 64.7
    * - trim unit Q on, ratio, Q(r - 1)
-     - 7.9, 2.88, 14.8
-     - 5.9, 2.99, 11.8
-     - 9.3, 2.72, 16.0
-   * - lowest off-state switch node under full swing (V)
-     - -0.07
-     - -0.10
-     - -0.04
+     - 27.8, 2.89, 52.4
+     - 20.5, 3.02, 41.4
+     - 31.1, 2.74, 54.2
+   * - largest lv switch terminal voltage (V)
+     - 1.266
+     - 1.299
+     - 1.309
+   * - lowest switch node against the bulk (V)
+     - -0.137
+     - -0.219
+     - -0.044
 
 Bank and trim per code (bank_code)
 ----------------------------------
@@ -46,38 +51,138 @@ Bank and trim per code (bank_code)
      - ss_cold
      - ff_hot
    * - bank code span, band step (fF, differential)
-     - 97.9, 80.2
-     - 108.7, 89.1
-     - 85.7, 70.1
+     - 151.4, 121.1
+     - 170.4, 136.6
+     - 132.4, 105.7
    * - bank LSB (fF), lowest Q over codes
-     - 3.16, 10.7
-     - 3.50, 8.0
-     - 2.76, 12.6
+     - 4.88, 26.2
+     - 5.50, 26.5
+     - 4.27, 24.3
    * - bank at code 0 band 1, at code 31 band 0 (fF)
-     - 116, 294
-     - 121, 319
-     - 111, 267
+     - 160, 432
+     - 167, 474
+     - 152, 390
    * - trim LSB range, span (fF a drain)
-     - 23.2 to 29.1, 174
-     - 25.6 to 32.6, 192
-     - 20.2 to 25.4, 151
+     - 24.2 to 25.2, 172
+     - 27.3 to 28.4, 194
+     - 21.0 to 22.0, 150
    * - dC/dVdd, bank and trim (fF/V)
-     - 16.6, 24.3
-     - 47.9, 66.4
-     - 8.3, 12.2
-   * - vref with every switch on (V)
-     - 0.9
-     - 0.9
-     - 0.9
+     - 0.95, 1.62
+     - 3.05, 5.20
+     - 0.44, 0.73
+   * - dC/dvref, bank and trim (fF/V)
+     - -13.7, -10.9
+     - -14.7, -11.6
+     - -12.6, -10.7
+   * - vref with every switch on, off (V)
+     - 0.900, 0.900
+     - 0.900, 0.900
+     - 0.899, 0.899
+   * - off-state node level, bank and trim (V)
+     - 0.594, 0.593
+     - 0.530, 0.529
+     - 0.667, 0.625
 
-The dC/dVdd figures come from the on-state switches, whose gates sit at vdd (see the design notes).
+The bench drives vref at 0.9 V. The gate-bias cell's own vref is 0.83, 0.88 and 0.78 V at the three
+corners (bias_dc).
 
-Core common mode (core_ac)
---------------------------
+Gate bias (bias_dc, bias_startup)
+---------------------------------
 
-The closed core with the buffer at code 16, small-signal at the operating point. f_cm is the peak
-of the drain common-mode impedance and f0 that of the differential one. The supply share is the part
-of a common-mode current at 2 f0 that returns through the feed coil and header.
+The gate-bias cell sets the replica's current density to a multiple of Vgs/R, so the hv pair's gm
+holds over the corners and the bias rises at slow-cold. vref is a tap at 0.9 of the bias. The gm is
+read on an hv device of the pair's unit size at the bias with its drain at vdd. bias_startup ramps
+the supply from zero in 1 us with enable low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gate bias, vref (V)
+     - 0.917, 0.830
+     - 0.970, 0.878
+     - 0.863, 0.779
+   * - pair gm at the bias (mS/um)
+     - 0.092
+     - 0.091
+     - 0.088
+   * - dVg/dVdd, dVref/dVdd
+     - 0.0001, 0.0001
+     - -0.003, -0.003
+     - 0.0007, 0.0007
+   * - filter corner (kHz)
+     - 3.2
+     - 2.7
+     - 3.9
+   * - sct noise at 100 kHz, 1 MHz, 10 MHz (nV/rtHz)
+     - 8.9, 2.9, 2.8
+     - 7.4, 2.7, 2.7
+     - 11.7, 3.0, 2.9
+   * - bias current (uA)
+     - 60
+     - 60
+     - 62
+   * - gate bias from a dead supply (V), time to 90% (us)
+     - 0.916, 117
+     - 0.968, 141
+     - 0.863, 96
+
+Core capacitance budget
+-----------------------
+
+Differential capacitance referred to the primary at band 0 code 31 at tt, the secondary's elements
+multiplied by the 1:4 inductance ratio. Device figures come from an hv device at the tt bias (Cgg
+1.85 fF/um, Cdd 0.48 fF/um, Cgd 0.31 fF/um), the others from the block benches above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - winding
+     - fF
+   * - pair gates, 260 um a side, Miller part included
+     - secondary
+     - 1060
+   * - bank at code 31 in band 0
+     - secondary
+     - 1730
+   * - secondary wires
+     - secondary
+     - 40
+   * - pair drains with the Miller part of Cgd
+     - primary
+     - 140
+   * - trim at code 0 with its fixed part
+     - primary
+     - 280
+   * - floating drain capacitor
+     - primary
+     - 360
+   * - buffer input
+     - primary
+     - 20
+   * - primary wires
+     - primary
+     - 6
+   * - total, against 3.3 pF for 122 pH at 7.89 GHz
+     -
+     - 3640
+
+The gate's share is about 0.29. With a tank Q of 8 (47.9 ohm differential at 7.89 GHz, loop_gain)
+and fT/f0 of 1.0, the bound (Q/n)(fT/f0) times that share is about 1.2, against the 1.39 that the
+loop-gain bench gives. The bank at its largest code holds almost half the budget, so a wider pair
+buys loop gain only at the cost of tuning range (design notes).
+
+Core common mode and second resonance (core_ac)
+-----------------------------------------------
+
+The closed core with the buffer at code 16, small-signal at the operating point. f0 is the peak of the
+drain differential impedance, f_H its second peak and f_cm the peak of the drain common-mode
+impedance. The supply share is the part of a common-mode current at 2 f0 that returns through the
+feed coil and header.
 
 .. list-table::
    :header-rows: 1
@@ -87,19 +192,28 @@ of a common-mode current at 2 f0 that returns through the feed coil and header.
      - ss_cold
      - ff_hot
    * - band 0, f_cm/f0 at trim 0 and 7
-     - 2.34, 2.07
-     - 2.29, 2.03
-     - 2.40, 2.12
+     - 2.38, 2.14
+     - 2.34, 2.10
+     - 2.42, 2.19
    * - band 1, f_cm/f0 at trim 0 and 7
-     - 2.15, 1.90
-     - 2.08, 1.85
-     - 2.22, 1.97
+     - 2.19, 1.98
+     - 2.15, 1.94
+     - 2.24, 2.04
+   * - band 0, f_H/f0 at trim 0 and 7
+     - 3.59, 3.47
+     - 3.53, 3.41
+     - 3.66, 3.54
+   * - band 1, f_H/f0 at trim 0 and 7
+     - 3.43, 3.33
+     - 3.36, 3.27
+     - 3.51, 3.40
    * - supply share of the common-mode current
+     - 0.07 to 0.13
      - 0.07 to 0.12
-     - 0.08 to 0.15
-     - 0.06 to 0.10
+     - 0.06 to 0.13
 
-The plan asks for at most 5% through the supply, and the 1 nH feed coil gives 6 to 15%.
+The plan asks for f_H at 2.8 to 3.2 f0 and at most 5% of the common-mode current through the supply.
+Neither is met (signoff/pending).
 
 Loop gain (loop_gain)
 ---------------------
@@ -115,53 +229,32 @@ loop gain where its phase crosses zero, and the frequency there.
      - ss_cold
      - ff_hot
    * - band 0 code 31
-     - 1.09 at 7.70 GHz
-     - 0.78 at 7.48 GHz
-     - 1.32 at 7.93 GHz
+     - 1.39 at 7.89 GHz
+     - 1.29 at 7.65 GHz
+     - 1.39 at 8.14 GHz
    * - band 0 code 16
-     - 1.17 at 8.08 GHz
-     - 0.86 at 7.88 GHz
-     - 1.39 at 8.29 GHz
+     - 1.46 at 8.26 GHz
+     - 1.37 at 8.04 GHz
+     - 1.43 at 8.49 GHz
    * - band 1 code 16
-     - 1.48 at 8.89 GHz
-     - 1.13 at 8.74 GHz
-     - 1.70 at 9.03 GHz
+     - 1.69 at 9.01 GHz
+     - 1.63 at 8.83 GHz
+     - 1.63 at 9.19 GHz
+   * - band 1 code 0
+     - 1.79 at 9.60 GHz
+     - 1.79 at 9.46 GHz
+     - 1.69 at 9.73 GHz
 
-At ss_cold band 0 does not start. The tank's noise current at the loop frequency, 4.0e-22 to 5.7e-22
-A^2/Hz, sizes the seeded start-up noise of the top-level benches.
+The tank's noise current at the loop frequency, 4.0e-22 to 6.4e-22 A^2/Hz, sizes the seeded start-up
+noise of the top-level benches.
 
-Bias start-up (bias_startup)
-----------------------------
+Buffer (buffer_drive, buffer_startup, stability)
+------------------------------------------------
 
-The constant-gm reference, the replica gate bias and vref from a supply ramped from zero in 1 us,
-with enable low.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - gate bias, vref (V)
-     - 0.99, 0.79
-     - 0.97, 0.84
-     - 1.03, 0.76
-   * - reference current (uA)
-     - 13.7
-     - 11.1
-     - 17.3
-   * - gate bias at 90% (us from the start of the ramp)
-     - 8.3
-     - 9.8
-     - 6.8
-
-Buffer (buffer_drive, stability)
---------------------------------
-
-The buffer with tank3, balun and 50 ohm, driven at its drains by the waveform the core gives at tt
-(0.25 V a side at the fundamental, 5 mV of third harmonic) through 50 ohm a side, at 8.08, 8.63 and
-9.17 GHz.
+The buffer with tank3, balun and 50 ohm, driven at its drains through 50 ohm a side with 0.25 V a side
+at the fundamental and 5 mV of third harmonic, at 8.08, 8.63 and 9.17 GHz. Its tails come from a
+threshold-referenced current, shown starting from a dead supply by buffer_startup. mu is the smallest
+Edwards-Sinsky factor from 1 to 60 GHz of the differential and of the common-mode two-port.
 
 .. list-table::
    :header-rows: 1
@@ -170,23 +263,36 @@ The buffer with tank3, balun and 50 ohm, driven at its drains by the waveform th
      - tt
      - ss_cold
      - ff_hot
-   * - third harmonic, worst of three (dBm)
-     - -7.2
-     - -12.4
-     - -5.9
-   * - first-harmonic rejection (dB)
-     - 27.1
-     - 18.3
-     - 24.6
+   * - third harmonic at 8.08, 8.63, 9.17 GHz (dBm)
+     - -6.2, -4.8, -10.3
+     - -4.6, -6.6, -10.0
+     - -11.7, -4.8, -6.2
+   * - first-, second-harmonic rejection (dB)
+     - 22.2, 27.8
+     - 21.5, 31.6
+     - 24.0, 57.3
    * - buffer power (mW)
-     - 6.9
-     - 3.9
-     - 10.6
+     - 6.2
+     - 5.5
+     - 6.6
    * - input capacitance a drain (fF)
-     - 37.9
-     - 37.3
-     - 38.6
-   * - mu, smallest from 1 to 60 GHz
-     - 1.16
-     - 1.17
+     - 40.4
+     - 39.9
+     - 41.0
+   * - largest npn Vce (V)
      - 1.15
+     - 1.16
+     - 1.07
+   * - tail current from a dead supply (mA)
+     - 4.64
+     - 4.43
+     - 4.40
+   * - mu, differential and common mode
+     - 1.126, 1.126
+     - 1.128, 1.128
+     - 1.122, 1.122
+
+Both modes reach their smallest mu at low frequency, where the output reflection sets it, so the two
+figures agree. The common mode's own margin is its input reflection, at most 0.98 (48 GHz, ss_cold).
+The core drives the buffer with more third harmonic than this bench (drain H3 over H1 of -22 to
+-26 dB, tune bench), so the top-level figures are better than these.

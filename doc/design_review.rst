@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, and a second set of cases
-came from a later reading of the plan and the specification. The table keeps each finding with the
+The plan was reviewed before design by reviewers who had no part in it (R1 to R10), a second set of
+cases came from a later reading of the plan and the specification (C1 to C4), and the first cut was
+reviewed with the revised plan (R11 to R24). The table keeps each finding with the
 fix taken and the test or run that covers it. Severity is the reviewers'.
 
 .. list-table::
@@ -30,22 +31,24 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
    * - R3
      - A 40 to 60 um pair gives a loop gain of 1.0 to 1.4 at band 0 code 31 at ss_cold.
      - high
-     - Pair of 160 um in sixteen 2-finger instances a side at about 1.0 V of gate bias, and the
-       transformer scaled to 200 pH and 0.8 nH to keep the band top with that gate load. The loop
-       gain at band 0 code 31 is 1.09 at tt and 0.78 at ss_cold, below the plan's 1.5 (pending).
+     - Pair of 260 um in 2-finger instances of 10 um, lv bank and trim switches and a gate bias that
+       holds gm (R11), with the transformer at 122 pH and 488 pH for the band top. The loop gain at
+       band 0 code 31 is 1.29 at ss_cold and 1.39 at tt. The plan's 1.5 was replaced by a start-up
+       time target (R20).
      - loop_gain bench (four codes, every corner); startup bench
    * - R4
      - An hv switch reaches a Q(r - 1) of about 14 at 9.5 GHz, not the 30 that Q 20 at a ratio of 2.5
        needs.
      - high
-     - The switch was chosen on the one-unit bench: 14 um at 0.45 um, Q(r - 1) of 11.0 at ss_cold and
-       13.8 at tt. Budgets use that figure.
+     - The hv switch gave a Q(r - 1) of 11.0 at ss_cold on the one-unit bench. The switches are now
+       sg13_lv_nmos at 0.13 um (R11), with 50.6 (bank) and 41.4 (trim) at ss_cold.
      - bank_unit bench, every corner
    * - R5
      - Off-state switch nodes pulled to vdd put 14 to 32 fF/V on the supply.
      - high
-     - Off-state nodes are fed from vref through per-bit inverters. The on-state switches still follow
-       the supply through their gates (see the design notes), which is pending.
+     - Off-state nodes are fed from a level shifted down from vref through per-bit inverters. The
+       on-state lv switches follow the supply through their gates by 0.95 fF/V (bank) and 1.6 fF/V
+       (trim) at tt.
      - bank_code bench (dC/dV per code); pushing bench
    * - R6
      - Equal band step and code span leave no overlap once each band's trim code is applied.
@@ -75,6 +78,103 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - medium
      - Cost per step measured (doc/cpu.rst); minutes set per bench.
      - doc/cpu.rst
+   * - R11
+     - The hv pair's fT is 1.0 to 1.3 f0 and the hv bank switches hold the tank Q near 7.5, so the
+       loop gain at band 0 code 31 is 1.09 at tt and 0.78 at ss_cold and band 0 never starts at
+       ss_cold. The gate bias falls at ss_cold.
+     - high
+     - lv bank and trim switches, a gate bias that holds the pair's gm (0.091 mS/um at ss_cold and
+       0.092 at tt), and the pair and coils sized at band 0 code 31 at ss_cold. Every code starts at
+       every corner.
+     - loop_gain bench at four codes and every corner; function and startup at ss_cold
+   * - R12
+     - The tank's second differential peak is at 3.7 to 3.8 f0, so the drain carries only -27 to -34
+       dB of third harmonic.
+     - high
+     - A floating 360 fF capacitor between the drains brings the peak to 3.3 to 3.6 f0 and the drain
+       third harmonic to -22 to -26 dB. The plan's 2.8 to 3.2 f0 would take the tuning range below the
+       specification, so it is pending (design notes).
+     - core_ac fh_ratio; tune drain_h3
+   * - R13
+     - The gate-bias filter corner is about 55 kHz and its 1 kohm series resistor puts 4.1 nV/rtHz on
+       both gates, none of it in the estimate.
+     - high
+     - Filter corner 2.7 to 3.9 kHz and a 490 ohm series element. The noise bench multiplies the
+       density at sct from .noise by the common-gate sensitivity and counts it with the pair's
+       flicker. The vref term is not counted yet (pending).
+     - bias_dc bench; noise bench (share_sct, share_pair)
+   * - R14
+     - Pushing read 6 to 13 ns after a 20 mV supply step, while the bias, vref and the pins had not
+       followed.
+     - high
+     - Two runs from enable, each from its own operating point at vdd and at vdd + 20 mV, with every
+       pin driven from the supply through 1 kohm.
+     - pushing bench (also prints sct and its change)
+   * - R15
+     - function printed the whole rf_out power of a dead core, and stress stopped before band 0
+       settled.
+     - medium
+     - function, startup and stress print no figure unless the drain swing is running and steady at
+       the end of the run.
+     - tests/test_dead_core.py
+   * - R16
+     - The buffer's stability was shown in the differential mode only, while its common-mode input
+       faces the core's common-mode tank.
+     - medium
+     - The stability bench adds the common-mode two-port. Its mu was -1.56 near 42 GHz, and stage 1
+       was changed until both modes stay above 1.12 at every corner.
+     - stability bench (mu_min_dm, mu_min_cm)
+   * - R17
+     - The common-gate sensitivity keeps one sign over the trim range at every corner, so every row of
+       the table is an end code.
+     - medium
+     - The search also accepts an interior minimum of the magnitude fitted over all eight codes, and
+       only where the spread is well under the step between codes. The sweep beyond the trim range
+       (make cm-sweep) is not built yet (pending).
+     - tests/test_pnoise_trim.py; make trim
+   * - R18
+     - The phase-noise readers accept a table cut in its last number, noise that adds crossings, non-
+       UTF-8 input and 1e400.
+     - medium
+     - Not fixed yet (pending).
+     - pending
+   * - R19
+     - The whole signoff run took 52 minutes on 8 cores.
+     - medium
+     - The settles are shorter now that every code starts within 20 ns. The run is still over the CPU
+       budget (pending).
+     - .ci/run step times; sim_cpu_s of each bench
+   * - R20
+     - A class-A pair's running current follows its gm, so the loop gain that 1.5 at ss_cold needs
+       costs 29 to 33 mW at tt.
+     - high
+     - The loop-gain target became start-up within 16 ns at band 0 code 31 at ss_cold. The running
+       current turned out to follow the steady swing, and tt power stays near 36 mW. Three attempts
+       and the bound are in the design notes, and the row is pending.
+     - tune power_mw at tt; startup at ss_cold
+   * - R21
+     - A gate bias that follows the supply turns the common-gate sensitivity into 300 to 2,500 MHz/V
+       of pushing.
+     - high
+     - The gate bias comes from a supply-independent reference with dVg/dVdd under 0.007 at every
+       corner, and 0.97 V at 1.08 V and ss_cold.
+     - bias_dc bench; pushing bench
+   * - R22
+     - Band 1 has no trim optimum, because every cycle enters triode and Cgd follows the bias.
+     - high
+     - Not met. The triode margin (Vct + Vth - Vg)/3 is about 0.28 V at tt against 1.3 times a drain
+       amplitude near 0.47 V, because the voltage-biased pair swings until it enters triode (pending).
+     - pending; noise bench neighbour check
+   * - R23
+     - The filtered bias noise is neither 1/f nor white, and splitting it misplaces the corner.
+     - medium
+     - The bench carries the whole density from .noise across the offset grid.
+     - tests/test_pnoise_flicker.py (baseband_noise)
+   * - R24
+     - Three corners and five mismatch samples need about 46 minutes of CPU on 8 cores.
+     - medium
+     - Not met yet (pending).
+     - .ci/run; sim_cpu_s
    * - C1
      - The filter capacitor grounds the secondary centre tap at RF, and the secondary's own
        common-mode tank splits the drain common-mode resonance into peaks at 1.9 and 2.4 f0.

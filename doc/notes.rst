@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while sizing the first cut, with its cause and the fix. Figures come
-from schematic runs at tt unless a corner is named.
+Each entry is a failure met while sizing, with its cause and the fix. Figures come from schematic
+runs at tt unless a corner is named. The entries up to the trim search belong to the first cut, whose
+hv switches and constant-gm bias were replaced later (last sections).
 
 Pair too slow for the planned loop gain
 ---------------------------------------
@@ -14,7 +15,8 @@ band 1 code 0. The hv device at minimum length reaches only about 0.09 mS/um at 
 bank and trim the same bench gave 0.96 at band 0 code 31, so no switch design alone could reach the
 plan's 1.5. Splitting the pair into short instances (next note) and raising the gate bias to about
 1.0 V at tt brought band 0 code 31 to 1.25. The common-mode capacitance added later (below) took it
-back to 1.09 at tt and 0.78 at ss_cold, so band 0 does not start at ss_cold. This is pending.
+back to 1.09 at tt and 0.78 at ss_cold, so band 0 did not start at ss_cold. The second cut (lv
+switches, a gate bias that holds gm, a 260 um pair) gives 1.29 there (last sections).
 
 Transformer scaled to 200 pH and 0.8 nH
 ---------------------------------------
@@ -24,7 +26,8 @@ the 9.55 GHz the frequency plan needs at tt. Both windings were scaled by 0.8, k
 the coupling of 0.75 and the quality factors of the specification (the series resistances follow the
 inductances). The primary's common-mode inductance falls to about 41 pH, so the common-mode
 capacitance for 2.1 f0 grows to about 0.5 to 0.6 pF a drain. This departs from the plan's coil values
-and is entered in the design review.
+and is entered in the design review. The second cut scaled both windings again, to 122 pH and 488 pH,
+for the wider pair and bank (see Start-up against the tuning range).
 
 Gate resistance of multi-finger hv devices
 ------------------------------------------
@@ -39,9 +42,11 @@ layout must keep the instances apart or the extraction must be checked for it.
 Supply header too slow
 ----------------------
 
-The header gate was driven through 10 kohm and a weak inverter, so the drains took about 5 ns to rise
-and the pair sat in triode while the start-up noise decayed. The gate now charges through 2 kohm from
-a stronger inverter and the drains reach the supply within about 3 ns of enable.
+The header gate was charged through 10 kohm of rppd from an inverter with a 0.5 um by 0.5 um NMOS. At
+ss_cold the gate took 7 ns to fall to 0.33 V, the centre tap was still at 0.29 V 7 ns after enable,
+and band 0 code 31 needed 25 ns to reach 90% although its loop gain was 1.38 (a single-code run from
+enable). The gate now charges through 2 kohm from an inverter of 4 um and 2 um at 0.13 um, and the
+same code reached 90% in 11.7 ns in the same run.
 
 Secondary common-mode tank split the resonance
 ----------------------------------------------
@@ -69,10 +74,11 @@ half of its body capacitance on each end. The feeds are 18 kohm (bank) and 31 ko
 Bank and trim follow the supply through their on switches
 ---------------------------------------------------------
 
-The off-state nodes are biased from vref and do not move with the supply, but an on switch's gate
-sits at vdd, so its resistance, and the effective capacitance of the unit, follows the supply. The
-bank_code bench gives 15 fF/V at tt and 47 fF/V at ss_cold for the bank, and about 19 fF/V a drain for
-the trim at tt. This is not fixed, and the pushing bench records it.
+With hv switches the on-state resistance, and with it each unit's effective capacitance, followed
+the gate drive at vdd: 16.6 fF/V for the bank and 24.3 fF/V for the trim at tt, 48 and 66 fF/V at
+ss_cold (bank_code bench). The lv switches have about a sixth of the resistance, and the same bench
+now gives 0.95 and 1.6 fF/V at tt and 3.1 and 5.2 fF/V at ss_cold. The rest comes from the gates,
+which still follow the supply through their dividers.
 
 Buffer input divider
 --------------------
@@ -162,3 +168,148 @@ noise as a seeded PWL that stops 3 ns after enable ran to its end, and so did tw
 and -20 C that had stopped the same way at 10 and 27 ns. Every run from enable now carries
 that seeded PWL, 5 uA rms in 10 ps steps from the same density, which ends once the core has grown
 out of it.
+
+lv switches in the bank and trim
+--------------------------------
+
+The hv switches held the tank Q near 7.5 at ss_cold (Ron times off capacitance 2.85 ps). sg13_lv_nmos
+switches at 0.13 um give 0.46 ps, and the bank_unit bench's Q(r - 1) rose from 11.0 to 50.6 (bank) and
+from 11.8 to 41.4 (trim) at ss_cold. With the off-state nodes at vref (0.8 to 0.9 V) and 1 V a side
+on the secondary, a node reached about 1.5 V against gate and bulk, which a stack of two devices does
+not change. A follower in each block sets the off-state level at about 0.6 V from vref, and the bench
+gives at most 1.31 V on any terminal pair and -0.22 V on the lowest node. Two lv devices in series
+gave a Q(r - 1) of 31 to 33 against 50 for one device with the same plates, so each unit has one.
+
+On-state gate over 1.32 V
+-------------------------
+
+With the switch gates at vdd, the ripple on the on-state nodes (about 20 mV at 1 V a side) put Vgs
+at 1.34 V at 1.32 V of supply. Each bit's gate is fed from a divider of 20 um over 640 um of rppd,
+which holds it 3% under vdd. The divider's poly capacitance on the gate cut the trim unit's off-state
+Q from 42 to 28, so a 40 um feed separates the tap from the gate.
+
+Trim leakage loaded vref
+------------------------
+
+The off lv trim switches leak about 0.7 uA in all from their nodes to vss at ff_hot. Through a
+480 kohm filter vref fell from 0.9 to 0.55 V. The trim takes its node level from its own follower,
+and the bank_code bench reads vref at 0.899 V with every switch off.
+
+Gate bias that holds the pair's gm
+----------------------------------
+
+The first cut's constant-gm reference set the gate bias at 0.99 V at tt and 0.97 V at ss_cold, so it
+fell where gm was short. A beta multiplier built on the pair's own hv device held gm times R, not the
+hv gm, and the probe's gm rose from 0.089 mS/um at ss_cold to 0.128 at ff_hot. The reference now
+sets the replica's current density to a multiple of Vgs/R, because Vgs at constant gm and the rppd
+sheet resistance both rise about 20% from ff_hot to ss_cold. The bias_dc bench gives 0.092, 0.091 and
+0.088 mS/um at tt, ss_cold and ff_hot, at 0.917, 0.970 and 0.863 V. Its start-up first sensed the bias
+node with an lv NMOS, which let go at 0.37 V with the reference under 1 uA. It now senses a copy of
+the mirror current through an inverter.
+
+Gate-bias supply sensitivity in triode
+--------------------------------------
+
+At 1.08 V the mirror devices of the reference run in triode. With 20 um mirror devices the bias_dc
+bench gave a dVg/dVdd of 0.064 at ss_cold, because the two mirror outputs sat at drops that differed
+by the core's drain voltage minus the bias. Wider mirror devices and a 1.35 um core device that puts
+that drain level with the bias bring it to 0.003 at ss_cold and under 0.001 at tt. A 1.8 um core
+device latches the core at the rail.
+
+Gate-bias filter noise
+----------------------
+
+At a 6.4 kHz filter corner the bias network put 15 nV/rtHz at 100 kHz on sct (the replica's flicker
+and the filter resistor). The filter resistor was doubled (3.2 kHz at tt), and the bias_dc bench
+gives 8.9 nV/rtHz at 100 kHz and 2.9 nV/rtHz at 1 MHz. The series rppd to sct is about 490 ohm, 17
+times the 30 ohm that the gates' common-mode capacitance presents at 17 to 19 GHz, and its own 4kTR is
+what remains at 10 MHz.
+
+Wide single fingers in the lv PMOS model
+----------------------------------------
+
+The first buffer tail reference gave about a quarter of its intended current. A single-finger
+sg13_lv_pmos of 64 um by 1 um carried 1.3 uA where the same width in eight fingers carried 68 uA.
+Every wide device in the buffer now has fingers of 8 um or less.
+
+Buffer common-mode input negative above 40 GHz
+----------------------------------------------
+
+With the common mode added to the stability bench, its mu was -1.56 near 42 GHz at tt. In common mode
+stage 1 acts as an emitter follower loaded by the drain capacitance of its 352 um tail, and tank3's
+common-mode inductance with the cross-coupled neutralisation closes the loop near 48 GHz. Stage 1 now
+has a short, narrow tail mirrored from a device of the same length, a lower base bias resistance and
+smaller neutralisation capacitors, and mu stays above 1.12 in both modes at every corner.
+
+Buffer band edges with constant tails
+-------------------------------------
+
+With the tails held within 5% over the corners, the worst third harmonic moved to 27.5 GHz at ss_cold
+and 24.25 GHz at ff_hot, because the capacitor corners move tank3's peak to 23.8, 24.7 and 25.8 GHz.
+25% more current in stage 2 gave under 1 dB, and a resistor across tank3 cost first-harmonic
+rejection. Tank3 was raised to 1.2 nH, which keeps more impedance away from resonance. At ss_cold the
+fundamental reached the output mostly as stage-2 current on the balun primary's reactance, which left
+18 to 20 dB of rejection. The balun went to 400 pH and 200 pH. A tank3 of 1.6 nH gave a tone at twice
+the fundamental 8 dB under the third harmonic at ff_hot, which only an instability can give in a
+symmetric circuit, and was not kept.
+
+Start-up against the tuning range
+---------------------------------
+
+With the lv switches and the new bias, the loop gain at band 0 code 31 at ss_cold was 1.18 with a
+160 um pair. Each 20 um a side added about 0.03 to 0.05 of loop gain and cut the tuning ratio, because
+the pair's gate capacitance does not switch. A larger bank and a smaller transformer restore the range
+at a lower loop gain. Over 16 trials of the loop-gain bench (pair 200 to 300 um, bank 1 to 1.5 times,
+transformer 0.58 to 0.97 times its first-cut size) the chosen point is a 260 um pair, the bank 1.5
+times larger and the transformer at 122 pH and 488 pH, which gives a loop gain of 1.29 at ss_cold
+with the output range at 24.06 GHz (ff_hot) to 28.28 GHz (ss_cold) in single-code runs from enable.
+Two more instances a side gave only 1.30 to 1.33 and took the range below the specification.
+
+Second differential resonance above 3.2 f0
+------------------------------------------
+
+The floating drain capacitor of 360 fF brings the tank's second differential peak from 3.7 to 3.8 f0
+down to 3.3 to 3.6 f0 (core_ac bench). The plan's 2.8 to 3.2 f0 needs about twice that capacitor,
+which the same trials showed to take the tuning range below the specification, so start-up and range
+were kept and the placement is listed as pending. The drain third harmonic over the fundamental is
+still -22 to -26 dB at the band edges, against -27 to -34 dB without the capacitor.
+
+Start-up kick not adopted
+-------------------------
+
+A 10 to 20 fF capacitor from an inverter, switched once the header or the centre tap was up, onto one
+drain did not shorten start-up at ss_cold, because it gives only a few millivolts across the 3.4 pF
+that the tank presents at the primary. A kick large enough to matter would load a drain with a
+switched plate of low Q, so none is fitted.
+
+Output envelope ripple at the lowest code
+-----------------------------------------
+
+With envelope windows of 0.12 ns, shorter than one fundamental period at band 0 code 31, the rf_out
+envelope at ss_cold rippled by about 8% once settled, from the fundamental's own share of the output,
+and the settle check failed although the drains were steady. The startup bench's windows now hold two
+periods (0.27 ns) and twelve of them must be settled.
+
+Power against start-up at slow-cold
+-----------------------------------
+
+The running current of the voltage-biased pair is set by its steady swing, which grows until the
+pair enters triode, not by its quiescent bias. Three attempts are recorded, all from single-code runs
+from enable at tt with the tune bench's window. First cut, hv switches, 160 um pair at 1.0 V: about
+30 mW in all. lv switches with the floating capacitor, 160 um: 30 mW, and the same with the gate bias
+lowered to 0.92 V: 27 mW, while start-up slowed from 14 to 18 ns. The second cut, a 260 um pair
+with the gm-holding bias (0.917 V at tt): 36 mW. Power falls about in proportion to the pair's width
+(16.6 mW at 100 um and 23.6 mW at 120 um with the first cut's bias), while the loop gain at band 0
+code 31 at ss_cold falls with it (0.90 and 1.03), so 20 mW at tt leaves band 0 unable to start at
+ss_cold. A current-limited header would bound the core current at every corner, and a trial with an
+unswitched limit of about 11 mA ran at 23.6 mW at tt. It changes the architecture and adds the
+header's flicker noise as a baseband source, so it is left for a reviewed revision, and the power row
+stays pending with the best figure.
+
+Simulator traps
+---------------
+
+A source given only as a PWL is 0 V at the operating point of .ac and .noise, so such sources carry
+a dc value as well. In a control-section define an argument named c is read as the speed of light.
+In a control-section let, ">" is read as output redirection, so comparisons use gt. A noise analysis
+of one point makes onoise_spectrum a scalar that cannot be indexed.

@@ -63,6 +63,16 @@ def test_gate_sources_patch_only_the_pair_devices(tmp_path):
     assert "vflicker1 g1 gn" in text and "vflicker2 g2 gp" in text
     assert "xrep vb vb vss vss" in text
     assert "xm9 a gn vss vss" in text
+    # the gate-bias cell drives vref through a source that the bench steps
+    assert "xbias sct vref_cell vdd vss bias" in text and "vvref vref vref_cell" in text
+
+
+def test_gate_sources_fail_without_the_gate_bias_cell(tmp_path):
+    source = tmp_path / "cells.sp"
+    text = (CASES / "noise_pair_cells.sp").read_text().replace("xbias sct vref vdd vss bias\n", "")
+    source.write_text(text)
+    with pytest.raises(lo.BenchError, match="gate-bias cells"):
+        noise.gate_sources(source, tmp_path / "out.sp")
 
 
 def test_gate_sources_fail_without_a_pair(tmp_path):
