@@ -22,7 +22,6 @@ FAILURE_PATTERNS = (
     r"\berror:",
     r"simulation\(s\) aborted",
     r"timestep too small",
-    r"singular matrix",
     r"no such vector",
     r"fatal",
     r"out of interval",
@@ -162,11 +161,25 @@ def run(deck, log=None):
     USAGE["points"] += sum(int(rows) for rows in re.findall(r"No\. of Data Rows : (\d+)", text))
     if status != 0:
         raise BenchError(f"{log}: ngspice exited with status {status}")
-    for number, line in enumerate(text.splitlines(), start=1):
+    check_log(log, text)
+    return log
+
+
+# a singular matrix during the operating point is recovered when the gmin or source stepping that
+# follows it completes; anywhere else it voids the run
+RECOVERED = r"(gmin|source) stepping completed"
+
+
+def check_log(log, text):
+    lines = text.splitlines()
+    for number, line in enumerate(lines, start=1):
         for pattern in FAILURE_PATTERNS:
             if re.search(pattern, line, re.IGNORECASE):
                 raise BenchError(f"{log}:{number}: {line.strip()}")
-    return log
+        if re.search(r"singular matrix", line, re.IGNORECASE):
+            following = lines[number:number + 4]
+            if not any(re.search(RECOVERED, later, re.IGNORECASE) for later in following):
+                raise BenchError(f"{log}:{number}: {line.strip()}")
 
 
 # a window is an oscillation only with this differential drain swing, steady to within 5%

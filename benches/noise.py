@@ -27,7 +27,8 @@ CROSSINGS = 50
 SETTLE = 30e-9
 # the amplitude, and with it the frequency, settles in about 5 ns after a 10 mV gate step
 STEP_SETTLE = 6e-9
-TRIM_SETTLE = 10e-9
+# a trim step that toggles every bit (3 to 4) left the swing still moving 10 ns later
+TRIM_SETTLE = 15e-9
 PHASES = 16
 IMPULSE_CHARGE = 5e-15
 IMPULSE_WIDTH = 1e-12
@@ -342,14 +343,21 @@ def search_or_fcm(band, netlist, seed):
     return chosen
 
 
+# a neighbour counts as better only by more than this many times the sensitivity's own spread
+RANK_SPREADS = 3
+
+
 def trim_check(band, table_trim, f):
-    """The table's code must beat both neighbours on common-gate sensitivity, or the table is stale."""
+    """The table's code must not lose to a neighbour on common-gate sensitivity by more than the
+    measurement resolves, or the table is stale."""
     at_table = common_sensitivity(f, f"band {band} trim {table_trim}")
+    resolution = RANK_SPREADS * abs(f["a"] - f["b"]) / (2 * STEP_V)
     lo.report(f"trim_sensitivity_b{band}_t{table_trim}_mhz_per_v", at_table / 1e6)
+    lo.report(f"trim_resolution_b{band}_mhz_per_v", resolution / 1e6)
     for code in neighbours(table_trim):
         value = common_sensitivity(f, f"band {band} trim {code}", at=f" at {code}")
         lo.report(f"trim_sensitivity_b{band}_t{code}_mhz_per_v", value / 1e6)
-        if abs(value) < abs(at_table):
+        if abs(value) < abs(at_table) - resolution:
             raise lo.BenchError(f"band {band}: trim {code} has a smaller common-gate sensitivity "
                                 f"({value / 1e6:.4g} MHz/V) than the table's {table_trim} "
                                 f"({at_table / 1e6:.4g} MHz/V)")

@@ -44,8 +44,9 @@ def interior_minimum(values, spread, low=LOWEST, high=HIGHEST):
     """Code nearest the minimum of |sensitivity| fitted by a parabola over every code (code to Hz/V).
 
     Used where no sign change brackets the optimum. The fit must open upwards with its vertex
-    strictly inside the range, and the spread (Hz/V) of the measurement must lie well under the
-    step between neighbouring codes, or codes cannot be ranked at all.
+    strictly inside the range, the spread (Hz/V) of the measurement must lie well under the step
+    between neighbouring codes, and the fit must describe the codes to within a share of its own
+    depth, or codes cannot be ranked at all.
     """
     codes = list(range(low, high + 1))
     missing = [code for code in codes if code not in values]
@@ -65,7 +66,14 @@ def interior_minimum(values, spread, low=LOWEST, high=HIGHEST):
     sxxy = sum(c * c * m for c, m in zip(codes, magnitude))
     matrix = [[sxxxx, sxxx, sxx], [sxxx, sxx, sx], [sxx, sx, n]]
     right = [sxxy, sxy, sy]
-    a, b, _ = _solve(matrix, right)
+    a, b, c = _solve(matrix, right)
+    fitted = [a * code * code + b * code + c for code in codes]
+    residual = (sum((m - f) ** 2 for m, f in zip(magnitude, fitted)) / n) ** 0.5
+    depth = max(fitted) - min(fitted)
+    if residual >= RANK_SHARE * depth:
+        raise TrimError(f"the parabola leaves {residual:.4g} Hz/V of residual against a fitted depth of "
+                        f"{depth:.4g} Hz/V, so it does not describe the codes",
+                        nearer=low if magnitude[0] <= magnitude[-1] else high, values=values)
     if a <= 0:
         raise TrimError("the fitted |sensitivity| has no minimum across the trim range",
                         nearer=low if magnitude[0] <= magnitude[-1] else high, values=values)

@@ -13,22 +13,20 @@ xm2 p a g vss sg13_lv_nmos w=16u l=1u ng=2
 xr g vss vss rppd w=0.5u l=120u b=0
 
 * start-up, idle once a rises
-xps st enb vdd vdd sg13_lv_pmos w=0.5u l=20u
+xps st vss vdd vdd sg13_lv_pmos w=0.5u l=20u
 xns st a vss vss sg13_lv_nmos w=2u l=0.5u
-xnd st enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnk p st vss vss sg13_lv_nmos w=0.5u l=1u
-
-* reference off while en is low
-xpoff p en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnoff a enb vss vss sg13_lv_nmos w=1u l=0.13u
+* the start-up pull must bring the mirror gates (about 1.4 pF) down within a nanosecond of enable
+xnk p st vss vss sg13_lv_nmos w=4u l=0.13u
 
 * tail bias, fingers kept at 8 um or less because a wider single finger loses most of its current
 * in the model
-xp3 bias2 p vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xmref2 bias2 bias2 vss vss sg13_lv_nmos w=4u l=0.5u
+* the reference stays on while en is low, and each tail gate is released at enable and charged by
+* its mirror, which is sized to settle it within a few nanoseconds
+xp3 bias2 p vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+xmref2 bias2 bias2 vss vss sg13_lv_nmos w=12u l=0.5u
 xmoff2 bias2 enb vss vss sg13_lv_nmos w=1u l=0.13u
-xp4 bias1 p vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xmref1 bias1 bias1 vss vss sg13_lv_nmos w=1.4u l=0.15u
+xp4 bias1 p vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+xmref1 bias1 bias1 vss vss sg13_lv_nmos w=4.2u l=0.15u
 xmoff1 bias1 enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * input divider passes about 0.8 of the drain swing, because the drains carry under 0.5 V
@@ -52,7 +50,7 @@ xcn1p b1p c1n cap_cmim w=1.4u l=1.4u
 xcn1n b1n c1p cap_cmim w=1.4u l=1.4u
 * short and narrow tail, because the capacitance of a 352 um tail on e1 makes the common-mode input
 * negative above 40 ghz, as an emitter follower with a capacitive load
-xtail1 e1 bias1 vss vss sg13_lv_nmos w=88u l=0.15u ng=11
+xtail1 e1 bias1 vss vss sg13_lv_nmos w=112u l=0.15u ng=14
 * set from the drive runs at slow-cold and fast-hot, well below the small-signal peak,
 * which is 24.7 ghz at tt
 xct1 c1p c1n cap_cmim w=3.58u l=3.58u
@@ -62,7 +60,7 @@ xq2p c2p c1p e2 vss npn13G2 Nx=2 selft=0
 xq2n c2n c1n e2 vss npn13G2 Nx=2 selft=0
 xcn2p c1p c2n cap_cmim w=1.53u l=1.53u
 xcn2n c1n c2p cap_cmim w=1.53u l=1.53u
-xtail2 e2 bias2 vss vss sg13_lv_nmos w=448u l=0.5u ng=56
+xtail2 e2 bias2 vss vss sg13_lv_nmos w=584u l=0.5u ng=73
 * tunes the loaded balun primary to about 25 ghz at tt
 xct2 c2p c2n cap_cmim w=7.1u l=7.1u
 .ends

@@ -64,3 +64,17 @@ def test_pin_sources_step_only_the_pins_that_change():
     assert sources["vtrim0"].endswith("pwl(0 {1*vdd} 3.0000e-08 {1*vdd} 3.0050e-08 {0*vdd})")
     assert sources["vtrim1"].endswith("{vdd}") and sources["vcode0"].endswith(" 0")
     assert sum(line.startswith("r") and line.endswith(" 1k") for line in lines) == 9
+
+
+def test_a_singular_matrix_recovered_by_gmin_stepping_passes():
+    text = ("Warning: singular matrix:  check node n.x1.nr1#i1\n\nNote: Starting dynamic gmin stepping\n"
+            "Note: Dynamic gmin stepping completed\n\nInitial Transient Solution\n")
+    lo.check_log("run.log", text)
+
+
+def test_a_singular_matrix_in_the_transient_fails():
+    text = "Initial Transient Solution\nWarning: singular matrix:  check node n.x1.a\n\ntran aborted\n"
+    with pytest.raises(lo.BenchError, match="singular matrix"):
+        lo.check_log("run.log", text)
+    with pytest.raises(lo.BenchError, match="(?i)timestep too small"):
+        lo.check_log("run.log", "doAnalyses: TRAN:  Timestep too small\n")

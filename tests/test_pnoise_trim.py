@@ -104,3 +104,11 @@ def test_interior_minimum_needs_every_code():
     values = {code: 1e6 * code for code in range(7)}
     with pytest.raises(TrimError, match="no sensitivity"):
         interior_minimum(values, spread=0)
+
+
+def test_interior_minimum_refuses_one_outlier_on_a_flat_sensitivity():
+    # a flat -815 MHz/V with one code read low after a large trim step, as in an unsettled window
+    values = {code: -815e6 for code in range(8)}
+    values[4] = -627e6
+    with pytest.raises(TrimError, match="residual"):
+        interior_minimum(values, spread=1e5)
