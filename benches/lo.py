@@ -165,9 +165,10 @@ def run(deck, log=None):
     return log
 
 
-# a singular matrix during the operating point is recovered when the gmin or source stepping that
-# follows it completes; anywhere else it voids the run
+# a singular matrix during the operating point is recovered when a gmin or source stepping that
+# follows it completes before the analysis starts; anywhere else it voids the run
 RECOVERED = r"(gmin|source) stepping completed"
+ANALYSIS = r"initial transient solution|^\s*doing analysis"
 
 
 def check_log(log, text):
@@ -176,10 +177,17 @@ def check_log(log, text):
         for pattern in FAILURE_PATTERNS:
             if re.search(pattern, line, re.IGNORECASE):
                 raise BenchError(f"{log}:{number}: {line.strip()}")
-        if re.search(r"singular matrix", line, re.IGNORECASE):
-            following = lines[number:number + 4]
-            if not any(re.search(RECOVERED, later, re.IGNORECASE) for later in following):
-                raise BenchError(f"{log}:{number}: {line.strip()}")
+        if re.search(r"singular matrix", line, re.IGNORECASE) and not recovered(lines[number:]):
+            raise BenchError(f"{log}:{number}: {line.strip()}")
+
+
+def recovered(following):
+    for line in following:
+        if re.search(RECOVERED, line, re.IGNORECASE):
+            return True
+        if re.search(ANALYSIS, line, re.IGNORECASE):
+            return False
+    return False
 
 
 # a window is an oscillation only with this differential drain swing, steady to within 5%

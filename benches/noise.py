@@ -112,15 +112,22 @@ class Schedule:
         self.window(name, STEP_SETTLE)
 
     def reference(self, name, step):
-        """vref stepped alone, back to rest when the window ends."""
-        self.vref.append((self.time, step))
+        """vref stepped alone; it stays there until the next step or trim code."""
+        self._set(self.vref, step)
         self.window(name, STEP_SETTLE)
-        self.vref.append((self.time, 0.0))
+
+    def _set(self, series, value):
+        if series and series[-1][0] == self.time:
+            series[-1] = (self.time, value)
+        else:
+            series.append((self.time, value))
 
     def trim(self, code):
-        """Gates back to rest and the next trim code, then time to settle."""
+        """Gates and vref back to rest and the next trim code, then time to settle."""
         self.flicker[1].append((self.time, 0.0))
         self.flicker[2].append((self.time, 0.0))
+        if self.vref:
+            self._set(self.vref, 0.0)
         self.trims.append((self.time, code))
         self.time += TRIM_SETTLE
 

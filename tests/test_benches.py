@@ -78,3 +78,14 @@ def test_a_singular_matrix_in_the_transient_fails():
         lo.check_log("run.log", text)
     with pytest.raises(lo.BenchError, match="(?i)timestep too small"):
         lo.check_log("run.log", "doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_a_singular_matrix_recovered_by_source_stepping_passes():
+    text = ("Warning: singular matrix:  check node n.x1.nr1#i2\n\nNote: Starting dynamic gmin stepping\n"
+            "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+            "Note: Source stepping completed\n\nInitial Transient Solution\n")
+    lo.check_log("run.log", text)
+    unrecovered = text.replace("Note: Source stepping completed\n", "")
+    with pytest.raises(lo.BenchError, match="singular matrix"):
+        lo.check_log("run.log", unrecovered)

@@ -100,3 +100,18 @@ def test_window_frequency_refuses_a_core_that_is_not_running():
     running = 0.3 * np.sin(2 * np.pi * F0 * times)
     assert noise.window_frequency({"time": times, lo.DRAIN: running}, (1e-9, 9e-9), "running") == \
         pytest.approx(F0, rel=1e-6)
+
+
+def test_vref_steps_make_an_increasing_pwl():
+    plan = noise.Schedule(1 / 7.2e9, 3)
+    plan.window("a", 0.0)
+    plan.gates("rest", 0.0, 0.0)
+    plan.reference("vref+", noise.STEP_V)
+    plan.reference("vref-", -noise.STEP_V)
+    plan.trim(4)
+    points = noise.steps(plan.vref)
+    lo.pwl(points)
+    levels = [value for _, value in points]
+    assert max(levels) == noise.STEP_V and min(levels) == -noise.STEP_V and levels[-1] == 0.0
+    # each vref window starts after its own step
+    assert plan.windows["vref-"][0] > plan.windows["vref+"][1]
