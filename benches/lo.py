@@ -168,7 +168,7 @@ def run(deck, log=None):
 # a singular matrix during the operating point is recovered when a gmin or source stepping that
 # follows it completes before the analysis starts; anywhere else it voids the run
 RECOVERED = r"(gmin|source) stepping completed"
-ANALYSIS = r"initial transient solution|^\s*doing analysis"
+ANALYSIS = r"initial transient solution"
 
 
 def check_log(log, text):
