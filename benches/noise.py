@@ -68,11 +68,7 @@ def gate_sources(netlist, target):
     body = re.sub(r"^(x\S+) (dp|dn) (\S+) (vss vss sg13_hv_nmos.*)$", patch, body, flags=re.M | re.I)
     if count == 0:
         raise lo.BenchError(f"{netlist}: no pair devices on dp or dn found")
-    body, bias = re.subn(r"^(x\S+ sct) vref (vdd vss bias)$", r"\1 vref_cell \2", body, flags=re.M | re.I)
-    if bias != 1:
-        raise lo.BenchError(f"{netlist}: {bias} gate-bias cells with a vref output found in the pair, 1 expected")
     body += "vflicker1 g1 gn dc 0 pwl(@flicker1@)\nvflicker2 g2 gp dc 0 pwl(@flicker2@)\n"
-    body += "vvref vref vref_cell dc 0 pwl(@vref@)\n"
     Path(target).write_text(text[:start.end()] + body + text[start.end() + end.start():])
     return count
 
@@ -97,7 +93,6 @@ class Schedule:
         self.time = SETTLE
         self.windows = {}
         self.flicker = {1: [], 2: []}
-        self.vref = []
         self.trims = [(0.0, trim)]
 
     def window(self, name, settle):
@@ -111,23 +106,11 @@ class Schedule:
         self.flicker[2].append((self.time, second))
         self.window(name, STEP_SETTLE)
 
-    def reference(self, name, step):
-        """vref stepped alone; it stays there until the next step or trim code."""
-        self._set(self.vref, step)
-        self.window(name, STEP_SETTLE)
-
-    def _set(self, series, value):
-        if series and series[-1][0] == self.time:
-            series[-1] = (self.time, value)
-        else:
-            series.append((self.time, value))
 
     def trim(self, code):
-        """Gates and vref back to rest and the next trim code, then time to settle."""
+        """Gates back to rest and the next trim code, then time to settle."""
         self.flicker[1].append((self.time, 0.0))
         self.flicker[2].append((self.time, 0.0))
-        if self.vref:
-            self._set(self.vref, 0.0)
         self.trims.append((self.time, code))
         self.time += TRIM_SETTLE
 
@@ -169,9 +152,6 @@ def perturbation_run(band, trim, netlist, seed, devices, neighbours=()):
         plan.gates("m1-", -STEP_V, 0.0)
         plan.gates("m2+", 0.0, STEP_V)
         plan.gates("m2-", 0.0, -STEP_V)
-        plan.gates("rest", 0.0, 0.0)
-        plan.reference("vref+", STEP_V)
-        plan.reference("vref-", -STEP_V)
     for code in neighbours:
         plan.trim(code)
         plan.gates(f"common+ at {code}", STEP_V, STEP_V)
@@ -180,7 +160,6 @@ def perturbation_run(band, trim, netlist, seed, devices, neighbours=()):
     text = Path(netlist).read_text()
     text = text.replace("@flicker1@", lo.pwl(steps(plan.flicker[1])))
     text = text.replace("@flicker2@", lo.pwl(steps(plan.flicker[2])))
-    text = text.replace("@vref@", lo.pwl(steps(plan.vref)) if plan.vref else "0 0")
     patched.write_text(text)
     columns = run_macro(f"noise_b{band}_t{trim}", band, plan.trims, lo.seed_noise(seed=seed), "",
                         plan.time, patched)
@@ -207,9 +186,7 @@ def impulse_run(band, trim, netlist, seed, reference):
                    (start + IMPULSE_WIDTH - 1e-13, amplitude), (start + IMPULSE_WIDTH, 0.0)]
     extra = f"iimpulse xtop.dn xtop.dp pwl({lo.pwl(points)})"
     patched = lo.corner()["dir"] / f"noise_b{band}_impulse_cells.sp"
-    text = Path(netlist).read_text()
-    for source in ("@flicker1@", "@flicker2@", "@vref@"):
-        text = text.replace(source, "0 0")
+    text = Path(netlist).read_text().replace("@flicker1@", "0 0").replace("@flicker2@", "0 0")
     patched.write_text(text)
     stop = times[-1] + IMPULSE_SPACING
     columns = run_macro(f"noise_b{band}_impulse", band, trim, lo.seed_noise(seed=seed), extra,
@@ -283,20 +260,15 @@ def tank_density(band, trim, temp, f0):
 
 
 def bias_density():
-    """Noise densities at sct and at vref (V^2/Hz) on OFFSETS, from .noise of the bias network."""
+    """Noise density at the gate-bias node sct (V^2/Hz) on OFFSETS, from .noise of the bias network."""
     where = lo.corner()
-    tables = {node: where["dir"] / f"noise_bias_{node}.txt" for node in ("sct", "vref")}
+    table = where["dir"] / "noise_bias.txt"
     deck = lo.render(BIAS_TEMPLATE, where["dir"] / "noise_bias.sp", {
-        "header": where["header"], "netlist": where["netlist"],
-        "sct_table": tables["sct"], "vref_table": tables["vref"],
+        "header": where["header"], "netlist": where["netlist"], "table": table,
     })
     lo.run(deck)
-    densities = {}
-    for node, table in tables.items():
-        columns = read_table(table)
-        densities[node] = density_on(OFFSETS, columns["frequency"], columns["onoise_spectrum"] ** 2,
-                                     f"{node} noise")
-    return densities
+    columns = read_table(table)
+    return density_on(OFFSETS, columns["frequency"], columns["onoise_spectrum"] ** 2, "sct noise")
 
 
 def search(band, netlist, seed):
@@ -405,16 +377,12 @@ def band_noise(band, where, netlist, seed):
     # the bias noise at sct reaches both gates together, so it counts through the common-gate
     # sensitivity with its whole filtered density
     common = common_sensitivity(f, f"band {band} common gate")
-    reference_k = sensitivity(f["vref+"], f["vref-"], f["a"], f["rest"], STEP_V, "vref")
     lo.report(f"kcg_b{band}_mhz_per_v", common / 1e6)
-    lo.report(f"kvref_b{band}_mhz_per_v", reference_k / 1e6)
-    bias = bias_density()
-    gate_bias = baseband_noise(common, bias["sct"], OFFSETS)
-    switch_bias = baseband_noise(reference_k, bias["vref"], OFFSETS)
-    nonthermal = power_sum(pair, gate_bias, switch_bias)
+    gate_bias = baseband_noise(common, bias_density(), OFFSETS)
+    nonthermal = power_sum(pair, gate_bias)
     for name, offset in SHARE_OFFSETS.items():
         index = np.argmin(np.abs(OFFSETS - offset))
-        for term, level in (("pair", pair), ("sct", gate_bias), ("vref", switch_bias)):
+        for term, level in (("pair", pair), ("sct", gate_bias)):
             lo.report(f"share_{term}_b{band}_{name}", 10 ** ((level[index] - nonthermal[index]) / 10))
     at_1mhz = np.argmin(np.abs(OFFSETS - 1e6))
     result = (corner(OFFSETS, thermal, nonthermal) / 1e3,

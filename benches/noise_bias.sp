@@ -1,4 +1,4 @@
-gate-bias node and vref noise with the pair's gates as the load
+gate-bias node noise with the pair's gates as its load
 
 .include @header@
 .include @netlist@
@@ -20,9 +20,6 @@ set wr_singlescale
 set wr_vecnames
 noise v(sct) vreference dec 20 900 1.1e8
 setplot noise1
-wrdata @sct_table@ onoise_spectrum
-noise v(vref) vreference dec 20 900 1.1e8
-setplot noise3
-wrdata @vref_table@ onoise_spectrum
+wrdata @table@ onoise_spectrum
 .endc
 .end

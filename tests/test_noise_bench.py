@@ -63,16 +63,7 @@ def test_gate_sources_patch_only_the_pair_devices(tmp_path):
     assert "vflicker1 g1 gn" in text and "vflicker2 g2 gp" in text
     assert "xrep vb vb vss vss" in text
     assert "xm9 a gn vss vss" in text
-    # the gate-bias cell drives vref through a source that the bench steps
-    assert "xbias sct vref_cell vdd vss bias" in text and "vvref vref vref_cell" in text
-
-
-def test_gate_sources_fail_without_the_gate_bias_cell(tmp_path):
-    source = tmp_path / "cells.sp"
-    text = (CASES / "noise_pair_cells.sp").read_text().replace("xbias sct vref vdd vss bias\n", "")
-    source.write_text(text)
-    with pytest.raises(lo.BenchError, match="gate-bias cells"):
-        noise.gate_sources(source, tmp_path / "out.sp")
+    assert "xbias sct vref vdd vss bias" in text
 
 
 def test_gate_sources_fail_without_a_pair(tmp_path):
@@ -100,18 +91,3 @@ def test_window_frequency_refuses_a_core_that_is_not_running():
     running = 0.3 * np.sin(2 * np.pi * F0 * times)
     assert noise.window_frequency({"time": times, lo.DRAIN: running}, (1e-9, 9e-9), "running") == \
         pytest.approx(F0, rel=1e-6)
-
-
-def test_vref_steps_make_an_increasing_pwl():
-    plan = noise.Schedule(1 / 7.2e9, 3)
-    plan.window("a", 0.0)
-    plan.gates("rest", 0.0, 0.0)
-    plan.reference("vref+", noise.STEP_V)
-    plan.reference("vref-", -noise.STEP_V)
-    plan.trim(4)
-    points = noise.steps(plan.vref)
-    lo.pwl(points)
-    levels = [value for _, value in points]
-    assert max(levels) == noise.STEP_V and min(levels) == -noise.STEP_V and levels[-1] == 0.0
-    # each vref window starts after its own step
-    assert plan.windows["vref-"][0] > plan.windows["vref+"][1]
