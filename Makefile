@@ -26,7 +26,11 @@ signoff: $(VENV)/installed
 	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== simulator cpu of the command benches (plain decks print none)"; \
+	find build/signoff -name command.log -print0 | xargs -0 -r grep -h '^sim_cpu_s = ' | \
+	  awk '{ total += $$3; runs += 1 } END { printf "summed sim_cpu_s = %.0f over %d runs\n", total, runs }'; \
+	exit $$status
 
 test: pytest signoff
 

@@ -237,7 +237,7 @@ def bench(main):
 def report_worst(name, values, missing, pick):
     """Print the worst of values, or say why not when some codes gave no figure."""
     if missing:
-        print(f"no settled oscillation at {missing}, so {name} is not printed", file=sys.stderr)
+        print(f"no figure at {missing}, so {name} is not printed", file=sys.stderr)
     else:
         report(name, pick(values, name)[1])
 

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import lo
-from pnoise import (MeasurementError, TrimError, baseband_noise, corner, density_on, flicker_noise,
+from pnoise import (MeasurementError, NoCrossingError, TrimError, baseband_noise, corner, density_on, flicker_noise,
                     interior_minimum,
                     frequency, isf, output_phase_noise, phase_shift, power_sum, read_log, read_table,
                     rising_crossings, sensitivity, thermal_noise, trim_search, worst_max)
@@ -385,17 +385,25 @@ def band_noise(band, where, netlist, seed):
         for term, level in (("pair", pair), ("sct", gate_bias)):
             lo.report(f"share_{term}_b{band}_{name}", 10 ** ((level[index] - nonthermal[index]) / 10))
     at_1mhz = np.argmin(np.abs(OFFSETS - 1e6))
-    result = (corner(OFFSETS, thermal, nonthermal) / 1e3,
-              output_phase_noise(thermal[at_1mhz], nonthermal[at_1mhz]))
+    noise_1mhz = output_phase_noise(thermal[at_1mhz], nonthermal[at_1mhz])
     lo.report(f"f0_b{band}_ghz", f0 / 1e9)
-    lo.report(f"flicker_corner_b{band}_khz", result[0])
-    lo.report(f"pn_1mhz_b{band}_dbc", result[1])
+    lo.report(f"pn_1mhz_b{band}_dbc", noise_1mhz)
+    lo.report(f"excess_b{band}_1m_db", nonthermal[at_1mhz] - thermal[at_1mhz])
+    lo.report(f"excess_b{band}_100m_db", nonthermal[-1] - thermal[-1])
+    # a white baseband term above the tank's thermal noise leaves the lines parallel with no
+    # crossing, and then the corner is not printed
+    try:
+        flicker_corner = corner(OFFSETS, thermal, nonthermal) / 1e3
+        lo.report(f"flicker_corner_b{band}_khz", flicker_corner)
+    except NoCrossingError as error:
+        print(f"band {band}: {error}", file=sys.stderr)
+        flicker_corner = None
     if checked:
         trim_check(band, trim, f)
     else:
         print(f"band {band}: mismatch sample, trim table not checked against its neighbours",
               file=sys.stderr)
-    return result
+    return flicker_corner, noise_1mhz
 
 
 def phase_bias(columns, reference):
@@ -431,8 +439,10 @@ def main():
     corners, noise = {}, {}
     for band in (0, 1):
         corners[band], noise[band] = band_noise(band, where, netlist, seed)
-    lo.report("flicker_corner_khz", worst_max(corners, "flicker corner")[1])
     lo.report("pn_1mhz_dbc", worst_max(noise, "phase noise")[1])
+    missing = [band for band, value in corners.items() if value is None]
+    found = {band: value for band, value in corners.items() if value is not None}
+    lo.report_worst("flicker_corner_khz", found, missing, worst_max)
 
 
 if __name__ == "__main__":

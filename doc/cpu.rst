@@ -1,14 +1,13 @@
 Simulation cost
 ===============
 
-The whole macro is about 110 PSP devices (73 of them sg13_hv_nmos), 88 rppd resistors, 4 VBIC
-transistors and the lumped coils. ngspice's rusage on a 3 ns run of the macro shows that loading the
-devices takes 80% of the time, about 1 ms an iteration, with two iterations a time point. An
-sg13_hv_nmos instance costs about 8 us an evaluation, far more than an lv device or a resistor, so
-the hv switch count sets the cost.
+The whole macro is about 70 sg13_hv_nmos instances (52 of them the pair's), about 90 lv devices,
+about 130 rppd resistors, 4 VBIC transistors and the lumped coils. An sg13_hv_nmos instance costs
+about 8 us an evaluation, far more than an lv device or a resistor, so the pair's instance count and
+the bank's resistors set the cost. The second cut replaced 41 hv switches with lv devices.
 
-Measured at tt on an earlier cut of the bank and trim (about 10 fewer hv devices), with three or four
-other simulations sharing the machine's 8 cores:
+Measured at tt with the second cut, with six to ten other simulations sharing the machine's 8 cores
+(sim_cpu_s and sim_points of each bench):
 
 .. list-table::
    :header-rows: 1
@@ -17,18 +16,23 @@ other simulations sharing the machine's 8 cores:
      - simulated time
      - time points
      - cpu
-   * - tune bench, both bands (one run a band, three codes in each)
-     - 120 ns
-     - 167,730
-     - 623 s
-   * - noise bench, one band's perturbation run
-     - 93 ns
-     - 110,932
-     - 434 s
+   * - function bench, both bands
+     - 2 x 32 ns
+     - 70,699
+     - 198 s
+   * - tune bench, six codes
+     - 6 x 36 ns
+     - 235,810
+     - 714 s
+   * - startup bench, six codes
+     - 6 x 32 ns
+     - 211,504
+     - 621 s
 
-That is about 1.2 time points a picosecond and 3.7 ms a time point, or about 4.5 s of cpu for each
-nanosecond of the macro. Every bench prints sim_points and sim_cpu_s, so each corner's figures are in
-the signoff report.
+That is about 1.1 time points a picosecond and 3.0 ms a time point, or about 3.2 s of cpu for each
+nanosecond of the macro. A maximum step of 2 ps instead of 1 ps cut the points by 27% but only 15% of
+the cpu, and moved the output frequency by 0.13% and the output power by 0.26 dB (function bench at
+tt, against 0.09% and 0.19 dB between 1 ps and 0.5 ps), so the step stays at 1 ps.
 
 Budget
 ------
@@ -46,27 +50,28 @@ snapshots cannot restore the OSDI devices (see the design notes).
      - simulated time a corner
      - minutes allowed
    * - function
-     - 2 x 36 ns
+     - 2 x 32 ns
      - 40
    * - tune
-     - 6 x 45 ns
+     - 6 x 36 ns
      - 60
    * - startup
-     - 6 x 41 ns
+     - 6 x 32 ns
      - 60
    * - stress
-     - 6 x 31 ns
+     - 6 x 32 ns
      - 60
    * - pushing
-     - 6 x 58 ns
+     - 12 x 33 ns (each code at vdd and at vdd + 20 mV)
      - 60
    * - noise, nominal corner
-     - 2 x 213 ns of perturbation run and 2 x 89 ns of impulse run
+     - 2 x 209 ns of perturbation run and 2 x 73 ns of impulse run
      - 120
    * - noise, mismatch sample (no trim check)
-     - 2 x 140 ns and 2 x 89 ns
+     - 2 x 125 ns and 2 x 73 ns
      - 120
 
-About 1,730 ns a corner and 460 ns a mismatch sample make about 7,500 ns, or roughly 9 cpu hours:
-a whole signoff run takes over an hour on 8 cores, against the 30 minutes that CI aims at. The
-trim search of make trim is one run of about 340 ns a band and corner, outside CI.
+Every code now reaches 90% within 20 ns, so the runs from enable were cut to 32 to 36 ns. About
+1,620 ns a corner and 400 ns a mismatch sample make about 6,900 ns, or about 22,000 s of cpu, which
+is still twice the 10,000 s that lets CI land within two hours on 2 cores (signoff/pending). The
+trim search of make trim is one run of about 380 ns a band and corner, outside CI.

@@ -101,7 +101,8 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - high
      - Filter corner 2.7 to 3.9 kHz and a 490 ohm series element. The noise bench multiplies the
        density at sct from .noise by the common-gate sensitivity and counts it with the pair's
-       flicker. The vref term is not counted yet (pending).
+       flicker. A step of vref did not reach the switch nodes within a window, so the vref term is not
+       counted yet (pending).
      - bias_dc bench; noise bench (share_sct, share_pair)
    * - R14
      - Pushing read 6 to 13 ns after a 20 mV supply step, while the bias, vref and the pins had not

@@ -306,6 +306,16 @@ unswitched limit of about 11 mA ran at 23.6 mW at tt. It changes the architectur
 header's flicker noise as a baseband source, so it is left for a reviewed revision, and the power row
 stays pending with the best figure.
 
+vref step not resolved in the noise bench
+-----------------------------------------
+
+A 10 mV step of vref inside the perturbation run moved the frequency by under 2 kHz in its 6 ns
+window, against a spread of 100 to 300 kHz between unperturbed windows at tt, so its sensitivity was
+not resolved and the bench failed. vref reaches the switch nodes through followers and per-bit
+inverters that run on about 1 uA, so a step takes far longer than the window to arrive. Its
+sensitivity needs two settled runs, as the pushing bench takes them, and the vref term is left out
+of the estimate (signoff/pending).
+
 Simulator traps
 ---------------
 
