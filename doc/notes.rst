@@ -316,6 +316,30 @@ inverters that run on about 1 uA, so a step takes far longer than the window to 
 sensitivity needs two settled runs, as the pushing bench takes them, and the vref term is left out
 of the estimate (signoff/pending).
 
+Gate-bias series element above the tank noise
+---------------------------------------------
+
+The noise bench found no flicker corner in band 0 at tt, ss_cold or ff_hot. The 490 ohm rppd between the
+filter and sct puts 2.8 nV/rtHz of white noise on both gates, and the common-gate sensitivity is
+-0.69 to -0.82 GHz/V at every trim code and corner. Through it that noise lies above the tank's
+thermal noise at every offset, 4 to 10 dB at 100 MHz in band 0, and it is 80% of the non-thermal
+line at 1 MHz, so the non-thermal line never meets the thermal one. Band 1, with more tank noise,
+has corners of 259 kHz at tt and 122 kHz at ff_hot. The phase noise at 1 MHz is -105.8 and
+-100.4 dBc/Hz at tt in bands 0 and 1. The common-gate sensitivity comes from the pair entering triode every
+cycle (the triode margin is not met), so the cure is a smaller sensitivity or a quieter series
+element, and both are pending.
+
+lv switches overstressed under the real swing
+---------------------------------------------
+
+The switches were sized for 1 V a side on the secondary, as the bank_unit bench drives it. At 1.32 V
+and -20 C the stress bench (tt models) gives off-state bank switches up to 1.82 V between terminals,
+with their nodes at -0.53 V, and the trim up to 1.58 V, because the secondary swings further than
+that. The band element and every off bank unit exceed the 1.32 V that the plan allows. A stack of
+two devices with a biased mid-node, chosen again on Q(r - 1) against this swing, is the fix and is
+pending. The bank_unit bench's own stress case must then be raised to the swing the stress bench
+shows.
+
 Simulator traps
 ---------------
 

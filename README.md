@@ -3,23 +3,27 @@
 A 24.25 to 27.5 GHz local-oscillator macro in IHP SG13G2 for a 5G millimetre-wave transceiver. A
 class-F23 oscillator runs at 8.08 to 9.17 GHz on a 1:2 transformer whose primary centre tap returns to
 the pair's sources through an embedded decoupling capacitor and a 30 pH tap return. That common-mode
-tank sits just above twice the fundamental and keeps the flicker phase-noise corner low. A
-two-stage neutralised npn13G2 buffer tuned at the third harmonic drives 50 ohm through a balun.
+tank sits just above twice the fundamental and keeps the flicker phase-noise corner low, and a
+floating capacitor between the drains pulls the transformer's second differential resonance towards
+three times the fundamental. A two-stage neutralised npn13G2 buffer tuned at the third harmonic
+drives 50 ohm through a balun.
 
 ```
    vdd ─[header]─ feed 1 nH ─ pct ─────────┐ primary centre tap
                               │            │
                            [decap]   ┌─ dp ══╗╔══ gp ─┬──────┐
-                              │ ret  │       ║║       │      ├─[pair]─ vss (sources)
+                              │ ret  │ [cdm] ║║       │      ├─[pair 260 um]─ vss (sources)
                          30 pH return├─ dn ══╝╚══ gn ─┼──────┘
-                              │      │   1:2 transformer ├─[bank 5b + band]─ code[4:0], band
-                             vss     │         sct ─ 1k ─ RC filter ─ replica bias
+                              │      │ 122 pH : 488 pH   ├─[bank 5b + band]─ code[4:0], band
+                             vss     │         sct ─ 490 ohm ─ RC filter ─ [bias] ─ vref
    trim[2:0] ─────────[trim]─────────┤
                                      └─ dp, dn ─[buffer]─ tank3 ─ balun ═ rf_out 50 ohm
 ```
 
 Every block is a hand-written SPICE subcircuit in `spice/` on the kit's devices; the coils are
-lumped models in `coils/`, because the kit has no inductor model.
+lumped models in `coils/`, because the kit has no inductor model. The bank and trim switch with
+sg13_lv_nmos devices, and the gate bias comes from a reference that holds the pair's gm over
+process and temperature.
 
 ## Pins
 
@@ -34,26 +38,38 @@ lumped models in `coils/`, because the kit has no inductor model.
 
 ## Results
 
-Schematic figures; no layout is drawn yet. They come from the signoff run that `make test` starts
-(each bench at tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V, 85 C), and the full
-list of rows, met or pending, is printed at its end. Block-bench figures are in `doc/blocks.rst`.
+Schematic figures; no layout is drawn yet. Each comes from the bench named in brackets, run with
+`signoff sim signoff/lo.toml BENCH --corner CORNER` (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C;
+ff_hot: ff, 1.32 V, 85 C; stress at 1.32 V and -20 C), the same benches that `make test` runs. The
+signoff run prints every row, met or pending, at its end. Block-bench figures are in
+`doc/blocks.rst`.
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| output power at band centres (function) | -4.8 dBm | band 0 does not start | -2.4 dBm | at least -12 dBm |
-| output frequency at band centres | 23.9, 26.7 GHz | -, 26.5 GHz | 24.4, 26.9 GHz | |
-| flicker corner, worse band (noise) | 651 kHz | band 0 does not start | 869 kHz | at most 1 MHz (200 kHz stretch) |
-| flicker corner, five mismatch samples at tt | 624 to 641 kHz | | | at most 1 MHz |
-| phase noise at 1 MHz, worse band (noise) | -106.3 dBc/Hz | band 0 does not start | -107.7 dBc/Hz | at most -93 dBc/Hz |
-| enable to 90% (startup), band 1 codes | 8.6 to 12.7 ns | | | at most 20 ns |
-| small-signal loop gain, band 0 code 31 (loop_gain) | 1.09 | 0.78 | 1.32 | plan: at least 1.5 |
-| buffer mu, smallest (stability) | 1.16 | 1.17 | 1.15 | at least 1 |
+| output power, lower band centre (function) | -6.5 dBm | -7.1 dBm | -6.8 dBm | at least -12 dBm |
+| output range, lowest to highest code (tune) | 23.37 to 28.57 GHz | 22.73 to 28.27 GHz | 24.05 to 28.83 GHz | 24.25 to 27.5 GHz |
+| band overlap (tune) | 1.30% | 1.34% | 1.27% | at least 1% |
+| third harmonic, worst code (tune) | -7.9 dBm | -8.8 dBm | -8.1 dBm | at least -12 dBm |
+| first-, second-harmonic rejection (tune) | 22.7, 78.0 dB | 20.7, 73.3 dB | 25.9, 75.0 dB | at least 20 dB |
+| drain H3 over H1 at the six codes (tune) | -21.9 to -24.9 dB | | | |
+| total power, worst code (tune) | 35.7 mW | 27.1 mW | 42.9 mW | at most 20 mW at tt |
+| enable to 90%, worst code (startup) | 13.8 ns | 17.1 ns | 12.5 ns | at most 20 ns |
+| supply pushing, worst code (pushing) | 296 MHz/V | 571 MHz/V | 202 MHz/V | at most 100 MHz/V |
+| pair, npn stress at 1.32 V, -20 C (stress) | 2.18, 1.39 V | 2.31, 1.35 V | 2.18, 1.47 V | at most 3.3, 1.5 V |
+| lv switch terminals, lowest node (stress) | 1.82, -0.53 V | 1.93, -0.55 V | 1.73, -0.52 V | plan: 1.32 V, -0.3 V |
+| phase noise at 1 MHz, band 0 and band 1 (noise) | -105.8, -100.4 dBc/Hz | -105.2 dBc/Hz, then the table check fails | -105.2, -95.2 dBc/Hz | at most -93 dBc/Hz |
+| flicker corner, band 0 and band 1 (noise) | none, 259 kHz | none, - | none, 122 kHz | at most 1 MHz (200 kHz stretch) |
+| loop gain at band 0 code 31 (loop_gain) | 1.39 | 1.29 | 1.39 | |
+| buffer mu, both modes (stability) | 1.126 | 1.128 | 1.122 | at least 1 |
+| gate bias from a dead supply (bias_startup) | 0.92 V | 0.97 V | 0.86 V | at least 0.6 V |
 
 Phase-noise figures are estimates: ngspice has no periodic noise analysis and its devices are
 silent in transient, so device densities from .noise are combined with sensitivities from
-transient runs (`pnoise/`, `benches/noise.py`). Band 0 does not start at ss_cold, power at tt is
-about 30 mW, and the pushing, tuning-range and start-up rows are not met; `signoff/pending` gives
-each reason.
+transient runs (`pnoise/`, `benches/noise.py`). In band 0 the gate-bias node's white noise, through
+a common-gate sensitivity of about 0.8 GHz/V, lies above the tank's thermal noise at every offset,
+so its flicker corner is not defined (design notes). Power at tt, pushing and the lv switch stress are
+not met, and `signoff/pending` gives each reason with the parts not built yet (the drawn
+core, the model, the datasheet and the recorded sweeps).
 
 ## Use
 
@@ -76,4 +92,5 @@ On a fresh machine with the tools below:
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/notes.rst`: failures met while sizing, with cause and fix.
 - `doc/cpu.rst`: simulation cost and the time each bench is given.
+- `doc/blocks.rst`: block-bench figures and the core's capacitance budget.
 - `signoff/pending`: every row and part not met or not built yet, with its reason.
