@@ -50,7 +50,7 @@ xcn1p b1p c1n cap_cmim w=1.4u l=1.4u
 xcn1n b1n c1p cap_cmim w=1.4u l=1.4u
 * short and narrow tail, because the capacitance of a 352 um tail on e1 makes the common-mode input
 * negative above 40 ghz, as an emitter follower with a capacitive load
-xtail1 e1 bias1 vss vss sg13_lv_nmos w=112u l=0.15u ng=14
+xtail1 e1 bias1 vss vss sg13_lv_nmos w=88u l=0.15u ng=11
 * set from the drive runs at slow-cold and fast-hot, well below the small-signal peak,
 * which is 24.7 ghz at tt
 xct1 c1p c1n cap_cmim w=3.58u l=3.58u
