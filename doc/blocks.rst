@@ -253,7 +253,8 @@ Buffer (buffer_drive, buffer_startup, stability)
 
 The buffer with tank3, balun and 50 ohm, driven at its drains through 50 ohm a side with 0.25 V a side
 at the fundamental and 5 mV of third harmonic, at 8.08, 8.63 and 9.17 GHz. Its tails come from a
-threshold-referenced current, shown starting from a dead supply by buffer_startup. mu is the smallest
+threshold-referenced current that stays on while en is low, shown starting from a dead supply by
+buffer_startup, and en releases the tail gates. mu is the smallest
 Edwards-Sinsky factor from 1 to 60 GHz of the differential and of the common-mode two-port.
 
 .. list-table::
@@ -264,29 +265,29 @@ Edwards-Sinsky factor from 1 to 60 GHz of the differential and of the common-mod
      - ss_cold
      - ff_hot
    * - third harmonic at 8.08, 8.63, 9.17 GHz (dBm)
-     - -6.2, -4.8, -10.3
-     - -4.6, -6.6, -10.0
-     - -11.7, -4.8, -6.2
+     - -6.5, -5.0, -9.6
+     - -6.0, -7.1, -10.8
+     - -11.8, -5.1, -6.5
    * - first-, second-harmonic rejection (dB)
-     - 22.2, 27.8
-     - 21.5, 31.6
-     - 24.0, 57.3
+     - 22.9, 47.0
+     - 23.2, 28.9
+     - 23.5, 34.7
    * - buffer power (mW)
+     - 5.6
+     - 4.7
      - 6.2
-     - 5.5
-     - 6.6
    * - input capacitance a drain (fF)
-     - 40.4
-     - 39.9
-     - 41.0
+     - 40.3
+     - 39.7
+     - 40.9
    * - largest npn Vce (V)
-     - 1.15
-     - 1.16
-     - 1.07
+     - 1.09
+     - 1.12
+     - 1.04
    * - tail current from a dead supply (mA)
-     - 4.64
-     - 4.43
-     - 4.40
+     - 4.18
+     - 3.78
+     - 4.18
    * - mu, differential and common mode
      - 1.126, 1.126
      - 1.128, 1.128

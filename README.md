@@ -46,13 +46,13 @@ signoff run prints every row, met or pending, at its end. Block-bench figures ar
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| output power, lower band centre (function) | -6.5 dBm | -7.1 dBm | -6.8 dBm | at least -12 dBm |
+| output power, lower band centre (function) | -6.6 dBm | -7.3 dBm | -6.9 dBm | at least -12 dBm |
 | output range, lowest to highest code (tune) | 23.37 to 28.57 GHz | 22.73 to 28.27 GHz | 24.05 to 28.83 GHz | 24.25 to 27.5 GHz |
 | band overlap (tune) | 1.30% | 1.34% | 1.27% | at least 1% |
-| third harmonic, worst code (tune) | -7.9 dBm | -8.8 dBm | -8.1 dBm | at least -12 dBm |
-| first-, second-harmonic rejection (tune) | 22.7, 78.0 dB | 20.7, 73.3 dB | 25.9, 75.0 dB | at least 20 dB |
+| third harmonic, worst code (tune) | -8.2 dBm | -9.2 dBm | -8.5 dBm | at least -12 dBm |
+| first-, second-harmonic rejection (tune) | 23.7, 69.9 dB | 21.6, 72.1 dB | 27.4, 71.8 dB | at least 20 dB |
 | drain H3 over H1 at the six codes (tune) | -21.9 to -24.9 dB | | | |
-| total power, worst code (tune) | 35.7 mW | 27.1 mW | 42.9 mW | at most 20 mW at tt |
+| total power, worst code (tune) | 35.2 mW | 26.7 mW | 42.4 mW | at most 20 mW at tt |
 | enable to 90%, worst code (startup) | 13.8 ns | 17.1 ns | 12.5 ns | at most 20 ns |
 | supply pushing, worst code (pushing) | 296 MHz/V | 571 MHz/V | 202 MHz/V | at most 100 MHz/V |
 | pair, npn stress at 1.32 V, -20 C (stress) | 2.18, 1.39 V | 2.31, 1.35 V | 2.18, 1.47 V | at most 3.3, 1.5 V |
