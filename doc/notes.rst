@@ -332,11 +332,11 @@ Gate-bias series element above the tank noise
 
 The noise bench found no flicker corner in band 0 at tt, ss_cold or ff_hot. The 490 ohm rppd between the
 filter and sct puts 2.8 nV/rtHz of white noise on both gates, and the common-gate sensitivity is
--0.69 to -0.82 GHz/V at every trim code and corner. Through it that noise lies above the tank's
-thermal noise at every offset, 4 to 10 dB at 100 MHz in band 0, and it is 80% of the non-thermal
-line at 1 MHz, so the non-thermal line never meets the thermal one. Band 1, with more tank noise,
-has corners of 259 kHz at tt and 122 kHz at ff_hot. The phase noise at 1 MHz is -105.8 and
--100.4 dBc/Hz at tt in bands 0 and 1. The common-gate sensitivity comes from the pair entering triode every
+-0.69 to -0.90 GHz/V at every trim code and corner. Through it that noise lies above the tank's
+thermal noise at every offset, 1.9 to 8.3 dB at 100 MHz in band 0 (signoff run), and it is 80% of
+the non-thermal line at 1 MHz, so the non-thermal line never meets the thermal one. Band 1, with more
+tank noise, has corners of 565 kHz at tt and 134 kHz at ff_hot and none at ss_cold. The phase noise at
+1 MHz is -105.0 and -102.2 dBc/Hz at tt in bands 0 and 1. The common-gate sensitivity comes from the pair entering triode every
 cycle (the triode margin is not met), so the cure is a smaller sensitivity or a quieter series
 element, and both are pending.
 

@@ -40,7 +40,8 @@ process and temperature.
 
 Schematic figures; no layout is drawn yet. Each comes from the bench named in brackets, run with
 `signoff sim signoff/lo.toml BENCH --corner CORNER` (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C;
-ff_hot: ff, 1.32 V, 85 C; stress at 1.32 V and -20 C), the same benches that `make test` runs. The
+ff_hot: ff, 1.32 V, 85 C; stress at 1.32 V and -20 C), the same benches that `make test` runs; the
+noise figures come from the signoff run of `make test` itself. The
 signoff run prints every row, met or pending, at its end. Block-bench figures are in
 `doc/blocks.rst`.
 
@@ -57,8 +58,9 @@ signoff run prints every row, met or pending, at its end. Block-bench figures ar
 | supply pushing, worst code (pushing) | 296 MHz/V | 571 MHz/V | 202 MHz/V | at most 100 MHz/V |
 | pair, npn stress at 1.32 V, -20 C (stress) | 2.18, 1.39 V | 2.31, 1.35 V | 2.18, 1.47 V | at most 3.3, 1.5 V |
 | lv switch terminals, lowest node (stress) | 1.82, -0.53 V | 1.93, -0.55 V | 1.73, -0.52 V | plan: 1.32 V, -0.3 V |
-| phase noise at 1 MHz, band 0 and band 1 (noise) | -105.8, -100.4 dBc/Hz | -105.2 dBc/Hz, then the table check fails | -105.2, -95.2 dBc/Hz | at most -93 dBc/Hz |
-| flicker corner, band 0 and band 1 (noise) | none, 259 kHz | none, - | none, 122 kHz | at most 1 MHz (200 kHz stretch) |
+| phase noise at 1 MHz, band 0 and band 1 (noise) | -105.0, -102.2 dBc/Hz | -105.1, -102.6 dBc/Hz | -105.8, -95.8 dBc/Hz | at most -93 dBc/Hz |
+| flicker corner, band 0 and band 1 (noise) | none, 565 kHz | none, none | none, 134 kHz | at most 1 MHz (200 kHz stretch) |
+| flicker corner, five mismatch samples at tt | band 0 none, band 1 410 to 652 kHz | | | at most 1 MHz |
 | loop gain at band 0 code 31 (loop_gain) | 1.39 | 1.29 | 1.39 | |
 | buffer mu, both modes (stability) | 1.126 | 1.128 | 1.122 | at least 1 |
 | gate bias from a dead supply (bias_startup) | 0.92 V | 0.97 V | 0.86 V | at least 0.6 V |
