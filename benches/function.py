@@ -36,9 +36,9 @@ def main():
             print(error, file=sys.stderr)
             continue
         lo.report(f"pout_b{band}_dbm", powers[band])
-    if missing:
-        raise MeasurementError(f"band {missing} not running and steady, so pout_dbm is not printed")
-    lo.report("pout_dbm", worst_min(powers, "pout_dbm")[1])
+    # a core that is not running prints no figure, and the row fails for the missing value; the
+    # bench itself exits cleanly, so a planted fault reads as a failed row, not as a crash
+    lo.report_worst("pout_dbm", powers, missing, worst_min)
 
 
 if __name__ == "__main__":
