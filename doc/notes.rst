@@ -351,6 +351,14 @@ two devices with a biased mid-node, chosen again on Q(r - 1) against this swing,
 pending. The bank_unit bench's own stress case must then be raised to the swing the stress bench
 shows.
 
+Planted fault read as a crash
+-----------------------------
+
+With the secondary dotted the wrong way the core does not run, and the function bench first exited
+with an error. The signoff run counted that as an error rather than as the row failing, so the fault
+was not caught. The bench now prints no figure for a core that is not running and exits cleanly, and
+in the fault's run function_tt fails for its missing value.
+
 Simulator traps
 ---------------
 
