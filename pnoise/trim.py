@@ -1,8 +1,12 @@
+import numpy as np
+
 from .checks import finite_number
 from .errors import TrimError
 
 LOWEST = 0
 HIGHEST = 7
+# the spread must stay under this share of the mean step between neighbouring codes
+RANK_SHARE = 0.25
 
 
 def trim_search(evaluate, low=LOWEST, high=HIGHEST):
@@ -60,13 +64,7 @@ def interior_minimum(values, spread, low=LOWEST, high=HIGHEST):
                         f"{sum(steps) / len(steps):.4g} Hz/V between codes, so codes cannot be ranked",
                         values=values)
     n = len(codes)
-    sx = sum(codes); sxx = sum(c * c for c in codes); sxxx = sum(c**3 for c in codes)
-    sxxxx = sum(c**4 for c in codes)
-    sy = sum(magnitude); sxy = sum(c * m for c, m in zip(codes, magnitude))
-    sxxy = sum(c * c * m for c, m in zip(codes, magnitude))
-    matrix = [[sxxxx, sxxx, sxx], [sxxx, sxx, sx], [sxx, sx, n]]
-    right = [sxxy, sxy, sy]
-    a, b, c = _solve(matrix, right)
+    a, b, c = np.polyfit(codes, magnitude, 2)
     fitted = [a * code * code + b * code + c for code in codes]
     residual = (sum((m - f) ** 2 for m, f in zip(magnitude, fitted)) / n) ** 0.5
     depth = max(fitted) - min(fitted)
@@ -83,22 +81,3 @@ def interior_minimum(values, spread, low=LOWEST, high=HIGHEST):
                         nearer=low if vertex <= low else high, values=values)
     return min(codes, key=lambda code: abs(code - vertex))
 
-
-# the spread must stay under this share of the mean step between neighbouring codes
-RANK_SHARE = 0.25
-
-
-def _solve(matrix, right):
-    """Gaussian elimination for the 3 by 3 normal equations of the parabola fit."""
-    rows = [list(row) + [value] for row, value in zip(matrix, right)]
-    size = len(rows)
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        if rows[column][column] == 0:
-            raise TrimError("the parabola fit is singular")
-        for row in range(size):
-            if row != column:
-                factor = rows[row][column] / rows[column][column]
-                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
-    return [rows[index][size] / rows[index][index] for index in range(size)]
