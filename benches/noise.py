@@ -15,10 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import lo
-from pnoise import (MeasurementError, NoCrossingError, TrimError, baseband_noise, corner, density_on, flicker_noise,
-                    interior_minimum,
-                    frequency, isf, output_phase_noise, phase_shift, power_sum, read_log, read_table,
-                    rising_crossings, sensitivity, thermal_noise, trim_search, worst_max)
+from pnoise import (MeasurementError, NoCrossingError, TrimError, baseband_noise, corner, density_on,
+                    flicker_noise, frequency, interior_minimum, isf, output_phase_noise, phase_shift,
+                    power_sum, read_log, read_table, rising_crossings, sensitivity, thermal_noise,
+                    trim_search, worst_max)
 
 BOLTZMANN = 1.380649e-23
 STEP_V = 10e-3
@@ -105,7 +105,6 @@ class Schedule:
         self.flicker[1].append((self.time, first))
         self.flicker[2].append((self.time, second))
         self.window(name, STEP_SETTLE)
-
 
     def trim(self, code):
         """Gates back to rest and the next trim code, then time to settle."""
