@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import numpy as np
 
 from .errors import ReadError
 
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S*)")
 
@@ -13,17 +14,30 @@ ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S*)")
 def _lines(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except FileNotFoundError:
         raise ReadError(f"{path}: file not found") from None
     except OSError as error:
         raise ReadError(f"{path}: cannot be read ({error.strerror})") from None
-    return path, text.splitlines()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise ReadError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+    lines = text.splitlines()
+    # ngspice ends every line it writes, so a missing newline means the file was cut short, perhaps
+    # inside a number that still reads (5.51 V where 5.5110835199e-01 was written)
+    if text and not text.endswith("\n"):
+        raise ReadError(f"{path}:{len(lines)}: no newline at the end, so the file may be cut short")
+    return path, lines
 
 
 def _number(token, where):
     if NUMBER.fullmatch(token):
-        return float(token)
+        value = float(token)
+        if not math.isfinite(value):
+            raise ReadError(f"{where}: {token} lies beyond the float range")
+        return value
     if NOT_FINITE.fullmatch(token):
         raise ReadError(f"{where}: {token} is not a finite number")
     raise ReadError(f"{where}: {token!r} is not a number")
@@ -33,7 +47,8 @@ def read_table(path, names=None):
     """Columns of a wrdata table written with wr_singlescale and wr_vecnames.
 
     Returns a dict from vector name to array, the scale (time or frequency)
-    first, which must increase from row to row.
+    first, which must increase from row to row. The file must be UTF-8 and end
+    with a newline, and every value must be finite.
     """
     path, lines = _lines(path)
     rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
@@ -56,9 +71,10 @@ def read_table(path, names=None):
     for number, tokens in rows[1:]:
         if len(tokens) != len(header):
             raise ReadError(f"{path}:{number}: {len(tokens)} columns, {len(header)} expected")
-        # float() alone would also take digits grouped with underscores
+        # float() alone would also take digits grouped with underscores, and non-ASCII digits
         try:
-            if "_" in "".join(tokens):
+            joined = "".join(tokens)
+            if "_" in joined or not joined.isascii():
                 raise ValueError
             values.append([float(token) for token in tokens])
         except ValueError:
@@ -75,8 +91,11 @@ def read_table(path, names=None):
     step = np.flatnonzero(np.diff(scale) <= 0)
     if step.size:
         row = step[0] + 1
+        number, previous = rows[row + 1][0], rows[row][0]
+        if scale[row] == scale[row - 1]:
+            raise ReadError(f"{path}:{number}: {header[0]} {rows[row + 1][1][0]} repeated from line {previous}")
         raise ReadError(
-            f"{path}:{rows[row + 1][0]}: {header[0]} does not increase "
+            f"{path}:{number}: {header[0]} does not increase "
             f"({scale[row - 1]:.10g} then {scale[row]:.10g})"
         )
 
@@ -94,6 +113,7 @@ def read_log(path, names):
     """Values of `name = value` lines (from .meas, meas, print or echo) of an ngspice log.
 
     Each name must appear exactly once with a finite number, compared without case.
+    The log must be UTF-8 and end with a newline.
     """
     names = [names] if isinstance(names, str) else list(names)
     path, lines = _lines(path)
