@@ -105,3 +105,72 @@ def test_not_finite_sample():
     volts[7] = np.nan
     with pytest.raises(MeasurementError, match="index 7 is not finite"):
         rising_crossings(times, volts)
+
+
+def naive_crossings(times, volts):
+    below = volts < 0
+    edge = np.flatnonzero(below[:-1] & ~below[1:])
+    t0, t1, v0, v1 = times[edge], times[edge + 1], volts[edge], volts[edge + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def noisy_sine(seed=5, cycles=60, per_period=1024, share=0.005):
+    """0.6 V sine with gaussian noise of share times its amplitude on every sample, densely sampled."""
+    rng = np.random.default_rng(seed)
+    step = PERIOD / per_period
+    times = np.cumsum(rng.uniform(0.5 * step, 1.5 * step, cycles * per_period))
+    noise = rng.normal(0, share * 0.6, times.size)
+    return times, 0.6 * np.sin(RATE * times) + noise, np.max(np.abs(noise)), 1.5 * step
+
+
+def test_ringing_after_the_edge_counts_once():
+    # each rising edge rings back from 0.19 V to just under zero, inside the 0.06 V hysteresis
+    step = PERIOD / 1024
+    times = np.arange(1, 60 * 1024) * step
+    rising = PERIOD * np.arange(1, 60)
+    delay, width = PERIOD / 20, PERIOD / 400
+    rings = np.exp(-(((times[:, None] - rising - delay) / width) ** 2)).sum(axis=1)
+    volts = 0.6 * np.sin(RATE * times) - 0.21 * rings
+    ring = volts[(times % PERIOD > 0.04 * PERIOD) & (times % PERIOD < 0.06 * PERIOD)]
+    assert -0.06 < ring.min() < 0
+    assert naive_crossings(times, volts).size == 2 * rising.size
+
+    found = rising_crossings(times, volts)
+    assert found.size == rising.size
+    assert np.max(np.abs(found - rising)) < 1e-6 * PERIOD
+    assert frequency(times, volts) * PERIOD == pytest.approx(1, abs=1e-9)
+
+
+def test_noisy_sine_within_the_noise_bound():
+    times, volts, largest_noise, largest_step = noisy_sine()
+    # a counted edge lies where the clean sine is within the largest noise sample of zero, one step either side
+    error = largest_noise / (0.6 * RATE) + largest_step
+    bound = error * slope_gain() / PERIOD
+    assert bound < 5e-4
+    assert abs(frequency(times, volts) * PERIOD - 1) < bound
+
+    naive = naive_crossings(times, volts)
+    assert naive.size > 65
+    assert abs(PERIOD / np.polyfit(np.arange(50), naive[-50:], 1)[0] - 1) > 0.1
+    with pytest.raises(MeasurementError, match="fitted periods apart .* so a crossing was missed or added"):
+        fit_period(naive)
+
+
+def test_crossing_interval_within_the_window():
+    crossings = PERIOD * np.arange(60)
+    crossings[40] += 0.45 * PERIOD
+    assert fit_period(crossings) / PERIOD == pytest.approx(1, abs=0.01)
+    crossings[40] += 0.1 * PERIOD
+    with pytest.raises(MeasurementError, match=r"crossings 39 and 40 lie 1\.55 fitted periods apart"):
+        fit_period(crossings, label="v(dp,dn)")
+
+
+@pytest.mark.parametrize("change", ["missed", "added"])
+def test_missed_or_added_crossing_is_refused(change):
+    crossings = PERIOD * np.arange(60)
+    if change == "missed":
+        crossings, ratio = np.delete(crossings, 30), r"1\.9\d+"
+    else:
+        crossings, ratio = np.sort(np.append(crossings, 30.02 * PERIOD)), r"0\.0\d+"
+    with pytest.raises(MeasurementError, match=rf"v\(dp,dn\): crossings \d+ and \d+ lie {ratio} fitted periods apart"):
+        fit_period(crossings, label="v(dp,dn)")
