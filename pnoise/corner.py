@@ -8,7 +8,9 @@ def corner(offsets, thermal, flicker):
     """Offset (Hz) where the flicker curve falls below the thermal one (both dBc/Hz on offsets).
 
     The difference is interpolated linearly against log offset, which is
-    exact for power laws. The last crossing from flicker above to below is taken.
+    exact for power laws. Where the curves cross more than once, the last
+    crossing from flicker above to below is taken, which is the highest and
+    so the worst against the corner's limit.
     """
     offsets = finite_array(offsets, "offsets")
     thermal = finite_array(thermal, "thermal curve")

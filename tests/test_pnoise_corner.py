@@ -28,6 +28,36 @@ def test_corner_on_a_grid_point():
     assert corner(OFFSETS, thermal(OFFSETS), flicker(OFFSETS, 1e6)) == pytest.approx(1e6, rel=1e-12)
 
 
+# flicker over thermal (dB) at the half decades of OFFSETS, so that the linear interpolation is exact
+DEEP_DIP_FIRST = [6, 6, -6, -6, 6, 2, 2, 1, 1, -1, -3, -3, -3]
+SHALLOW_DIP_FIRST = [1, 1, -1, -1, 1, 6, 6, 6, 6, -6, -6, -6, -6]
+DEEP_CROSSING_FIRST = [6, 6, 3, -3, -3, -1, 1, -1, -3, -3, -3, -3, -3]
+SHALLOW_CROSSING_FIRST = [1, 1, 1, -1, -1, -6, 6, -6, -6, -6, -6, -6, -6]
+
+
+@pytest.mark.parametrize(
+    "difference, last",
+    [
+        (DEEP_DIP_FIRST, 10**6.25),
+        (SHALLOW_DIP_FIRST, 10**6.25),
+        (DEEP_CROSSING_FIRST, 10**5.25),
+        (SHALLOW_CROSSING_FIRST, 10**5.25),
+    ],
+)
+def test_curves_that_cross_three_times_give_the_highest_corner(difference, last):
+    # the first crossings lie at 10^2.75 and 10^3.25 Hz
+    flicker_curve = thermal(OFFSETS) + np.array(difference, dtype=float)
+    assert corner(OFFSETS, thermal(OFFSETS), flicker_curve) == pytest.approx(last, rel=1e-9)
+
+
+def test_curves_that_cross_twice_have_no_corner():
+    difference = np.array([3, 3, -3, -3, -3, -3, 3, 3, 3, 3, 3, 3, 3], dtype=float)
+    with pytest.raises(NoCrossingError, match="above thermal noise at the highest offset"):
+        corner(OFFSETS, thermal(OFFSETS), thermal(OFFSETS) + difference)
+    with pytest.raises(NoCrossingError, match="below thermal noise at the lowest offset"):
+        corner(OFFSETS, thermal(OFFSETS), thermal(OFFSETS) - difference)
+
+
 def test_no_crossing_within_the_range():
     with pytest.raises(NoCrossingError, match="below thermal noise at the lowest offset"):
         corner(OFFSETS, thermal(OFFSETS), flicker(OFFSETS, 1e1))
