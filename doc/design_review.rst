@@ -137,8 +137,11 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - The phase-noise readers accept a table cut in its last number, noise that adds crossings, non-
        UTF-8 input and 1e400.
      - medium
-     - Not fixed yet (pending).
-     - pending
+     - The readers refuse a file that does not end with a newline, bytes that are not UTF-8 and values
+       that are not finite or lie beyond the float range. A rising crossing is armed 5% of the
+       peak-to-peak swing below zero, and the period fit refuses any crossing interval outside 0.5
+       to 1.5 fitted periods.
+     - tests/test_pnoise_readers.py; tests/test_pnoise_frequency.py
    * - R19
      - The whole signoff run took 52 minutes on 8 cores.
      - medium

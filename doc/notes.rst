@@ -359,6 +359,21 @@ with an error. The signoff run counted that as an error rather than as the row f
 was not caught. The bench now prints no figure for a core that is not running and exits cleanly, and
 in the fault's run function_tt fails for its missing value.
 
+Readers accepted cut and noisy output
+-------------------------------------
+
+A wrdata table cut inside the last number of its last row still read, with 5.51 V where
+5.5110835199e-01 had been written, because the row kept all its columns. A value beyond the float
+range (1e999) read as infinite, and a byte that is not UTF-8 stopped the reader with Python's
+decoding error instead of a read error naming the file and line. The readers now refuse such a byte,
+such a value and a file that does not end with a newline (ngspice ends every line it writes), and
+name a repeated time as repeated. In the test suite, noise of 0.5% of the amplitude on a sine
+sampled about 1024 times a period added 11 crossings to 59 and moved the fitted frequency by 18%
+without an error. A rising crossing now counts only after the signal has fallen 5% of its
+peak-to-peak swing below zero, and the period fit refuses any interval between its crossings outside
+0.5 to 1.5 fitted periods, because a missed or added crossing would otherwise shift the figure
+unnoticed. The same noisy sine then gives its frequency to within 1.1 ppm.
+
 Simulator traps
 ---------------
 
