@@ -43,6 +43,7 @@ SHALLOW_CROSSING_FIRST = [1, 1, 1, -1, -1, -6, 6, -6, -6, -6, -6, -6, -6]
         (DEEP_CROSSING_FIRST, 10**5.25),
         (SHALLOW_CROSSING_FIRST, 10**5.25),
     ],
+    ids=["deep dip first", "shallow dip first", "deep crossing first", "shallow crossing first"],
 )
 def test_curves_that_cross_three_times_give_the_highest_corner(difference, last):
     # the first crossings lie at 10^2.75 and 10^3.25 Hz
