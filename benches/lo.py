@@ -264,21 +264,44 @@ def seed_noise(sigma=TANK_NOISE_SIGMA, seed=None):
     return points
 
 
+# a steady-state bench may start the tank from a fixed differential kick instead of noise: a
+# half-period pulse of charge once the header and the feed have settled after enable
+KICK_TIME = 2e-9
+KICK_WIDTH = 60e-12
+KICK_CHARGE = 1e-12
+
+
+def kick(charge=KICK_CHARGE, start=KICK_TIME, width=KICK_WIDTH):
+    """PWL points of one rectangular current pulse of the given charge, with 1 ps edges."""
+    level = charge / width
+    return [(0.0, 0.0), (start, 0.0), (start + 1e-12, level), (start + width - 1e-12, level),
+            (start + width, 0.0)]
+
+
 def pwl(points):
     times = np.array([time for time, _ in points])
     if np.any(np.diff(times) <= 0):
         raise BenchError("pwl times do not increase")
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+def starting(start):
+    if start == "noise":
+        return seed_noise()
+    if start == "kick":
+        return kick()
+    raise BenchError(f"unknown start {start!r}")
+
+
 TEMPLATE = ROOT / "benches" / "lo_run.sp"
 DRAIN = "v(xtop.dp,xtop.dn)"
 SAVES = "v(xtop.dp) v(xtop.dn) v(rf_out) i(vdd)"
 
 
 def macro_run(name, band, code, trim, stop, max_step="1p", supply="vdd",
-              vectors=(DRAIN, "v(rf_out)", "i(vdd)"), saves=SAVES, noise=True):
+              vectors=(DRAIN, "v(rf_out)", "i(vdd)"), saves=SAVES, start="noise"):
     """Render and run the whole macro from enable; returns the wrdata table's columns.
 
-    supply is the expression of the supply voltage, which en and every high pin follow.
+    supply is the expression of the supply voltage, which en and every high pin follow. start is
+    "noise" (seeded tank noise, for benches that judge start-up) or "kick".
     """
     from pnoise import read_table
 
@@ -289,7 +312,7 @@ def macro_run(name, band, code, trim, stop, max_step="1p", supply="vdd",
         "band": band, "code": first, "trim": trim,
         "header": where["header"], "netlist": where["netlist"], "root": ROOT,
         "supply": f"{{{supply}}}", "pins": pin_sources(band, code, trim, high=supply),
-        "noise": pwl(seed_noise() if noise else [(0.0, 0.0), (1e-9, 0.0)]),
+        "noise": pwl(starting(start)),
         "stop": stop, "max_step": max_step, "saves": saves,
         "table": table, "vectors": " ".join(vectors),
     })

@@ -15,16 +15,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import lo
-from pnoise import (MeasurementError, NoCrossingError, TrimError, baseband_noise, corner, density_on,
-                    flicker_noise, frequency, interior_minimum, isf, output_phase_noise, phase_shift,
-                    power_sum, read_log, read_table, rising_crossings, sensitivity, thermal_noise,
-                    trim_search, worst_max)
+from pnoise import (MeasurementError, NoCrossingError, NotResolvedError, TrimError, baseband_noise,
+                    corner, density_on, flicker_noise, frequency, interior_minimum, isf,
+                    output_phase_noise, phase_shift, power_sum, read_log, read_table,
+                    rising_crossings, sensitivity, thermal_noise, trim_search, worst_max)
+from pnoise.flicker import RESOLUTION
 
 BOLTZMANN = 1.380649e-23
 STEP_V = 10e-3
-CROSSINGS = 50
-# the centre codes settle in amplitude and frequency within about 25 ns of enable at every corner
-SETTLE = 30e-9
+CROSSINGS = 25
+# started by a kick, the centre codes settle in amplitude within about 12 ns of enable at every
+# corner; the perturbation windows need no more, because each sensitivity is a difference
+SETTLE = 14e-9
 # the amplitude, and with it the frequency, settles in about 5 ns after a 10 mV gate step
 STEP_SETTLE = 6e-9
 # a trim step that toggles every bit (3 to 4) left the swing still moving 10 ns later
@@ -34,6 +36,10 @@ IMPULSE_CHARGE = 5e-15
 IMPULSE_WIDTH = 1e-12
 IMPULSE_SPACING = 2.5e-9
 SHIFT_SETTLE = 1.2e-9
+# each impulse's shift is read against a line fitted before the first one, so the frequency must
+# no longer drift there
+IMPULSE_START = 26e-9
+REFERENCE_CROSSINGS = 50
 OFFSETS = np.logspace(3, 8, 501)
 # the plan's common-mode resonance, used for a band whose core does not run
 FCM_TARGET = 2.1
@@ -137,9 +143,9 @@ def run_macro(name, band, trim, noise, extra, stop, netlist):
     return read_table(table)
 
 
-def perturbation_run(band, trim, netlist, seed, devices, neighbours=()):
-    """Settle, two unperturbed windows, both gates together, each pair side alone, and the common
-    gate steps again at each neighbouring trim code."""
+def perturbation_run(band, trim, netlist, devices, neighbours=()):
+    """Settle, two unperturbed windows, both gates together, the gates in opposite directions, and
+    the common gate steps again at each neighbouring trim code."""
     # windows are sized for the lowest fundamental, so each holds 50 crossings
     plan = Schedule(1 / 7.2e9, trim)
     plan.window("a", 0.0)
@@ -147,10 +153,8 @@ def perturbation_run(band, trim, netlist, seed, devices, neighbours=()):
     plan.gates("common+", STEP_V, STEP_V)
     plan.gates("common-", -STEP_V, -STEP_V)
     if devices:
-        plan.gates("m1+", STEP_V, 0.0)
-        plan.gates("m1-", -STEP_V, 0.0)
-        plan.gates("m2+", 0.0, STEP_V)
-        plan.gates("m2-", 0.0, -STEP_V)
+        plan.gates("differential+", STEP_V, -STEP_V)
+        plan.gates("differential-", -STEP_V, STEP_V)
     for code in neighbours:
         plan.trim(code)
         plan.gates(f"common+ at {code}", STEP_V, STEP_V)
@@ -160,8 +164,7 @@ def perturbation_run(band, trim, netlist, seed, devices, neighbours=()):
     text = text.replace("@flicker1@", lo.pwl(steps(plan.flicker[1])))
     text = text.replace("@flicker2@", lo.pwl(steps(plan.flicker[2])))
     patched.write_text(text)
-    columns = run_macro(f"noise_b{band}_t{trim}", band, plan.trims, lo.seed_noise(seed=seed), "",
-                        plan.time, patched)
+    columns = run_macro(f"noise_b{band}_t{trim}", band, plan.trims, lo.kick(), "", plan.time, patched)
     f = {name: window_frequency(columns, window, f"band {band} trim {trim} {name}")
          for name, window in plan.windows.items()}
     return plan, columns, f
@@ -171,13 +174,34 @@ def common_sensitivity(f, label, at=""):
     return sensitivity(f["common+" + at], f["common-" + at], f["a"], f["b"], STEP_V, label=label)
 
 
-def impulse_run(band, trim, netlist, seed, reference):
-    """Charge impulses across the tank at 16 phases, one after another once each shift settles."""
+def side_sensitivities(common, f, band):
+    """Each pair side's sensitivity from the common step (k1 + k2) and the opposite step (k1 - k2).
+
+    A balanced pair leaves the opposite step below the resolution of the unperturbed runs; k1 - k2
+    is then taken at that resolution, which can only raise the pair's flicker term.
+    """
+    try:
+        difference = sensitivity(f["differential+"], f["differential-"], f["a"], f["b"], STEP_V,
+                                 f"band {band} opposite gates")
+        lo.report(f"kdiff_b{band}_mhz_per_v", difference / 1e6)
+    except NotResolvedError as error:
+        print(error, file=sys.stderr)
+        difference = RESOLUTION * abs(f["a"] - f["b"]) / (2 * STEP_V)
+        lo.report(f"kdiff_bound_b{band}_mhz_per_v", difference / 1e6)
+    return (common + difference) / 2, (common - difference) / 2
+
+
+def impulse_run(band, trim, netlist, reference):
+    """Charge impulses across the tank at 16 phases, one after another once each shift settles.
+
+    The phases are placed from the perturbation run's period, and the shifts are read against this
+    run's own settled line just before the first impulse.
+    """
     period = reference["period"]
     first = reference["crossing"]
     times, points = [], [(0.0, 0.0)]
     for phase in range(PHASES):
-        cycle = first + (phase + 1) * IMPULSE_SPACING
+        cycle = IMPULSE_START + phase * IMPULSE_SPACING
         start = first + np.ceil((cycle - first) / period) * period + phase / PHASES * period
         times.append(start)
         amplitude = IMPULSE_CHARGE / IMPULSE_WIDTH
@@ -188,17 +212,17 @@ def impulse_run(band, trim, netlist, seed, reference):
     text = Path(netlist).read_text().replace("@flicker1@", "0 0").replace("@flicker2@", "0 0")
     patched.write_text(text)
     stop = times[-1] + IMPULSE_SPACING
-    columns = run_macro(f"noise_b{band}_impulse", band, trim, lo.seed_noise(seed=seed), extra,
-                        stop, patched)
-    return np.array(times), columns
+    columns = run_macro(f"noise_b{band}_impulse", band, trim, lo.kick(), extra, stop, patched)
+    window = (IMPULSE_START - (REFERENCE_CROSSINGS + 3) * period, IMPULSE_START)
+    return np.array(times), columns, settled_phase(columns, window, REFERENCE_CROSSINGS)
 
 
-def settled_phase(columns, window):
+def settled_phase(columns, window, needed=CROSSINGS):
     time = columns["time"]
     crossings = rising_crossings(time, columns[lo.DRAIN])
     inside = crossings[(crossings > window[0]) & (crossings < window[1])]
-    if inside.size < CROSSINGS:
-        raise MeasurementError(f"{inside.size} crossings in the reference window, {CROSSINGS} needed")
+    if inside.size < needed:
+        raise MeasurementError(f"{inside.size} crossings in the reference window, {needed} needed")
     index = np.arange(inside.size)
     period, start = np.polyfit(index, inside, 1)
     return {"period": period, "crossing": start, "line": (start, period)}
@@ -270,7 +294,7 @@ def bias_density():
     return density_on(OFFSETS, columns["frequency"], columns["onoise_spectrum"] ** 2, "sct noise")
 
 
-def search(band, netlist, seed):
+def search(band, netlist):
     """The trim search of make trim: the chosen code, and whether a sign change bracketed it.
 
     Every code is settled and measured in one run, because a run for each code the search asks for
@@ -280,7 +304,7 @@ def search(band, netlist, seed):
     says so and the common-mode bench can show whether the resonance is misplaced there.
     """
     others = [code for code in range(8) if code != 0]
-    f = perturbation_run(band, 0, netlist, seed, devices=False, neighbours=others)[2]
+    f = perturbation_run(band, 0, netlist, devices=False, neighbours=others)[2]
     values = {}
 
     def evaluate(code):
@@ -308,10 +332,10 @@ def search(band, netlist, seed):
     return chosen
 
 
-def search_or_fcm(band, netlist, seed):
+def search_or_fcm(band, netlist):
     """The search's code; where the core does not run, the code whose f_cm is nearest 2.1 f0."""
     try:
-        return search(band, netlist, seed)
+        return search(band, netlist)
     except MeasurementError as error:
         print(f"band {band}: no search, the core does not run: {error}", file=sys.stderr)
     ratios = {code: fcm_ratio(band, code) for code in range(8)}
@@ -349,22 +373,22 @@ def mismatch_sample():
     return bool(lo.os.environ.get("SIGNOFF_SEED"))
 
 
-def band_noise(band, where, netlist, seed):
+def band_noise(band, where, netlist):
     temp = where["temp"]
     trim = lo.trim_code(where["name"], band)
     # a mismatch sample keeps the table's typical code, as the macro does, so only the nominal
     # runs check the table against its neighbours
     checked = () if mismatch_sample() else neighbours(trim)
-    schedule, columns, f = perturbation_run(band, trim, netlist, seed, True, checked)
-    k1 = sensitivity(f["m1+"], f["m1-"], f["a"], f["b"], STEP_V, "pair side 1")
-    k2 = sensitivity(f["m2+"], f["m2-"], f["a"], f["b"], STEP_V, "pair side 2")
+    schedule, columns, f = perturbation_run(band, trim, netlist, True, checked)
+    common = common_sensitivity(f, f"band {band} common gate")
+    k1, k2 = side_sensitivities(common, f, band)
     lo.report(f"k1_b{band}_mhz_per_v", k1 / 1e6)
     lo.report(f"k2_b{band}_mhz_per_v", k2 / 1e6)
 
     reference = settled_phase(columns, schedule.windows["a"])
     f0 = 1 / reference["period"]
-    times, impulses = impulse_run(band, trim, netlist, seed, reference)
-    shifts = impulse_shifts(times, impulses, reference["line"])
+    times, impulses, own = impulse_run(band, trim, netlist, reference)
+    shifts = impulse_shifts(times, impulses, own["line"])
     sensitivity_isf = isf(shifts, IMPULSE_CHARGE)
 
     thermal_side, flicker_1hz, exponent = densities(phase_bias(columns, reference))
@@ -375,7 +399,6 @@ def band_noise(band, where, netlist, seed):
     pair = flicker_noise([k1, k2], [flicker_1hz, flicker_1hz], OFFSETS, exponent)
     # the bias noise at sct reaches both gates together, so it counts through the common-gate
     # sensitivity with its whole filtered density
-    common = common_sensitivity(f, f"band {band} common gate")
     lo.report(f"kcg_b{band}_mhz_per_v", common / 1e6)
     gate_bias = baseband_noise(common, bias_density(), OFFSETS)
     nonthermal = power_sum(pair, gate_bias)
@@ -426,18 +449,17 @@ def fcm_ratio(band, trim):
 
 def main():
     where = lo.corner()
-    seed = int(lo.os.environ.get("SIGNOFF_SEED") or 1)
     netlist = where["dir"] / "noise_cells.sp"
     gate_sources(where["netlist"], netlist)
     if sys.argv[1:] == ["--trim"]:
         with ThreadPoolExecutor(2) as pool:
-            chosen = list(pool.map(lambda band: search_or_fcm(band, netlist, seed), (0, 1)))
+            chosen = list(pool.map(lambda band: search_or_fcm(band, netlist), (0, 1)))
         for band in (0, 1):
             lo.report(f"fcm_ratio_b{band}", fcm_ratio(band, chosen[band]))
         return
     corners, noise = {}, {}
     for band in (0, 1):
-        corners[band], noise[band] = band_noise(band, where, netlist, seed)
+        corners[band], noise[band] = band_noise(band, where, netlist)
     lo.report("pn_1mhz_dbc", worst_max(noise, "phase noise")[1])
     missing = [band for band, value in corners.items() if value is None]
     found = {band: value for band, value in corners.items() if value is not None}

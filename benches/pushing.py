@@ -1,7 +1,7 @@
 """Output frequency against supply at the lowest, centre and highest codes of both bands.
 
-Each code is run twice from enable, once at vdd and once at vdd + 20 mV, each from its own
-operating point, so the gate bias, vref and the pins (driven from the supply, as the logic that
+Each code is run twice from enable and a kick, once at vdd and once at vdd + 20 mV, each from its
+own operating point, so the gate bias, vref and the pins (driven from the supply, as the logic that
 sets them shares it) are settled at each supply. The frequencies are fitted in the same window.
 """
 
@@ -17,8 +17,8 @@ from pnoise import MeasurementError, frequency, worst_max
 
 STEP_V = 0.02
 SUPPLIES = ("vdd", f"vdd + {STEP_V}")
-STOP = "33n"
-WINDOW = (26e-9, 33e-9)
+STOP = "20n"
+WINDOW = (13e-9, 20e-9)
 GATE_BIAS = "v(xtop.xcore.sct)"
 
 
@@ -41,7 +41,8 @@ def main():
             try:
                 (f_low, bias_low), (f_high, bias_high) = (
                     settled(lo.macro_run(f"pushing_b{band}_c{code}_{step}", band, code, trim,
-                                         stop=STOP, supply=supply, vectors=(lo.DRAIN, GATE_BIAS),
+                                         stop=STOP, supply=supply, start="kick",
+                                         vectors=(lo.DRAIN, GATE_BIAS),
                                          saves=f"{lo.SAVES} {GATE_BIAS}"), f"{label} at {supply}")
                     for step, supply in enumerate(SUPPLIES))
             except MeasurementError as error:

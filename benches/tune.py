@@ -1,7 +1,7 @@
 """Frequency, output spectrum and power at the lowest, centre and highest codes of both bands.
 
-Each code is one run from enable, measured in its last 7 ns, which count only where the drain swing
-is steady there.
+Each code is one run from enable, started by a kick and measured in its last 7 ns, which count only
+where the drain swing is steady there.
 """
 
 import sys
@@ -17,10 +17,10 @@ from pnoise.waveform import dbm, harmonic
 
 PERIODS = 40
 # a code step within one run collapsed the swing at the low-gain codes, so each code starts from
-# enable; the slowest code is steady by about 24 ns at ss_cold, and the window of 7 ns holds 50
-# periods down to 7.2 GHz
-WINDOW = (29e-9, 36e-9)
-STOP = "36n"
+# enable with a kick; the slowest code is steady by about 12 ns at ss_cold, and the window of 7 ns
+# holds 50 periods down to 7.2 GHz
+WINDOW = (13e-9, 20e-9)
+STOP = "20n"
 
 
 def measure(columns, window, vdd, label):
@@ -43,7 +43,7 @@ def main():
     for band in (0, 1):
         trim = lo.trim_code(where["name"], band)
         for code in lo.EDGE_CODES:
-            columns = lo.macro_run(f"tune_b{band}_c{code}", band, code, trim, stop=STOP)
+            columns = lo.macro_run(f"tune_b{band}_c{code}", band, code, trim, stop=STOP, start="kick")
             try:
                 results[band, code] = measure(columns, WINDOW, where["vdd"], f"band {band} code {code}")
             except MeasurementError as error:

@@ -36,11 +36,13 @@ def test_settled_phase_fits_period_and_start():
     assert fit["crossing"] == pytest.approx(first, abs=0.05e-12)
 
 
-def test_settled_phase_needs_fifty_crossings():
+def test_settled_phase_needs_its_crossings():
     times = np.arange(0, 20e-9, 0.3e-12)
     volts = np.sin(2 * np.pi * F0 * times)
     with pytest.raises(Exception, match="50 needed"):
-        noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 6e-9))
+        noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 6e-9), noise.REFERENCE_CROSSINGS)
+    with pytest.raises(Exception, match="25 needed"):
+        noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 4.5e-9))
 
 
 def test_steps_hold_each_level_until_the_next():
@@ -91,3 +93,25 @@ def test_window_frequency_refuses_a_core_that_is_not_running():
     running = 0.3 * np.sin(2 * np.pi * F0 * times)
     assert noise.window_frequency({"time": times, lo.DRAIN: running}, (1e-9, 9e-9), "running") == \
         pytest.approx(F0, rel=1e-6)
+
+
+def side_windows(k1, k2, spread=1e3):
+    base = 8.1e9
+    step = noise.STEP_V
+    return {"a": base, "b": base + spread,
+            "differential+": base + (k1 - k2) * step, "differential-": base - (k1 - k2) * step}
+
+
+@pytest.mark.parametrize("k1, k2", [(-4.0e8, -3.0e8), (-3.0e8, -4.0e8)])
+def test_side_sensitivities_recover_unequal_sides(k1, k2, capsys):
+    found = noise.side_sensitivities(k1 + k2, side_windows(k1, k2), 0)
+    assert found == pytest.approx((k1, k2), rel=1e-9)
+
+
+def test_balanced_sides_take_the_resolution_as_their_difference(capsys):
+    common = -7.0e8
+    found = noise.side_sensitivities(common, side_windows(common / 2, common / 2, spread=2e3), 1)
+    bound = noise.RESOLUTION * 2e3 / (2 * noise.STEP_V)
+    assert found == pytest.approx(((common + bound) / 2, (common - bound) / 2), rel=1e-9)
+    assert found[0] ** 2 + found[1] ** 2 > common ** 2 / 2
+    assert "kdiff_bound_b1_mhz_per_v" in capsys.readouterr().out
