@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: lo test pytest signoff trim venv
+.PHONY: lo test pytest signoff trim cm-sweep venv
 
 venv: $(VENV)/installed
 
@@ -37,3 +37,7 @@ test: pytest signoff
 # cal/cm_trim.csv, from the trim search at every corner
 trim: $(VENV)/installed
 	python benches/trim_table.py $(CORNERS)
+
+# runs/cm_sweep/tt.csv: common-gate sensitivity against f_cm/f0 beyond the trim range
+cm-sweep: $(VENV)/installed
+	python benches/cm_table.py

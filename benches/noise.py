@@ -74,7 +74,8 @@ def gate_sources(netlist, target):
     body = re.sub(r"^(x\S+) (dp|dn) (\S+) (vss vss sg13_hv_nmos.*)$", patch, body, flags=re.M | re.I)
     if count == 0:
         raise lo.BenchError(f"{netlist}: no pair devices on dp or dn found")
-    body += "vflicker1 g1 gn dc 0 pwl(@flicker1@)\nvflicker2 g2 gp dc 0 pwl(@flicker2@)\n"
+    body += ("vflicker1 g1 gn dc @offset@ pwl(@flicker1@)\n"
+             "vflicker2 g2 gp dc @offset@ pwl(@flicker2@)\n")
     Path(target).write_text(text[:start.end()] + body + text[start.end() + end.start():])
     return count
 
@@ -94,11 +95,12 @@ def steps(schedule, edge=20e-12):
 class Schedule:
     """Windows of one perturbation run, each after its own settle time."""
 
-    def __init__(self, period, trim):
+    def __init__(self, period, trim, offset=0.0):
         self.period = period
         self.time = SETTLE
         self.windows = {}
-        self.flicker = {1: [], 2: []}
+        self.offset = offset
+        self.flicker = {1: [(0.0, offset)], 2: [(0.0, offset)]}
         self.trims = [(0.0, trim)]
 
     def window(self, name, settle):
@@ -108,20 +110,20 @@ class Schedule:
         self.time = stop
 
     def gates(self, name, first, second):
-        self.flicker[1].append((self.time, first))
-        self.flicker[2].append((self.time, second))
+        self.flicker[1].append((self.time, self.offset + first))
+        self.flicker[2].append((self.time, self.offset + second))
         self.window(name, STEP_SETTLE)
 
     def trim(self, code):
         """Gates back to rest and the next trim code, then time to settle."""
-        self.flicker[1].append((self.time, 0.0))
-        self.flicker[2].append((self.time, 0.0))
+        self.flicker[1].append((self.time, self.offset))
+        self.flicker[2].append((self.time, self.offset))
         self.trims.append((self.time, code))
         self.time += TRIM_SETTLE
 
 
 def window_frequency(columns, window, label):
-    """Frequency over the window's last 50 crossings, only if the core is running there."""
+    """Frequency over the window's last crossings, only if the core is running there."""
     time = columns["time"]
     inside = (time > window[0]) & (time < window[1])
     drains = columns[lo.DRAIN][inside]
@@ -129,11 +131,12 @@ def window_frequency(columns, window, label):
     return frequency(time[inside], drains, CROSSINGS, label)
 
 
-def run_macro(name, band, trim, noise, extra, stop, netlist):
+def run_macro(name, band, trim, noise, extra, stop, netlist, folder=None):
     """trim is a code, or a list of (time, code)."""
     where = lo.corner()
-    table = where["dir"] / f"{name}.txt"
-    deck = lo.render(TEMPLATE, where["dir"] / f"{name}.sp", {
+    folder = folder or where["dir"]
+    table = folder / f"{name}.txt"
+    deck = lo.render(TEMPLATE, folder / f"{name}.sp", {
         "band": band, "code": lo.CENTRE_CODE, "header": where["header"], "netlist": netlist,
         "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "noise": lo.pwl(noise),
         "extra": extra, "stop": f"{stop:.6e}", "max_step": MAX_STEP, "table": table,
@@ -143,11 +146,15 @@ def run_macro(name, band, trim, noise, extra, stop, netlist):
     return read_table(table)
 
 
-def perturbation_run(band, trim, netlist, devices, neighbours=()):
+def perturbation_run(band, trim, netlist, devices, neighbours=(), offset=0.0, extra="", name=None,
+                     folder=None):
     """Settle, two unperturbed windows, both gates together, the gates in opposite directions, and
-    the common gate steps again at each neighbouring trim code."""
-    # windows are sized for the lowest fundamental, so each holds 50 crossings
-    plan = Schedule(1 / 7.2e9, trim)
+    the common gate steps again at each neighbouring trim code.
+
+    offset moves both gates' bias (V) for the whole run, and extra adds deck lines.
+    """
+    # windows are sized for the lowest fundamental
+    plan = Schedule(1 / 7.2e9, trim, offset)
     plan.window("a", 0.0)
     plan.window("b", 0.0)
     plan.gates("common+", STEP_V, STEP_V)
@@ -159,12 +166,14 @@ def perturbation_run(band, trim, netlist, devices, neighbours=()):
         plan.trim(code)
         plan.gates(f"common+ at {code}", STEP_V, STEP_V)
         plan.gates(f"common- at {code}", -STEP_V, -STEP_V)
-    patched = lo.corner()["dir"] / f"noise_b{band}_t{trim}_cells.sp"
-    text = Path(netlist).read_text()
+    name = name or f"noise_b{band}_t{trim}"
+    folder = folder or lo.corner()["dir"]
+    patched = folder / f"{name}_cells.sp"
+    text = Path(netlist).read_text().replace("@offset@", f"{offset:.6f}")
     text = text.replace("@flicker1@", lo.pwl(steps(plan.flicker[1])))
     text = text.replace("@flicker2@", lo.pwl(steps(plan.flicker[2])))
     patched.write_text(text)
-    columns = run_macro(f"noise_b{band}_t{trim}", band, plan.trims, lo.kick(), "", plan.time, patched)
+    columns = run_macro(name, band, plan.trims, lo.kick(), extra, plan.time, patched, folder)
     f = {name: window_frequency(columns, window, f"band {band} trim {trim} {name}")
          for name, window in plan.windows.items()}
     return plan, columns, f
@@ -209,7 +218,8 @@ def impulse_run(band, trim, netlist, reference):
                    (start + IMPULSE_WIDTH - 1e-13, amplitude), (start + IMPULSE_WIDTH, 0.0)]
     extra = f"iimpulse xtop.dn xtop.dp pwl({lo.pwl(points)})"
     patched = lo.corner()["dir"] / f"noise_b{band}_impulse_cells.sp"
-    text = Path(netlist).read_text().replace("@flicker1@", "0 0").replace("@flicker2@", "0 0")
+    text = Path(netlist).read_text().replace("@offset@", "0").replace("@flicker1@", "0 0")
+    text = text.replace("@flicker2@", "0 0")
     patched.write_text(text)
     stop = times[-1] + IMPULSE_SPACING
     columns = run_macro(f"noise_b{band}_impulse", band, trim, lo.kick(), extra, stop, patched)
@@ -438,19 +448,62 @@ def phase_bias(columns, reference):
     return list(zip(drain, gate))
 
 
-def fcm_ratio(band, trim):
+def fcm_ratio(band, trim, netlist=None, extra="", name=None, folder=None):
     where = lo.corner()
-    deck = lo.render(lo.ROOT / "benches" / "trim_fcm.sp", where["dir"] / f"trim_fcm_b{band}.sp", {
-        "band": band, "trim": trim, "header": where["header"], "netlist": where["netlist"],
-        "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim),
+    folder = folder or where["dir"]
+    deck = lo.render(lo.ROOT / "benches" / "trim_fcm.sp", folder / f"{name or f'trim_fcm_b{band}'}.sp", {
+        "band": band, "trim": trim, "header": where["header"], "netlist": netlist or where["netlist"],
+        "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "extra": extra,
     })
     return read_log(lo.run(deck), "fcm_ratio")["fcm_ratio"]
+
+
+# common-mode sweep: capacitance added to each drain (F, negative to take some away) and gate bias
+# offsets (V), both beyond what the trim reaches
+CM_DELTAS = (-400e-15, -200e-15, 0.0, 300e-15, 600e-15)
+CM_OFFSETS = (0.0, 0.06)
+
+
+def cm_point(job):
+    """f_cm/f0 and the common-gate sensitivity at one added capacitance and gate offset."""
+    band, trim, netlist, (index, offset), (step, delta) = job
+    name = f"cm_b{band}_o{index}_d{step}"
+    folder = lo.corner()["dir"] / name
+    folder.mkdir(exist_ok=True)
+    patched = folder / "cells.sp"
+    patched.write_text(Path(netlist).read_text().replace("@offset@", f"{offset:.6f}")
+                       .replace("@flicker1@", "0 0").replace("@flicker2@", "0 0"))
+    caps = "cfixedp {p} 0 {c:.4e}\ncfixedn {n} 0 {c:.4e}"
+    label = f"band {band} offset {offset * 1e3:.0f} mV added {delta * 1e15:.0f} fF"
+    ratio = fcm_ratio(band, trim, patched, caps.format(p="dp", n="dn", c=delta), name, folder)
+    try:
+        f = perturbation_run(band, trim, netlist, False, offset=offset, name=name, folder=folder,
+                             extra=caps.format(p="xtop.dp", n="xtop.dn", c=delta))[2]
+        return name, ratio, f["a"], common_sensitivity(f, label)
+    except MeasurementError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return name, ratio, None, None
+
+
+def cm_sweep(netlist):
+    where = lo.corner()
+    jobs = [(band, lo.trim_code(where["name"], band), netlist, offset, delta)
+            for band in (0, 1) for offset in enumerate(CM_OFFSETS) for delta in enumerate(CM_DELTAS)]
+    with ThreadPoolExecutor(4) as pool:
+        for name, ratio, f0, common in pool.map(cm_point, jobs):
+            lo.report(f"{name}_fcm_ratio", ratio)
+            if common is not None:
+                lo.report(f"{name}_f0_ghz", f0 / 1e9)
+                lo.report(f"{name}_kcg_mhz_per_v", common / 1e6)
 
 
 def main():
     where = lo.corner()
     netlist = where["dir"] / "noise_cells.sp"
     gate_sources(where["netlist"], netlist)
+    if sys.argv[1:] == ["--cm-sweep"]:
+        cm_sweep(netlist)
+        return
     if sys.argv[1:] == ["--trim"]:
         with ThreadPoolExecutor(2) as pool:
             chosen = list(pool.map(lambda band: search_or_fcm(band, netlist), (0, 1)))

@@ -18,6 +18,7 @@ rload rf_out 0 50
 idiff dn dp dc 0 ac 1
 icmp 0 dp dc 0 ac 0
 icmn 0 dn dc 0 ac 0
+@extra@
 
 .control
 ac lin 1001 6e9 11e9

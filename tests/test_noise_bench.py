@@ -115,3 +115,13 @@ def test_balanced_sides_take_the_resolution_as_their_difference(capsys):
     assert found == pytest.approx(((common + bound) / 2, (common - bound) / 2), rel=1e-9)
     assert found[0] ** 2 + found[1] ** 2 > common ** 2 / 2
     assert "kdiff_bound_b1_mhz_per_v" in capsys.readouterr().out
+
+
+def test_schedule_offset_holds_both_gates_through_every_step():
+    plan = noise.Schedule(1 / 8e9, 3, offset=0.06)
+    plan.window("a", 0.0)
+    plan.gates("common+", noise.STEP_V, noise.STEP_V)
+    plan.trim(4)
+    first = noise.steps(plan.flicker[1])
+    assert first[0] == (0.0, 0.06)
+    assert [value for _, value in first[1:]] == pytest.approx([0.06, 0.07, 0.07, 0.06])
