@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: lo test pytest signoff trim venv
+.PHONY: crossings lo test pytest signoff trim venv
 
 venv: $(VENV)/installed
 
@@ -37,3 +37,7 @@ test: pytest signoff
 # cal/cm_trim.csv, from the trim search at every corner
 trim: $(VENV)/installed
 	python benches/trim_table.py $(CORNERS)
+
+# runs/crossings/, the block benches at the corners between the locked ones
+crossings: $(VENV)/installed
+	python benches/crossings_table.py
