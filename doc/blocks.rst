@@ -297,3 +297,244 @@ Both modes reach their smallest mu at low frequency, where the output reflection
 figures agree. The common mode's own margin is its input reflection, at most 0.98 (48 GHz, ss_cold).
 The core drives the buffer with more third harmonic than this bench (drain H3 over H1 of -22 to
 -26 dB, tune bench), so the top-level figures are better than these.
+
+Crossing corners
+----------------
+
+The block benches also run at five corners between the locked ones, from signoff/crossings.toml. The
+npn follows the MOS except at ss_cold_npn_bcs, which differs from the locked ss_cold in its npn alone,
+so there only the buffer benches move (and core_ac and loop_gain, through the buffer's load). ss_bcs
+and ff_wcs are at the typical supply and temperature, so they set the passives against the
+transistors without the other extremes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - vdd, temp
+     - res, cap
+     - hbt
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V, -20 C
+     - bcs
+     - wcs
+   * - ss_cold_npn_bcs
+     - ss
+     - 1.08 V, -20 C
+     - wcs
+     - bcs
+   * - ff_hot_1v08
+     - ff
+     - 1.08 V, 85 C
+     - bcs
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.2 V, 27 C
+     - bcs
+     - wcs
+   * - ff_wcs
+     - ff
+     - 1.2 V, 27 C
+     - wcs
+     - bcs
+
+The figures below are schematic figures from the ``make crossings`` run of 2026-12-22 (runs/crossings/,
+whose README gives the commands). The tt column comes from signoff/lo.toml in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold_bcs
+     - ss_cold_npn_bcs
+     - ff_hot_1v08
+     - ss_bcs
+     - ff_wcs
+   * - bank unit Q on, Q(r - 1)
+     - 37.5, 63.2
+     - 33.7, 50.4
+     - 27.9, 50.6
+     - 33.2, 51.4
+     - 39.4, 59.0
+     - 34.9, 65.3
+   * - trim unit Q on, Q(r - 1)
+     - 27.8, 52.4
+     - 24.9, 41.3
+     - 20.5, 41.4
+     - 24.7, 42.9
+     - 29.1, 48.5
+     - 25.9, 54.8
+   * - largest lv switch terminal voltage (V)
+     - 1.266
+     - 1.208
+     - 1.299
+     - 1.301
+     - 1.210
+     - 1.315
+   * - lowest switch node against the bulk (V)
+     - -0.137
+     - -0.173
+     - -0.219
+     - -0.050
+     - -0.138
+     - -0.135
+   * - bank code span, band step (fF, differential)
+     - 151.4, 121.1
+     - 130.4, 104.0
+     - 170.4, 136.6
+     - 132.2, 105.6
+     - 130.7, 104.3
+     - 172.4, 138.3
+   * - bank at code 31 band 0 (fF), trim span (fF a drain)
+     - 432, 172
+     - 390, 147
+     - 474, 194
+     - 390, 149
+     - 390, 148
+     - 474, 197
+   * - dC/dVdd, bank and trim (fF/V)
+     - 0.95, 1.62
+     - 1.86, 3.20
+     - 3.05, 5.20
+     - 1.13, 1.93
+     - 0.94, 1.61
+     - 0.94, 1.59
+   * - gate bias at the corner's supply, at 1.08 V (V)
+     - 0.917, 0.917
+     - 0.997, 0.997
+     - 0.970, 0.970
+     - 0.864, 0.864
+     - 1.034, 0.990
+     - 0.808, 0.808
+   * - dVg/dVdd at 1.08 V
+     - -0.0070
+     - 0.5080
+     - -0.0032
+     - -0.0053
+     - 1.2114
+     - 0.0004
+   * - pair gm at the bias (mS/um), bias current (uA)
+     - 0.092, 60
+     - 0.100, 73
+     - 0.091, 60
+     - 0.087, 62
+     - 0.099, 75
+     - 0.084, 49
+   * - filter corner (kHz)
+     - 3.2
+     - 4.0
+     - 2.7
+     - 3.9
+     - 3.9
+     - 2.6
+   * - gate bias from a dead supply (V), time to 90% (us)
+     - 0.916, 117
+     - 0.997, 98
+     - 0.968, 141
+     - 0.863, 96
+     - 1.034, 96
+     - 0.806, 140
+   * - buffer third harmonic at 8.08, 8.63, 9.17 GHz (dBm)
+     - -6.5, -5.0, -9.6
+     - -6.4, -5.4, -8.0
+     - -7.4, -4.2, -5.9
+     - -13.5, -6.5, -6.3
+     - -5.2, -7.3, -8.1
+     - -9.1, -5.9, -7.1
+   * - first-, second-harmonic rejection (dB)
+     - 22.9, 47.0
+     - 24.0, 60.5
+     - 27.3, 38.2
+     - 24.0, 36.5
+     - 22.6, 32.0
+     - 27.4, 39.2
+   * - buffer power (mW), largest npn Vce (V)
+     - 5.6, 1.09
+     - 5.8, 1.15
+     - 4.9, 1.15
+     - 4.3, 1.01
+     - 6.9, 1.11
+     - 4.6, 1.07
+   * - tail current from a dead supply (mA)
+     - 4.18
+     - 4.74
+     - 3.85
+     - 3.55
+     - 5.22
+     - 3.33
+   * - mu, smaller of both modes
+     - 1.126
+     - 1.119
+     - 1.129
+     - 1.122
+     - 1.119
+     - 1.129
+   * - band 0, f_cm/f0 at trim 0 and 7
+     - 2.38, 2.14
+     - 2.40, 2.17
+     - 2.35, 2.11
+     - 2.42, 2.19
+     - 2.40, 2.17
+     - 2.36, 2.12
+   * - band 1, f_cm/f0 at trim 0 and 7
+     - 2.19, 1.98
+     - 2.23, 2.03
+     - 2.15, 1.94
+     - 2.25, 2.04
+     - 2.23, 2.02
+     - 2.17, 1.95
+   * - band 0, f_H/f0 at trim 0 and 7
+     - 3.59, 3.47
+     - 3.65, 3.54
+     - 3.53, 3.42
+     - 3.67, 3.55
+     - 3.65, 3.53
+     - 3.55, 3.43
+   * - band 1, f_H/f0 at trim 0 and 7
+     - 3.43, 3.33
+     - 3.50, 3.40
+     - 3.36, 3.27
+     - 3.51, 3.41
+     - 3.50, 3.39
+     - 3.37, 3.27
+   * - supply share of the common-mode current
+     - 0.07 to 0.13
+     - 0.06 to 0.13
+     - 0.07 to 0.12
+     - 0.06 to 0.13
+     - 0.06 to 0.13
+     - 0.07 to 0.13
+   * - loop gain, band 0 code 31
+     - 1.39 at 7.89 GHz
+     - 1.56 at 8.18 GHz
+     - 1.29 at 7.65 GHz
+     - 1.32 at 8.12 GHz
+     - 1.58 at 8.19 GHz
+     - 1.22 at 7.61 GHz
+   * - loop gain, band 1 code 0
+     - 1.78 at 9.60 GHz
+     - 1.94 at 9.79 GHz
+     - 1.79 at 9.46 GHz
+     - 1.63 at 9.70 GHz
+     - 1.94 at 9.81 GHz
+     - 1.62 at 9.39 GHz
+
+signoff/crossings.toml holds the two block rows of the specification (buffer mu at least 1, gate
+bias from a dead supply at least 0.6 V) at these corners, and three of its own: the loop gain at band
+0 code 31 at least 1, dVg/dVdd at 1.08 V within 0.037 either way, and the buffer bench's third
+harmonic at least -12 dBm, the output row's level. The bound on dVg/dVdd keeps 3 K_cg dVg/dVdd, with
+K_cg up to 0.90 GHz/V, within the 100 MHz/V pushing row. Its rows use five of the benches, about
+180 s of cpu, so it runs in CI with the other configurations, and the whole target takes about 320 s.
+
+Two rows are missed and pending (design notes). With slow MOS and bcs resistors the gate-bias
+reference loses its headroom at 1.08 V, and dVg/dVdd there is 0.51 at ss_cold_bcs and 1.21 at ss_bcs.
+The buffer's lowest third harmonic falls to -13.5 dBm at 8.08 GHz at ff_hot_1v08, against -11.8 dBm at
+ff_hot. The other figures stay within the rows and the plan's bounds, except f_H/f0 and the supply
+share, which miss the plan at the locked corners as well (signoff/pending). Note that the loop gain at
+band 0 code 31 is 1.22 at ff_wcs, the smallest of any corner simulated and below the 1.29 of ss_cold,
+where that code takes 17.1 ns to start. The startup bench does not run at ff_wcs, because the trim
+table has no code for it.

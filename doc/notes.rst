@@ -351,6 +351,37 @@ two devices with a biased mid-node, chosen again on Q(r - 1) against this swing,
 pending. The bank_unit bench's own stress case must then be raised to the swing the stress bench
 shows.
 
+Gate bias out of headroom with slow MOS and fast resistors
+----------------------------------------------------------
+
+At the crossing corners (make crossings) the bias_dc bench gave a dVg/dVdd at 1.08 V of 0.51 at
+ss_cold_bcs and 1.21 at ss_bcs, against under 0.008 at the locked corners. The reference sets the
+current density from Vgs/R, which holds the gm while Vgs and the rppd sheet resistance rise together.
+With slow MOS and bcs resistors only Vgs rises, so the reference runs 73 to 75 uA instead of 60 uA and
+asks for a bias of 1.01 V at -20 C and 1.03 V at 27 C. Its lv mirror, whose drains sit near the bias,
+is left with under 0.1 V at 1.08 V and holds the bias only from 1.10 V (ss_cold_bcs) and 1.14 V
+(ss_bcs) upwards. Below that the bias follows the supply, and at 1.08 V it is 0.997 and 0.990 V,
+above the plan's 0.98 V. The pair's gm and the loop gain rise there, so the core still starts, but
+through 3 K_cg this slope alone would push the output by about 1.2 GHz/V at ss_cold_bcs. The fix
+belongs to the reference (more drop for the mirror at 1.08 V, or a current that does not grow with
+bcs resistors), and it is pending with the drawn core, which holds the bias cell.
+
+Buffer low band edge at fast-hot and 1.08 V
+-------------------------------------------
+
+At ff_hot_1v08 the buffer_drive bench gave -13.5 dBm at 8.08 GHz, against -11.8 dBm at ff_hot and
+-6.5 dBm at tt. Two effects add. The bcs capacitors and the fast npn tune tank3 high, so the low edge
+is the weakest point at ff_hot already. At 1.08 V the emitters of both stages sit about 0.25 V lower
+(0.37 to 0.40 V), and through their output conductance the tails carry 1.26 and 2.62 mA instead of
+1.50 and 3.09 mA (tail currents probed in a copy of the bench), while the reference current moves by
+under 4%. No small change mends it. More tail current adds to the power row, which is missed at tt
+already, a wider stage 1 tail made the common mode unstable before (see Buffer silent for 27 ns at
+ss_cold), and a lower tank3 would cost the high edge at ss_cold (-10.8 dBm). The bench drives the
+buffer with a third harmonic 34 dB under the fundamental, against 22 to 26 dB from the core, and the
+tune bench reads -8.5 dBm at ff_hot where this bench reads -11.8 dBm. The output row may therefore
+hold at ff_hot_1v08, but the tune bench cannot run there until the trim table has a code for that
+corner. The row is pending.
+
 Planted fault read as a crash
 -----------------------------
 
