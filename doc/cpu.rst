@@ -74,4 +74,6 @@ snapshots cannot restore the OSDI devices (see the design notes).
 Every code now reaches 90% within 20 ns, so the runs from enable were cut to 32 to 36 ns. About
 1,620 ns a corner and 400 ns a mismatch sample make about 6,900 ns, or about 22,000 s of cpu, which
 is still twice the 10,000 s that lets CI land within two hours on 2 cores (signoff/pending). The
-trim search of make trim is one run of about 380 ns a band and corner, outside CI.
+trim search of make trim is one run of about 380 ns a band and corner, outside CI. The rows of
+signoff/crossings.toml add about 180 s of cpu to a signoff run, because they use five block decks at
+five corners.
