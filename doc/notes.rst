@@ -27,7 +27,9 @@ the coupling of 0.75 and the quality factors of the specification (the series re
 inductances). The primary's common-mode inductance falls to about 41 pH, so the common-mode
 capacitance for 2.1 f0 grows to about 0.5 to 0.6 pF a drain. This departs from the plan's coil values
 and is entered in the design review. The second cut scaled both windings again, to 122 pH and 488 pH,
-for the wider pair and bank (see Buffer silent for 27 ns at ss_cold
+for the wider pair and bank (see Start-up against the tuning range).
+
+Buffer silent for 27 ns at ss_cold
 ----------------------------------
 
 With the tail reference switched by en, band 0 code 16 at ss_cold had a running core and no output
@@ -37,8 +39,6 @@ reference now stays on while en is low with a 4 um start-up device, en only rele
 and their mirrors carry three times the current. The same code then reached 90% in 11.9 ns. Widening
 stage 1's tail to restore its current made the common mode unstable again (mu -1.35 at ss_cold,
 stability bench), so stage 1 keeps its 88 um tail and runs about 10% lower.
-
-Start-up against the tuning range).
 
 Gate resistance of multi-finger hv devices
 ------------------------------------------
