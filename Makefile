@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: lo test pytest signoff trim cm-sweep venv
+.PHONY: cm-sweep crossings lo test pytest signoff trim venv
 
 venv: $(VENV)/installed
 
@@ -41,3 +41,7 @@ trim: $(VENV)/installed
 # runs/cm_sweep/tt.csv: common-gate sensitivity against f_cm/f0 beyond the trim range
 cm-sweep: $(VENV)/installed
 	python benches/cm_table.py
+
+# runs/crossings/, the block benches at the corners between the locked ones
+crossings: $(VENV)/installed
+	python benches/crossings_table.py

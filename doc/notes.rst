@@ -27,7 +27,9 @@ the coupling of 0.75 and the quality factors of the specification (the series re
 inductances). The primary's common-mode inductance falls to about 41 pH, so the common-mode
 capacitance for 2.1 f0 grows to about 0.5 to 0.6 pF a drain. This departs from the plan's coil values
 and is entered in the design review. The second cut scaled both windings again, to 122 pH and 488 pH,
-for the wider pair and bank (see Buffer silent for 27 ns at ss_cold
+for the wider pair and bank (see Start-up against the tuning range).
+
+Buffer silent for 27 ns at ss_cold
 ----------------------------------
 
 With the tail reference switched by en, band 0 code 16 at ss_cold had a running core and no output
@@ -37,8 +39,6 @@ reference now stays on while en is low with a 4 um start-up device, en only rele
 and their mirrors carry three times the current. The same code then reached 90% in 11.9 ns. Widening
 stage 1's tail to restore its current made the common mode unstable again (mu -1.35 at ss_cold,
 stability bench), so stage 1 keeps its 88 um tail and runs about 10% lower.
-
-Start-up against the tuning range).
 
 Gate resistance of multi-finger hv devices
 ------------------------------------------
@@ -350,6 +350,37 @@ that. The band element and every off bank unit exceed the 1.32 V that the plan a
 two devices with a biased mid-node, chosen again on Q(r - 1) against this swing, is the fix and is
 pending. The bank_unit bench's own stress case must then be raised to the swing the stress bench
 shows.
+
+Gate bias out of headroom with slow MOS and fast resistors
+----------------------------------------------------------
+
+At the crossing corners (make crossings) the bias_dc bench gave a dVg/dVdd at 1.08 V of 0.51 at
+ss_cold_bcs and 1.21 at ss_bcs, against under 0.008 at the locked corners. The reference sets the
+current density from Vgs/R, which holds the gm while Vgs and the rppd sheet resistance rise together.
+With slow MOS and bcs resistors only Vgs rises, so the reference runs 73 to 75 uA instead of 60 uA and
+asks for a bias of 1.01 V at -20 C and 1.03 V at 27 C. Its lv mirror, whose drains sit near the bias,
+is left with under 0.1 V at 1.08 V and holds the bias only from 1.10 V (ss_cold_bcs) and 1.14 V
+(ss_bcs) upwards. Below that the bias follows the supply, and at 1.08 V it is 0.997 and 0.990 V,
+above the plan's 0.98 V. The pair's gm and the loop gain rise there, so the core still starts, but
+through 3 K_cg this slope alone would push the output by about 1.2 GHz/V at ss_cold_bcs. The fix
+belongs to the reference (more drop for the mirror at 1.08 V, or a current that does not grow with
+bcs resistors), and it is pending with the drawn core, which holds the bias cell.
+
+Buffer low band edge at fast-hot and 1.08 V
+-------------------------------------------
+
+At ff_hot_1v08 the buffer_drive bench gave -13.5 dBm at 8.08 GHz, against -11.8 dBm at ff_hot and
+-6.5 dBm at tt. Two effects add. The bcs capacitors and the fast npn tune tank3 high, so the low edge
+is the weakest point at ff_hot already. At 1.08 V the emitters of both stages sit about 0.25 V lower
+(0.37 to 0.40 V), and through their output conductance the tails carry 1.26 and 2.62 mA instead of
+1.50 and 3.09 mA (tail currents probed in a copy of the bench), while the reference current moves by
+under 4%. No small change mends it. More tail current adds to the power row, which is missed at tt
+already, a wider stage 1 tail made the common mode unstable before (see Buffer silent for 27 ns at
+ss_cold), and a lower tank3 would cost the high edge at ss_cold (-10.8 dBm). The bench drives the
+buffer with a third harmonic 34 dB under the fundamental, against 22 to 26 dB from the core, and the
+tune bench reads -8.5 dBm at ff_hot where this bench reads -11.8 dBm. The output row may therefore
+hold at ff_hot_1v08, but the tune bench cannot run there until the trim table has a code for that
+corner. The row is pending.
 
 Planted fault read as a crash
 -----------------------------
