@@ -17,10 +17,10 @@ from pnoise.waveform import dbm, harmonic
 
 PERIODS = 40
 # a code step within one run collapsed the swing at the low-gain codes, so each code starts from
-# enable with a kick; the slowest code is steady by about 12 ns at ss_cold, and the window of 7 ns
-# holds 50 periods down to 7.2 GHz
-WINDOW = (13e-9, 20e-9)
-STOP = "20n"
+# enable with a kick; the drains are steady by about 12 ns and the buffer output by about 15 ns at
+# ss_cold, and the window of 7 ns holds 50 periods down to 7.2 GHz
+WINDOW = (15e-9, 22e-9)
+STOP = "22n"
 
 
 def measure(columns, window, vdd, label):

@@ -20,12 +20,24 @@ xnk p st vss vss sg13_lv_nmos w=4u l=0.13u
 
 * tail bias, fingers kept at 8 um or less because a wider single finger loses most of its current
 * in the model
-* the reference stays on while en is low, and each tail gate is released at enable and charged by
-* its mirror, which is sized to settle it within a few nanoseconds
-xp3 bias2 p vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+* the reference stays on while en is low. Each mirror output is steered between its tail diode and
+* an equal dummy diode, so its drain holds its voltage at enable: pulling the tail gate itself low
+* kicked the mirror gates through their drain overlap, and the reference took about 100 ns to
+* recover, with the tail currents 20% low for the first 30 ns
+xp3 m2 p vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+xon2n m2 en bias2 vss sg13_lv_nmos w=8u l=0.13u
+xon2p m2 enb bias2 vdd sg13_lv_pmos w=8u l=0.13u
+xoff2n m2 enb d2 vss sg13_lv_nmos w=8u l=0.13u
+xoff2p m2 en d2 vdd sg13_lv_pmos w=8u l=0.13u
+xdummy2 d2 d2 vss vss sg13_lv_nmos w=12u l=0.5u
 xmref2 bias2 bias2 vss vss sg13_lv_nmos w=12u l=0.5u
 xmoff2 bias2 enb vss vss sg13_lv_nmos w=1u l=0.13u
-xp4 bias1 p vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+xp4 m1 p vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+xon1n m1 en bias1 vss sg13_lv_nmos w=8u l=0.13u
+xon1p m1 enb bias1 vdd sg13_lv_pmos w=8u l=0.13u
+xoff1n m1 enb d1 vss sg13_lv_nmos w=8u l=0.13u
+xoff1p m1 en d1 vdd sg13_lv_pmos w=8u l=0.13u
+xdummy1 d1 d1 vss vss sg13_lv_nmos w=4.2u l=0.15u
 xmref1 bias1 bias1 vss vss sg13_lv_nmos w=4.2u l=0.15u
 xmoff1 bias1 enb vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -37,8 +49,8 @@ xcg1 b1p vss cap_cmim w=3.16u l=3.16u
 xcg2 b1n vss cap_cmim w=3.16u l=3.16u
 * the low bias resistance damps the nearly lossless input, without which mu falls below 1 near 20 ghz
 * differentially and near 48 ghz in common mode at slow-cold
-xrb1 vdd b1p vss rppd w=2u l=1.7u b=0
-xrb2 vdd b1n vss rppd w=2u l=1.7u b=0
+xrb1 vdd b1p vss rppd w=2u l=1.5u b=0
+xrb2 vdd b1n vss rppd w=2u l=1.5u b=0
 
 * stage 1, 1.8 mA into tank3
 * self-heating off: its thermal node stalls the transient at the swing peaks, and its time
