@@ -131,8 +131,10 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - medium
      - The search also accepts an interior minimum of the magnitude fitted over all eight codes, and
        only where the spread is well under the step between codes. The sweep beyond the trim range
-       (make cm-sweep) is not built yet (pending).
-     - tests/test_pnoise_trim.py; make trim
+       (f_cm/f0 from 1.7 to 2.9, two gate biases) shows no null either: the sensitivity falls
+       monotonically from about -0.8 to -0.6 GHz/V with more common-mode capacitance, so most of it
+       comes from the pair's capacitance against its bias. Not met (pending).
+     - tests/test_pnoise_trim.py; make trim; make cm-sweep (runs/cm_sweep/tt.csv)
    * - R18
      - The phase-noise readers accept a table cut in its last number, noise that adds crossings, non-
        UTF-8 input and 1e400.

@@ -405,6 +405,52 @@ peak-to-peak swing below zero, and the period fit refuses any interval between i
 0.5 to 1.5 fitted periods, because a missed or added crossing would otherwise shift the figure
 unnoticed. The same noisy sine then gives its frequency to within 1.1 ppm.
 
+Buffer reference kicked at enable
+---------------------------------
+
+The tail reference stays on while en is low, but its mirror outputs were pulled to ground by the
+off switches, so at enable both 192 um mirror drains rose by 0.3 to 0.4 V and their overlap
+capacitance lifted the mirror gates by about 16 mV. The reference runs on about 6 uA and took about
+100 ns to recover, so the tail currents were some 20% low for the first 30 ns and the output was
+still growing when tune, function and noise measured it (a buffer-only run at ss_cold: rf_out 0.135 V
+peak-to-peak at 15 ns, 0.223 V at 80 ns, bias2 0.414 V at 15 ns against 0.439 V settled). Each
+mirror output is now steered by a pair of transmission gates between its tail diode and an equal
+dummy diode, so its drain keeps its voltage at enable. In the macro at ss_cold, band 0 code 31, the
+mirror gates settle within 12 ns of enable and the output within 1% by 20 ns, and the worst third
+harmonic of the tune bench rose from -10.4 to -7.8 dBm. The switches' drops moved the operating point
+enough to bring the common-mode reflection at 48 GHz to 1.001 at ss_cold (mu -1.32, stability
+bench), so the base bias resistors were shortened from 1.7 um to 1.5 um, which gives 1.128 again.
+The buffer now draws its two mirror currents, about 0.15 mA, while en is low.
+
+Steady-state benches started from a kick
+----------------------------------------
+
+Tune, pushing and noise measure a settled oscillation, so they start the tank from a fixed
+differential current pulse (1 pC in 60 ps, 1 ns after enable) instead of the seeded noise, which
+leaves the start-up to function, startup and stress. At ss_cold the drains are then steady within
+12 ns at band 0 code 31, against about 24 ns from noise, and the tune bench gave the same output
+frequencies at every code (22.73 to 28.27 GHz) for 359 s of cpu against 735 s. A pulse of 3 pC did
+not settle sooner, because the first nanoseconds are set by the header and the feed coil, not by
+the tank's amplitude. The noise bench now reads each pair side from one step of both gates together
+and one in opposite directions (k1 + k2 and k1 - k2) instead of a step of each side alone, which
+saves two windows a band. At tt this gave k1 and k2 of -347 and -350 MHz/V in band 0, against -347
+and -348 MHz/V from the side steps. A balanced pair leaves the opposite step under the resolution of
+the unperturbed windows, and the difference is then taken at that resolution, which can only raise
+the pair's term.
+
+Common-gate sensitivity with no common-mode null
+-----------------------------------------------
+
+The trim search found no sign change and no interior minimum, so make cm-sweep moved the common-mode
+resonance beyond the trim range with capacitance added to each drain (-400 to +600 fF, tt, each
+band's centre code and table trim, runs/cm_sweep/tt.csv). Over f_cm/f0 from 2.78 to 1.77 in band 0
+and 2.87 to 1.73 in band 1, the common-gate sensitivity fell from -759 to -580 MHz/V and from -853
+to -659 MHz/V, without a sign change or a minimum. A 60 mV higher gate bias lowered it by 10% to 13%
+at the same f_cm/f0. The common-mode tank therefore sets under a quarter of the sensitivity, and the
+rest follows the pair's own capacitance against its gate bias, which no placement of the
+common-mode resonance removes. The trim table keeps the nearer end that the search names, and the
+bias noise at sct has to be reduced at its source (pending).
+
 Simulator traps
 ---------------
 
