@@ -80,8 +80,10 @@ On a fresh machine with the tools below:
     make lo      # the function bench at tt: output frequency and power of both band centres
     make test    # what CI runs: pytest, then signoff on every configuration in signoff/
 
-`make trim` regenerates `cal/cm_trim.csv` from the trim search at each corner, and `make crossings`
-records the block benches at the corners between the locked ones in `runs/crossings/`.
+`make trim` regenerates `cal/cm_trim.csv` from the trim search at each corner, `make cm-sweep` records
+the common-gate sensitivity against f_cm/f0 beyond the trim range in `runs/cm_sweep/`, and
+`make crossings` records the block benches at the corners between the locked ones in
+`runs/crossings/`.
 
 ## Tools
 
