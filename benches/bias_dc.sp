@@ -120,8 +120,8 @@ let gm_per_um = -real(i(vprobe_supply)) / 10 * 1e3
 set gm_per_um = "$&gm_per_um"
 
 * the dc sweep must sit in the state the ramp reached, the start-up must be idle,
-* and the resistors must be noisy (the series element alone gives about 2.8 nv at 10 mhz)
-let bad_state = ($state_error gt 5e-3) or ($op_error gt 5e-3) or ($start_settled gt 0.1) or ($noise_10m lt 1)
+* and the resistors must be noisy (the series element alone gives about 0.57 nv at 10 mhz)
+let bad_state = ($state_error gt 5e-3) or ($op_error gt 5e-3) or ($start_settled gt 0.1) or ($noise_10m lt 0.4)
 if bad_state
   echo "bias_dc: state or noise check failed, no figures"
   quit 1

@@ -32,13 +32,15 @@ STEP_SETTLE = 6e-9
 # a trim step that toggles every bit (3 to 4) left the swing still moving 10 ns later
 TRIM_SETTLE = 15e-9
 PHASES = 16
-IMPULSE_CHARGE = 5e-15
+# each shift carries a timing error of fixed size, so the charge is as large as stays linear: 5 fC
+# gave a thermal line 5 dB high, 20 fC 0.6 dB and 50 fC (about 2% of the tank charge) 0.1 dB
+IMPULSE_CHARGE = 50e-15
 IMPULSE_WIDTH = 1e-12
 IMPULSE_SPACING = 2.5e-9
 SHIFT_SETTLE = 1.2e-9
 # each impulse's shift is read against a line fitted before the first one, so the frequency must
 # no longer drift there
-IMPULSE_START = 26e-9
+IMPULSE_START = 18e-9
 REFERENCE_CROSSINGS = 50
 OFFSETS = np.logspace(3, 8, 501)
 # the plan's common-mode resonance, used for a band whose core does not run

@@ -38,8 +38,10 @@ xnk e st vss vss sg13_lv_nmos w=0.5u l=4u
 * a corner well under 10 khz, because at 6.4 khz m1 flicker and this resistor left 15 nv at 100 khz on sct
 xrf vb vbf vss rppd w=0.5u l=3230u b=0
 xcf vbf vss cap_cmim w=141u l=141u
-* series element to sct, about 490 ohm, blocks the secondary's own common-mode tank at 2f0
-xri vbf sct vss rppd w=2u l=3.5u b=0
+* series element to sct, about 20 ohm; its white noise reaches both gates through the common-gate
+* sensitivity, and the secondary's common-mode tank with the filter capacitor lies near 3 GHz, far
+* below 2 f0, so it needs no more
+xri vbf sct vss rppd w=10u l=0.5u b=0
 
 * switch-node reference, 0.9 of vb from the core resistor tap
 xrv vt vref vss rppd w=0.5u l=1200u b=0
