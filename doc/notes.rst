@@ -336,9 +336,15 @@ filter and sct puts 2.8 nV/rtHz of white noise on both gates, and the common-gat
 thermal noise at every offset, 1.9 to 8.3 dB at 100 MHz in band 0 (signoff run), and it is 80% of
 the non-thermal line at 1 MHz, so the non-thermal line never meets the thermal one. Band 1, with more
 tank noise, has corners of 565 kHz at tt and 134 kHz at ff_hot and none at ss_cold. The phase noise at
-1 MHz is -105.0 and -102.2 dBc/Hz at tt in bands 0 and 1. The common-gate sensitivity comes from the pair entering triode every
-cycle (the triode margin is not met), so the cure is a smaller sensitivity or a quieter series
-element, and both are pending.
+1 MHz is -105.0 and -102.2 dBc/Hz at tt in bands 0 and 1. The common-gate sensitivity comes from the
+pair's own capacitance against its bias (see Common-gate sensitivity with no common-mode null), so
+the series element was made quieter. The secondary's common-mode inductance with the 30 pF filter
+capacitor resonates near 3 GHz, far below 2 f0, and the core_ac bench shows a single common-mode
+peak at 17.3 to 17.5 GHz with 490, 200, 100, 30 and 10 ohm (tt, band 0 and 1, trim 7). The element
+is now 20 ohm (0.57 nV/rtHz), which leaves the filter's own noise, 8.5 nV/rtHz at 100 kHz and
+falling as 1/f^2 above its 3.2 kHz corner, as the sct term (bias_dc at tt). At tt band 0 the sct
+term fell to 26% of the non-thermal line at 1 MHz, and the pair's flicker now sets a corner of
+3.3 MHz there (noise bench, with the impulse charge of the next entry).
 
 lv switches overstressed under the real swing
 ---------------------------------------------
@@ -450,6 +456,19 @@ at the same f_cm/f0. The common-mode tank therefore sets under a quarter of the 
 rest follows the pair's own capacitance against its gate bias, which no placement of the
 common-mode resonance removes. The trim table keeps the nearer end that the search names, and the
 bias noise at sct has to be reduced at its source (pending).
+
+Thermal line high from small impulses
+-------------------------------------
+
+The thermal line of the noise bench depended on when its impulses were given. With 5 fC impulses
+band 0 at tt gave 3.8 dB of non-thermal excess at 1 MHz when they started 26 ns after enable and 4.7
+dB at 18 ns. Each shift is read from ten crossings against a fitted line, and its timing error has
+a fixed size, so it adds to the measured impulse-sensitivity function as 1/q^2. With 20 fC the two
+starts agreed within 0.14 dB (9.0 and 9.2 dB), and 50 fC gave 9.7 dB, as a fixed error predicts
+(about 0.1 dB left). The bench now uses 50 fC, about 2% of the tank's charge, and reads each run's
+shifts against its own line fitted just before the first impulse. Every phase-noise figure before
+this change had a thermal line about 5 dB too high, so its flicker corners were too low and its noise
+at 1 MHz too high by about that much.
 
 Simulator traps
 ---------------
