@@ -149,11 +149,13 @@ def run_macro(name, band, trim, noise, extra, stop, netlist, folder=None):
 
 
 def perturbation_run(band, trim, netlist, devices, neighbours=(), offset=0.0, extra="", name=None,
-                     folder=None):
+                     folder=None, repeat=False):
     """Settle, two unperturbed windows, both gates together, the gates in opposite directions, and
     the common gate steps again at each neighbouring trim code.
 
-    offset moves both gates' bias (V) for the whole run, and extra adds deck lines.
+    repeat returns to the run's own code after the neighbours and steps the common gate once more,
+    so the sensitivity's repeatability is measured in the same setting as the neighbours'. offset
+    moves both gates' bias (V) for the whole run, and extra adds deck lines.
     """
     # windows are sized for the lowest fundamental
     plan = Schedule(1 / 7.2e9, trim, offset)
@@ -168,6 +170,10 @@ def perturbation_run(band, trim, netlist, devices, neighbours=(), offset=0.0, ex
         plan.trim(code)
         plan.gates(f"common+ at {code}", STEP_V, STEP_V)
         plan.gates(f"common- at {code}", -STEP_V, -STEP_V)
+    if repeat:
+        plan.trim(trim)
+        plan.gates("common+ again", STEP_V, STEP_V)
+        plan.gates("common- again", -STEP_V, -STEP_V)
     name = name or f"noise_b{band}_t{trim}"
     folder = folder or lo.corner()["dir"]
     patched = folder / f"{name}_cells.sp"
@@ -363,9 +369,16 @@ RANK_SPREADS = 3
 
 def trim_check(band, table_trim, f):
     """The table's code must not lose to a neighbour on common-gate sensitivity by more than the
-    measurement resolves, or the table is stale."""
+    measurement resolves, or the table is stale.
+
+    The resolution is three times the larger of the unperturbed windows' spread and the change of
+    the table code's own sensitivity between its first reading and a second one taken after the
+    neighbours, because a trim step leaves the sensitivity scattered by more than the windows show.
+    """
     at_table = common_sensitivity(f, f"band {band} trim {table_trim}")
-    resolution = RANK_SPREADS * abs(f["a"] - f["b"]) / (2 * STEP_V)
+    again = common_sensitivity(f, f"band {band} trim {table_trim} again", at=" again")
+    lo.report(f"trim_repeat_b{band}_mhz_per_v", again / 1e6)
+    resolution = RANK_SPREADS * max(abs(f["a"] - f["b"]) / (2 * STEP_V), abs(again - at_table))
     lo.report(f"trim_sensitivity_b{band}_t{table_trim}_mhz_per_v", at_table / 1e6)
     lo.report(f"trim_resolution_b{band}_mhz_per_v", resolution / 1e6)
     for code in neighbours(table_trim):
@@ -391,7 +404,7 @@ def band_noise(band, where, netlist):
     # a mismatch sample keeps the table's typical code, as the macro does, so only the nominal
     # runs check the table against its neighbours
     checked = () if mismatch_sample() else neighbours(trim)
-    schedule, columns, f = perturbation_run(band, trim, netlist, True, checked)
+    schedule, columns, f = perturbation_run(band, trim, netlist, True, checked, repeat=bool(checked))
     common = common_sensitivity(f, f"band {band} common gate")
     k1, k2 = side_sensitivities(common, f, band)
     lo.report(f"k1_b{band}_mhz_per_v", k1 / 1e6)

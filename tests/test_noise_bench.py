@@ -125,3 +125,31 @@ def test_schedule_offset_holds_both_gates_through_every_step():
     first = noise.steps(plan.flicker[1])
     assert first[0] == (0.0, 0.06)
     assert [value for _, value in first[1:]] == pytest.approx([0.06, 0.07, 0.07, 0.06])
+
+
+def check_windows(at_table, again, neighbour_values, spread=100.0):
+    """Window frequencies that give the stated common-gate sensitivities (Hz/V)."""
+    base = 8.1e9
+    step = noise.STEP_V
+    windows = {"a": base, "b": base + spread}
+    for suffix, value in [("", at_table), (" again", again)] + [(f" at {c}", v) for c, v in neighbour_values]:
+        windows["common+" + suffix] = base + value * step
+        windows["common-" + suffix] = base - value * step
+    return windows
+
+
+@pytest.mark.parametrize("better", [5, 7])
+def test_trim_check_fails_on_a_clearly_better_neighbour(better, capsys):
+    values = {5: -7.0e8, 7: -7.0e8, better: -6.5e8}
+    f = check_windows(-7.0e8, -7.01e8, [(5, values[5]), (7, values[7])])
+    with pytest.raises(lo.BenchError, match=f"trim {better} has a smaller"):
+        noise.trim_check(0, 6, f)
+
+
+def test_trim_check_takes_the_repeat_scatter_as_its_resolution(capsys):
+    f = check_windows(-7.3e8, -7.2e8, [(5, -7.1e8), (7, -7.35e8)])
+    noise.trim_check(1, 6, f)
+    out = capsys.readouterr().out
+    assert "trim_resolution_b1_mhz_per_v = 30" in out
+    with pytest.raises(lo.BenchError, match="trim 5 has a smaller"):
+        noise.trim_check(1, 6, check_windows(-7.3e8, -7.29e8, [(5, -7.1e8), (7, -7.35e8)]))
