@@ -6,24 +6,28 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import lo
-from pnoise import MeasurementError, worst_max
+from pnoise import MeasurementError, frequency, worst_max
 from pnoise.waveform import envelope, settle_time
 
 ENABLE = 1.025e-9
-# an envelope window shorter than one fundamental period sees the fundamental's own share of
-# rf_out as a ripple of about 10% at the lowest code, so each window holds two periods
-WINDOW = 0.27e-9
+# rf_out carries the fundamental about 20 dB under the third harmonic, and a window that cuts its
+# period moves the peak-to-peak by up to 8% from window to window, so each window holds exactly
+# two periods of the drains' settled frequency
+PERIODS = 2
 SETTLED_WINDOWS = 12
 STOP = "32n"
 # a dead or still-growing core gives a small envelope that settles early, so the drains must be
 # running and steady over the last 5 ns before an envelope time counts
 TAIL = 5e-9
+TAIL_CROSSINGS = 30
 
 
 def start_time(time, drains, out, label):
     """Enable to 90% of the settled rf_out envelope (s), for a core running and steady at the end."""
     lo.steady_tail(time, drains, TAIL, label)
-    ends, swings = envelope(time, out, WINDOW, "rf_out")
+    tail = time > time[-1] - TAIL
+    f0 = frequency(time[tail], drains[tail], count=TAIL_CROSSINGS, label=f"{label} drains")
+    ends, swings = envelope(time, out, PERIODS / f0, "rf_out")
     elapsed, _ = settle_time(ends, swings, ENABLE, settled_windows=SETTLED_WINDOWS, label=label)
     return elapsed
 

@@ -43,8 +43,19 @@ def test_function_fails_on_a_core_that_is_not_running_and_steady(swing):
 def test_startup_times_a_running_core():
     rise = np.clip((TIME - 1.025e-9) / 10e-9, 0, 1)
     elapsed = startup.start_time(TIME, drains(0.5) * rise, output(0.2) * rise, "rising")
-    # the envelope is read in windows of 0.27 ns, which set the resolution
-    assert elapsed == pytest.approx(9e-9, abs=startup.WINDOW)
+    # the envelope is read in windows of two fundamental periods, which set the resolution
+    assert elapsed == pytest.approx(9e-9, abs=startup.PERIODS / F0)
+
+
+def test_startup_envelope_ignores_the_fundamental_at_the_output():
+    # the fundamental 20 dB under the third harmonic, at a frequency whose period does not divide
+    # a fixed window, moved the peak-to-peak of each window by 8% and read as not settled
+    rise = np.clip((TIME - 1.025e-9) / 10e-9, 0, 1)
+    f0 = 9.24e9
+    drain = 0.5 * np.sin(2 * np.pi * f0 * TIME) * rise
+    out = (0.2 * np.sin(2 * np.pi * 3 * f0 * TIME) + 0.02 * np.sin(2 * np.pi * f0 * TIME)) * rise
+    elapsed = startup.start_time(TIME, drain, out, "feedthrough")
+    assert elapsed == pytest.approx(9e-9, abs=startup.PERIODS / f0)
 
 
 @pytest.mark.parametrize("swing", [drains(1e-3), growing()], ids=["dead", "growing"])
