@@ -63,9 +63,9 @@ xcn1n b1n c1p cap_cmim w=1.4u l=1.4u
 * short and narrow tail, because the capacitance of a 352 um tail on e1 makes the common-mode input
 * negative above 40 ghz, as an emitter follower with a capacitive load
 xtail1 e1 bias1 vss vss sg13_lv_nmos w=88u l=0.15u ng=11
-* set from the drive runs at slow-cold and fast-hot, well below the small-signal peak,
-* which is 24.7 ghz at tt
-xct1 c1p c1n cap_cmim w=3.58u l=3.58u
+* placed for the first-harmonic rejection at the top of band 1 at slow-cold, where the fundamental
+* leaks most; a smaller one costs third harmonic at the bottom of band 0 at fast-hot
+xct1 c1p c1n cap_cmim w=3.4u l=3.4u
 
 * stage 2, 2.85 mA into the balun, bases at vdd through the tank3 tap
 xq2p c2p c1p e2 vss npn13G2 Nx=2 selft=0
