@@ -53,6 +53,7 @@ def main():
             item = results[band, code]
             lo.report(f"fout_b{band}_c{code}_ghz", 3 * item["f0"] / 1e9)
             lo.report(f"h3_b{band}_c{code}_dbm", item["h3"])
+            lo.report(f"h1_rej_b{band}_c{code}_db", item["h3"] - item["h1"])
             lo.report(f"drain_h3_b{band}_c{code}_db", item["drain_h3"])
             lo.report(f"power_b{band}_c{code}_mw", item["power"])
 

@@ -298,8 +298,12 @@ Output envelope ripple at the lowest code
 
 With envelope windows of 0.12 ns, shorter than one fundamental period at band 0 code 31, the rf_out
 envelope at ss_cold rippled by about 8% once settled, from the fundamental's own share of the output,
-and the settle check failed although the drains were steady. The startup bench's windows now hold two
-periods (0.27 ns) and twelve of them must be settled.
+and the settle check failed although the drains were steady. The windows were then set to 0.27 ns,
+two periods at the lowest code. That width cut the period at band 1 code 0, where 0.27 ns holds 2.5
+periods of 9.24 GHz at ss_cold, and the envelope there moved from 0.139 to 0.151 V across its last
+twelve windows, so the startup bench printed no worst figure. Each window now holds exactly two periods
+of the frequency fitted to the drains over the last 5 ns, and the same run settles within 3% (16.3 ns
+to 90%).
 
 Power against start-up at slow-cold
 -----------------------------------
@@ -469,6 +473,20 @@ starts agreed within 0.14 dB (9.0 and 9.2 dB), and 50 fC gave 9.7 dB, as a fixed
 shifts against its own line fitted just before the first impulse. Every phase-noise figure before
 this change had a thermal line about 5 dB too high, so its flicker corners were too low and its noise
 at 1 MHz too high by about that much.
+
+First-harmonic rejection at the top of band 1
+---------------------------------------------
+
+The trim table, once its search checked the resolution between neighbours, moved band 1 at ss_cold
+from trim 0 to 7. That lowered band 1 code 0 from 28.25 to 27.73 GHz and its third harmonic by 1.2 dB,
+and the first-harmonic rejection there fell to 19.77 dB (tune, ss_cold). At that code the fundamental
+reaches rf_out at -28 dBm, 9 dB more than at band 1's centre code, because stage 1 switches hard on a
+drain swing of 1.0 V differential and tank3 passes more of the fundamental as it rises. More stage-1
+current and a smaller input divider raised the fundamental with the third harmonic in the buffer_drive
+bench and gained nothing. The stage-1 tank capacitor went from 3.58 to 3.4 um a side, which raised the
+third harmonic at band 1 code 0 to -7.59 dBm and the rejection to 20.79 dB (tune, ss_cold). At 3.3 um
+the rejection was 21.5 dB, but the buffer_drive bench lost a further 1.4 dB at 8.08 GHz at ff_hot and
+1.08 V, where it is short already (-15.8 dBm at 3.4 um, -14.2 dBm at 3.58 um).
 
 Simulator traps
 ---------------
