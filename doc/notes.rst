@@ -485,7 +485,7 @@ drain swing of 1.0 V differential and tank3 passes more of the fundamental as it
 current and a smaller input divider raised the fundamental with the third harmonic in the buffer_drive
 bench and gained nothing. The stage-1 tank capacitor went from 3.58 to 3.4 um a side, which raised the
 third harmonic at band 1 code 0 to -7.59 dBm and the rejection to 20.79 dB (tune, ss_cold). At 3.3 um
-the rejection was 21.5 dB, but the buffer_drive bench lost a further 1.4 dB at 8.08 GHz at ff_hot and
+the rejection was 21.5 dB, but the buffer_drive bench lost a further 0.9 dB at 8.08 GHz at ff_hot and
 1.08 V, where it is short already (-15.8 dBm at 3.4 um, -14.2 dBm at 3.58 um).
 
 Simulator traps
