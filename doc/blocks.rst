@@ -1,7 +1,9 @@
 Block benches
 =============
 
-The block benches are plain decks in benches/ and run in every signoff run at every corner. The
+The block benches are plain decks in benches/. A signoff run runs those that its rows use
+(stability and bias_startup in signoff/lo.toml, five benches in signoff/crossings.toml), and make
+crossings records all of them at the crossing corners. The
 figures below are schematic figures from ``signoff sim signoff/lo.toml BENCH`` at the three corners
 (tt: 1.2 V, 27 C; ss_cold: ss and wcs, 1.08 V, -20 C; ff_hot: ff and bcs, 1.32 V, 85 C).
 
@@ -265,28 +267,28 @@ Edwards-Sinsky factor from 1 to 60 GHz of the differential and of the common-mod
      - ss_cold
      - ff_hot
    * - third harmonic at 8.08, 8.63, 9.17 GHz (dBm)
-     - -6.5, -5.0, -9.6
-     - -6.0, -7.1, -10.8
-     - -11.8, -5.1, -6.5
+     - -10.1, -4.9, -9.2
+     - -6.7, -6.4, -10.3
+     - -14.0, -5.5, -6.1
    * - first-, second-harmonic rejection (dB)
-     - 22.9, 47.0
-     - 23.2, 28.9
-     - 23.5, 34.7
+     - 23.4, 38.6
+     - 23.9, 32.3
+     - 21.6, 44.8
    * - buffer power (mW)
      - 5.6
-     - 4.7
-     - 6.2
+     - 4.5
+     - 6.1
    * - input capacitance a drain (fF)
-     - 40.3
-     - 39.7
-     - 40.9
+     - 43.0
+     - 42.3
+     - 43.8
    * - largest npn Vce (V)
-     - 1.09
-     - 1.12
+     - 1.08
+     - 1.10
      - 1.04
    * - tail current from a dead supply (mA)
-     - 4.18
-     - 3.78
+     - 4.17
+     - 3.72
      - 4.18
    * - mu, differential and common mode
      - 1.126, 1.126
@@ -295,8 +297,10 @@ Edwards-Sinsky factor from 1 to 60 GHz of the differential and of the common-mod
 
 Both modes reach their smallest mu at low frequency, where the output reflection sets it, so the two
 figures agree. The common mode's own margin is its input reflection, at most 0.98 (48 GHz, ss_cold).
-The core drives the buffer with more third harmonic than this bench (drain H3 over H1 of -22 to
--26 dB, tune bench), so the top-level figures are better than these.
+The core drives the buffer harder than this bench, with 0.3 to 0.5 V a side and drain H3 over H1 of
+-24 to -29 dB (tune bench), so the top-level figures are better than these at the low edge. Stage 1's
+tank is tuned high for the first-harmonic rejection at the top of band 1 at ss_cold, which costs this
+bench's 8.08 GHz figure at tt and ff_hot (design notes).
 
 Crossing corners
 ----------------
@@ -439,32 +443,32 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 1.034, 96
      - 0.806, 140
    * - buffer third harmonic at 8.08, 8.63, 9.17 GHz (dBm)
-     - -6.5, -5.0, -9.6
-     - -6.4, -5.4, -8.0
-     - -7.4, -4.2, -5.9
-     - -13.5, -6.5, -6.3
-     - -5.2, -7.3, -8.1
-     - -9.1, -5.9, -7.1
+     - -10.1, -4.9, -9.2
+     - -9.9, -5.3, -7.9
+     - -9.5, -4.3, -5.3
+     - -15.8, -7.8, -6.0
+     - -7.4, -7.3, -7.8
+     - -11.0, -5.8, -6.3
    * - first-, second-harmonic rejection (dB)
-     - 22.9, 47.0
-     - 24.0, 60.5
-     - 27.3, 38.2
-     - 24.0, 36.5
-     - 22.6, 32.0
-     - 27.4, 39.2
+     - 23.4, 38.6
+     - 24.7, 34.6
+     - 27.2, 51.3
+     - 20.9, 53.0
+     - 24.1, 28.4
+     - 28.2, 50.5
    * - buffer power (mW), largest npn Vce (V)
-     - 5.6, 1.09
-     - 5.8, 1.15
-     - 4.9, 1.15
-     - 4.3, 1.01
-     - 6.9, 1.11
-     - 4.6, 1.07
+     - 5.6, 1.08
+     - 5.7, 1.13
+     - 4.9, 1.14
+     - 4.3, 0.99
+     - 6.8, 1.09
+     - 4.6, 1.06
    * - tail current from a dead supply (mA)
-     - 4.18
-     - 4.74
-     - 3.85
+     - 4.17
+     - 4.64
+     - 3.79
      - 3.55
-     - 5.22
+     - 5.19
      - 3.33
    * - mu, smaller of both modes
      - 1.126
@@ -532,8 +536,8 @@ K_cg up to 0.90 GHz/V, within the 100 MHz/V pushing row. Its rows use five of th
 
 Two rows are missed and pending (design notes). With slow MOS and bcs resistors the gate-bias
 reference loses its headroom at 1.08 V, and dVg/dVdd there is 0.51 at ss_cold_bcs and 1.21 at ss_bcs.
-The buffer's lowest third harmonic falls to -13.5 dBm at 8.08 GHz at ff_hot_1v08, against -11.8 dBm at
-ff_hot. The other figures stay within the rows and the plan's bounds, except f_H/f0 and the supply
+The buffer's lowest third harmonic falls to -15.8 dBm at 8.08 GHz at ff_hot_1v08, against -14.0 dBm at
+ff_hot, since stage 1's tank was tuned high for the first-harmonic rejection at ss_cold. The other figures stay within the rows and the plan's bounds, except f_H/f0 and the supply
 share, which miss the plan at the locked corners as well (signoff/pending). Note that the loop gain at
 band 0 code 31 is 1.22 at ff_wcs, the smallest of any corner simulated and below the 1.29 of ss_cold,
 where that code takes 17.1 ns to start. The startup bench does not run at ff_wcs, because the trim
