@@ -390,7 +390,8 @@ ss_cold), and a lower tank3 would cost the high edge at ss_cold (-10.8 dBm). The
 buffer with a third harmonic 34 dB under the fundamental, against 22 to 26 dB from the core, and the
 tune bench reads -8.5 dBm at ff_hot where this bench reads -11.8 dBm. The output row may therefore
 hold at ff_hot_1v08, but the tune bench cannot run there until the trim table has a code for that
-corner. The row is pending.
+corner. The row is pending. Since stage 1's tank was tuned higher (see First-harmonic rejection at
+the top of band 1), the same bench gives -15.8 dBm there.
 
 Planted fault read as a crash
 -----------------------------
