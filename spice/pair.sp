@@ -2,7 +2,7 @@
 
 * cross-coupled pair, 260u a side
 * the secondary is dotted in phase with the primary, so each gate takes the far end
-* sixteen instances a side, because the model's gate resistance has a 35 ohm term per instance
+* twenty-six instances a side, because the model's gate resistance has a 35 ohm term per instance
 * that does not fall with ng
 xm1_1 dp gn vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xm1_2 dp gn vss vss sg13_hv_nmos w=10u l=0.45u ng=2
