@@ -99,9 +99,9 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - The gate-bias filter corner is about 55 kHz and its 1 kohm series resistor puts 4.1 nV/rtHz on
        both gates, none of it in the estimate.
      - high
-     - Filter corner 2.7 to 3.9 kHz and a 490 ohm series element. The noise bench multiplies the
-       density at sct from .noise by the common-gate sensitivity and counts it with the pair's
-       flicker. A step of vref did not reach the switch nodes within a window, so the vref term is not
+     - Filter corner 2.7 to 3.9 kHz and a 20 ohm series element, sized against its own noise. The
+       noise bench multiplies the density at sct from .noise by the common-gate sensitivity and
+       counts it with the pair's flicker. A step of vref did not reach the switch nodes within a window, so the vref term is not
        counted yet (pending).
      - bias_dc bench; noise bench (share_sct, share_pair)
    * - R14

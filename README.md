@@ -15,7 +15,7 @@ drives 50 ohm through a balun.
                               │ ret  │ [cdm] ║║       │      ├─[pair 260 um]─ vss (sources)
                          30 pH return├─ dn ══╝╚══ gn ─┼──────┘
                               │      │ 122 pH : 488 pH   ├─[bank 5b + band]─ code[4:0], band
-                             vss     │         sct ─ 490 ohm ─ RC filter ─ [bias] ─ vref
+                             vss     │         sct ─ 20 ohm ─ RC filter  ─ [bias] ─ vref
    trim[2:0] ─────────[trim]─────────┤
                                      └─ dp, dn ─[buffer]─ tank3 ─ balun ═ rf_out 50 ohm
 ```
