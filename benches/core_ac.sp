@@ -1,10 +1,6 @@
 core common-mode tank at the band centres, trim 0 and 7
 
-.include spice/pair.sp
-.include spice/bank.sp
-.include spice/trim.sp
-.include spice/cdm.sp
-.include spice/decap.sp
+.include spice/core.sp
 .include spice/buffer.sp
 .include spice/core_wires.sp
 .include spice/lo_core.sp

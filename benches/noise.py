@@ -57,23 +57,27 @@ SHARE_OFFSETS = {"100k": 1e5, "1m": 1e6}
 def gate_sources(netlist, target):
     """Copy the cells with a slow source in series with each pair side's gates."""
     text = Path(netlist).read_text()
-    start = re.search(r"^\.subckt pair\b.*$", text, re.M | re.I)
+    # the pair is its own subcircuit in the schematic and flattened into core once extracted
+    for name in ("pair", "core"):
+        start = re.search(rf"^\.subckt {name}\b.*$", text, re.M | re.I)
+        if start:
+            break
     end = re.search(r"^\.ends\b.*$", text[start.end():], re.M | re.I) if start else None
     if not start or not end:
-        raise lo.BenchError(f"{netlist}: no .subckt pair to put the gate sources in")
+        raise lo.BenchError(f"{netlist}: no .subckt pair or core to put the gate sources in")
     body = text[start.end():start.end() + end.start()]
     swaps = {"gn": "g1", "gp": "g2"}
     count = 0
 
     def patch(match):
         nonlocal count
-        device, drain, gate, rest = match.groups()
-        if gate.lower() not in swaps:
+        device, first, gate, second, rest = match.groups()
+        if gate.lower() not in swaps or not {first.lower(), second.lower()} & {"dp", "dn"}:
             return match.group(0)
         count += 1
-        return f"{device} {drain} {swaps[gate.lower()]} {rest}"
+        return f"{device} {first} {swaps[gate.lower()]} {second} {rest}"
 
-    body = re.sub(r"^(x\S+) (dp|dn) (\S+) (vss vss sg13_hv_nmos.*)$", patch, body, flags=re.M | re.I)
+    body = re.sub(r"^(x\S+) (\S+) (\S+) (\S+) (\S+ sg13_hv_nmos.*)$", patch, body, flags=re.M | re.I)
     if count == 0:
         raise lo.BenchError(f"{netlist}: no pair devices on dp or dn found")
     body += ("vflicker1 g1 gn dc @offset@ pwl(@flicker1@)\n"

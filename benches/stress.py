@@ -11,6 +11,7 @@ from benches import lo
 from pnoise import MeasurementError, worst_max, worst_min
 
 CORE = "xtop.xcore"
+DRAWN = f"{CORE}.xcore"
 BUFFER = "xtop.xbuf"
 # the swing is largest once settled, so a code counts only where the drains are steady at the end
 STOP = "32n"
@@ -20,11 +21,11 @@ NODES = ["xtop.dp", "xtop.dn", f"{CORE}.gp", f"{CORE}.gn",
 # lv switches as (drain, gate, source): the bank's least and most significant units and band
 # element, and the trim's smallest and largest element on one drain; bulks sit on vss
 SWITCHES = {
-    "bank lsb": (f"{CORE}.xbank.xcode0.np", f"{CORE}.xbank.gate0", f"{CORE}.xbank.xcode0.nn"),
-    "bank msb": (f"{CORE}.xbank.xcode4_1.np", f"{CORE}.xbank.gate4", f"{CORE}.xbank.xcode4_1.nn"),
-    "bank band": (f"{CORE}.xbank.xband.np", f"{CORE}.xbank.gateband", f"{CORE}.xbank.xband.nn"),
-    "trim lsb": (f"{CORE}.xtrim.xtrim0p.node", f"{CORE}.xtrim.gate0", "0"),
-    "trim msb": (f"{CORE}.xtrim.xtrim2p.node", f"{CORE}.xtrim.gate2", "0"),
+    "bank lsb": (f"{DRAWN}.xbank.xcode0.np", f"{DRAWN}.xbank.gate0", f"{DRAWN}.xbank.xcode0.nn"),
+    "bank msb": (f"{DRAWN}.xbank.xcode4_1.np", f"{DRAWN}.xbank.gate4", f"{DRAWN}.xbank.xcode4_1.nn"),
+    "bank band": (f"{DRAWN}.xbank.xband.np", f"{DRAWN}.xbank.gateband", f"{DRAWN}.xbank.xband.nn"),
+    "trim lsb": (f"{DRAWN}.xtrim.xtrim0p.node", f"{DRAWN}.xtrim.gate0", "0"),
+    "trim msb": (f"{DRAWN}.xtrim.xtrim2p.node", f"{DRAWN}.xtrim.gate2", "0"),
 }
 SWITCH_NODES = sorted({node for nodes in SWITCHES.values() for node in nodes if node != "0"})
 

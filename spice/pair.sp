@@ -1,3 +1,5 @@
+.include bias.sp
+
 .subckt pair dp dn gp gn sct pct_sw vref en vdd vss
 
 * cross-coupled pair, 260u a side

@@ -68,6 +68,15 @@ def test_gate_sources_patch_only_the_pair_devices(tmp_path):
     assert "xbias sct vref vdd vss bias" in text
 
 
+def test_gate_sources_find_the_pair_in_a_flat_core(tmp_path):
+    target = tmp_path / "cells.sp"
+    assert noise.gate_sources(CASES / "noise_core_flat.sp", target) == 3
+    text = target.read_text()
+    assert "xm1 dp g1 vss vss" in text and "xm2 vss g1 dp vss" in text and "xm3 dn g2 vss vss" in text
+    assert "xm4 vss vss vss vss" in text
+    assert "vflicker1 g1 gn" in text
+
+
 def test_gate_sources_fail_without_a_pair(tmp_path):
     source = tmp_path / "cells.sp"
     source.write_text(".subckt bank a b\n.ends bank\n")
