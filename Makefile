@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: cm-sweep crossings lo test pytest signoff trim venv
+.PHONY: cm-sweep crossings gds lo picture test pytest signoff trim venv
 
 venv: $(VENV)/installed
 
@@ -13,13 +13,22 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# the drawn core, never committed
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py spice/*.sp $(VENV)/installed
+	python layout/core.py
+
+picture: build/gds/core.gds
+	python layout/picture.py build/gds/core.gds doc/core_layout.png
+
 lo: $(VENV)/installed
 	signoff sim signoff/lo.toml function --corner tt
 
 pytest: $(VENV)/installed
 	python -m pytest -q tests
 
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed build/gds/core.gds
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
@@ -32,7 +41,7 @@ signoff: $(VENV)/installed
 	  awk '{ total += $$3; runs += 1 } END { printf "summed sim_cpu_s = %.0f over %d runs\n", total, runs }'; \
 	exit $$status
 
-test: pytest signoff
+test: build/gds/core.gds pytest signoff
 
 # cal/cm_trim.csv, from the trim search at every corner
 trim: $(VENV)/installed
