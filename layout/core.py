@@ -360,7 +360,7 @@ rows_of = {}
 for index, (row, kind) in enumerate(rows):
     for net in row_nets(row, kind):
         rows_of.setdefault(net, set()).add(index)
-shared = sorted(net for net, found in rows_of.items() if (len(found) > 1 or net in PORTS) and net not in RF)
+shared = sorted({net for net, found in rows_of.items() if len(found) > 1} | set(PORTS) - set(RF))
 trunks = {net: ROW_WIDTH + 4.0 + index * TRUNK_PITCH for index, net in enumerate(shared)}
 # the rf trunks stand left of the rows and leave at the bottom edge, next to the pair, which keeps
 # their tracks short
