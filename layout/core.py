@@ -306,7 +306,7 @@ for element in ("xtrim0p", "xtrim1p", "xtrim2p", "xtrim2n", "xtrim1n", "xtrim0n"
     trim_row += trim_element(rf"xtrim\.{element}")
 trim_row += dummy_trim(r"xtrim\.xtrim0p")
 
-band_row = take(r"xtrim\.xfixedp") + take(r"xcdm\.xc1") + unit(r"xbank\.xband") + take(r"xcdm\.xc2") + take(r"xtrim\.xfixedn")
+band_row = take(r"xtrim\.xfixedp") + take(r"xcdm\.xc1") + take(r"xcdm\.xc2") + take(r"xtrim\.xfixedn") + unit(r"xbank\.xband")
 nmos_row = []
 for path, (model, _, _) in list(devices.items()):
     if model == "sg13_lv_nmos" and path not in used:
@@ -398,7 +398,7 @@ def channel(terminals, row_top):
     base = row_top + 1.5
     for start, end, net in intervals:
         level = base + track_of[net] * TRACK_PITCH
-        rect("Metal3", start, level - 0.13, end, level + 0.13)
+        rect("Metal3", start, level - 0.1, end, level + 0.1)
         if net in trunks:
             via("Metal3", "Metal4", trunks[net], level)
             low, high = spans.get(net, (level, level))
