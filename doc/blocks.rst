@@ -298,6 +298,105 @@ figures agree. The common mode's own margin is its input reflection, at most 0.9
 The core drives the buffer with more third harmonic than this bench (drain H3 over H1 of -22 to
 -26 dB, tune bench), so the top-level figures are better than these.
 
+Core layout
+-----------
+
+The core is drawn as one cell, ``core``, by layout/core.py from the kit's PCells, and the GDS is
+built under build/gds before every signoff run. The cell is 530.5 um by 632.4 um (335,460 um2). Its
+devices stand in rows, each with a wiring channel above it, from the bottom edge up.
+
+.. image:: core_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - contents
+   * - pair
+     - the 52 hv instances of 10 um by 0.45 um in ABBA groups, two dummies at each end, the two
+       gate-bias replicas at the right, one thick-oxide region over the row
+   * - bank, two rows
+     - 16 and 15 code units, each plate, switch, plate, with a dummy unit at both ends of each row
+   * - trim
+     - elements 0p, 1p, 2p, 2n, 1n, 0n, each plate and switch, with a dummy element at both ends
+   * - band
+     - the fixed trim plates, the two halves of the floating capacitor, the band element
+   * - lv NMOS
+     - header inverter, level followers, bit inverters, gate-bias start-up
+   * - PMOS
+     - supply header, gate-bias mirror and start-up, bit inverters, a well tie beside each device
+   * - resistors, two rows
+     - every rppd, a long one as a series string of straight segments of at most 80 um
+   * - capacitors, two rows
+     - gate-bias filter and switch-node reference, compensation, and the four 50 um decap plates
+
+A tap line runs under every row of transistors, and the source and supply strips drop to it on
+Metal1. Every other terminal rises on Metal2 to a Metal3 track in the channel above its row. A net
+that leaves its row continues on a Metal4 trunk right of the rows, where the other ports are
+labelled at the top edge. dp, dn, gp and gn have their trunks left of the rows instead, keep an empty
+track on either side in every channel, and leave at the bottom edge on TopMetal2, next to the pair.
+MIM plates over the kit's limit of 5625 um2 per device are drawn as equal squares in parallel: the
+141 um filter capacitor as four of 70.5 um, the 82 um reference capacitor as two of 57.98 um.
+
+The wiring capacitance of the RF and centre-tap nets, extracted (capacitance only) from the drawn
+core in the run of signoff/core.toml, against the estimated loads that the acceptance benches still
+carry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted wiring, fF
+     - of which to vss
+     - to the other side
+     - estimated load, fF
+   * - dp
+     - 98.9
+     - 63.4
+     - 22.1 (dn)
+     - 12
+   * - dn
+     - 113.8
+     - 51.1
+     - 22.1 (dp)
+     - 12
+   * - gp
+     - 195.8
+     - 91.5
+     - 50.6 (gn)
+     - 10, and 5 to gn
+   * - gn
+     - 190.7
+     - 93.9
+     - 50.6 (gp)
+     - 10, and 5 to gp
+   * - pct
+     - 123.4
+     - 28.6
+     - 63.1 (ret)
+     - 8
+
+The core_cap bench drives both drains together, so the floating capacitor carries nothing, and
+prints one drain's capacitance at 8.5 GHz with the pair running at band 0, code 16 and trim 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drain capacitance, fF
+     - tt
+     - ss_cold
+     - ff_hot
+   * - schematic
+     - 789.2
+     - 852.9
+     - 723.9
+   * - extracted
+     - 880.2
+     - 949.2
+     - 810.1
+
+The drain_cap row of signoff/core.toml bounds the extracted figure at tt to 900 fF.
+
 Crossing corners
 ----------------
 

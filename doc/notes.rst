@@ -470,6 +470,56 @@ shifts against its own line fitted just before the first impulse. Every phase-no
 this change had a thermal line about 5 dB too high, so its flicker corners were too low and its noise
 at 1 MHz too high by about that much.
 
+MIM plates over the kit's area limit
+-------------------------------------
+
+The kit's DRC deck allows at most 5625 um2 of MIM per device, so the 141 um gate-bias filter
+capacitor and the 82 um switch-node reference capacitor failed as drawn. The layout draws them as
+four and two equal squares in parallel, whose areas LVS adds up. The schematic keeps one device each.
+
+Single-segment resistors shorted their own ends
+------------------------------------------------
+
+The first layout matched 42 nets against 132. A resistor of one segment had both ends at the same x,
+so the Metal2 riser from its bottom end ran through the via of its top end. The bottom end now leaves
+on Metal1 to the left of the segment before it rises.
+
+Minimum metal area at lone vias
+-------------------------------
+
+Gate contacts, short source and drain strips and the Metal2-to-Metal5 stacks at the MIM plates left
+via pads under the minimum area of Metal1 (0.09 um2), Metal3 and Metal4 (0.144 um2). Each such via
+gets a pad of its own.
+
+Latch-up distance in the PMOS row
+---------------------------------
+
+The 40 um fingers of the gate-bias mirror put the middle of their active more than 20 um from a tap
+line below the row (LU.a). A 1 um well tie now stands beside every PMOS, as tall as its fingers.
+
+Tap line short of the row
+-------------------------
+
+With the source strips dropped to the tap line, the last dummy of the trim row lay beyond the end of
+the line, so its strips were left open and LVS found seven extra nets. The tap line now runs to the
+end of its row.
+
+Drain wiring over the budget
+----------------------------
+
+The first routing raised every source strip to the channels, next to the drain risers, and ran the RF
+nets to trunks at the far right. The drain capacitance came out at 917 fF extracted against 789 fF
+in the schematic at tt. Dropping the supply strips to the tap lines, moving the RF trunks next to the
+pair with empty tracks beside them, and putting the band element at the end of its row brought it to
+880 fF. The gates' wiring stays near 190 fF a side, most of it along the bank rows.
+
+Planted layout fault caught by a missing label
+----------------------------------------------
+
+With the decap's bottom plate drawn to vss, the ret port had no terminal left in any row, so the
+layout lost its trunk and label and LVS failed on the missing port instead of on the plate. Every
+port now gets its trunk and label, and LVS names the plate on the wrong net.
+
 Simulator traps
 ---------------
 

@@ -38,7 +38,8 @@ process and temperature.
 
 ## Results
 
-Schematic figures; no layout is drawn yet. Each comes from the bench named in brackets, run with
+Schematic figures; the core is drawn (`signoff/core.toml`), but the acceptance benches still run
+its schematic with estimated wire loads (`signoff/pending`). Each comes from the bench named in brackets, run with
 `signoff sim signoff/lo.toml BENCH --corner CORNER` (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C;
 ff_hot: ff, 1.32 V, 85 C; stress at 1.32 V and -20 C), the same benches that `make test` runs; the
 noise figures come from the signoff run of `make test` itself. The
@@ -70,8 +71,8 @@ silent in transient, so device densities from .noise are combined with sensitivi
 transient runs (`pnoise/`, `benches/noise.py`). In band 0 the gate-bias node's white noise, through
 a common-gate sensitivity of about 0.8 GHz/V, lies above the tank's thermal noise at every offset,
 so its flicker corner is not defined (design notes). Power at tt, pushing and the lv switch stress are
-not met, and `signoff/pending` gives each reason with the parts not built yet (the drawn
-core, the model, the datasheet and the recorded sweeps).
+not met, and `signoff/pending` gives each reason with the parts not built yet (the model, the
+datasheet and the recorded sweeps).
 
 ## Use
 
@@ -83,19 +84,20 @@ On a fresh machine with the tools below:
 `make trim` regenerates `cal/cm_trim.csv` from the trim search at each corner, `make cm-sweep` records
 the common-gate sensitivity against f_cm/f0 beyond the trim range in `runs/cm_sweep/`, and
 `make crossings` records the block benches at the corners between the locked ones in
-`runs/crossings/`.
+`runs/crossings/`. `make gds` draws the core into `build/gds/core.gds` (`make test` does so first),
+and `make picture` renders it to `doc/core_layout.png`.
 
 ## Tools
 
 - `signoff` judges the project (`signoff help`). Only `SIGNOFF PASS` on its last line is signed off;
   `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the kit's OSDI models, IHP SG13G2 under `$PDK_ROOT`.
-- Python 3.11 with NumPy and pytest, installed into `.venv` by the Makefile.
+- Python 3.11 with NumPy, pytest and the KLayout module, installed into `.venv` by the Makefile.
 
 ## Documents
 
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/notes.rst`: failures met while sizing, with cause and fix.
 - `doc/cpu.rst`: simulation cost and the time each bench is given.
-- `doc/blocks.rst`: block-bench figures and the core's capacitance budget.
+- `doc/blocks.rst`: block-bench figures, the core's capacitance budget and its layout.
 - `signoff/pending`: every row and part not met or not built yet, with its reason.
