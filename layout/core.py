@@ -8,7 +8,7 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "core.gds"
@@ -137,7 +137,7 @@ def shapes_of(cell, layer):
     return [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000) for b in found]
 
 
-# devices, each drawn at a row position: (width, height, draw(x, y) -> terminals [(net, x, y)])
+# devices, each with its extent and a draw that returns its terminals as (net, x, y)
 
 class Part:
     def __init__(self, left, bottom, right, top_edge, draw, nets, kind=""):
@@ -156,10 +156,17 @@ def mos(model, w, l, ng, drain, gate, source):
     bbox = cell.bbox()
 
     supply = "vdd" if name == "pmos" else "vss"
+    # a wide switch between two signal nodes joins its sources on a bar below, since risers
+    # alternating with the drains' coupled the band element's nodes by about 0.5 pF
+    comb = len(strips) > 4 and source != supply
 
     def draw(x, y, rail):
         place(cell, x, y)
         terminals = []
+        if comb:
+            rect("Metal1", x - 1.15, y - 1.2, x + strips[-1][2], y - 0.9)
+            via("Metal1", "Metal2", x - 1.0, y - 1.05)
+            terminals.append((source, x - 1.0, y - 1.05))
         # drain between fingers, so a two-finger device shares one drain
         for index, strip in enumerate(strips):
             centre = x + (strip[0] + strip[2]) / 2
@@ -167,6 +174,9 @@ def mos(model, w, l, ng, drain, gate, source):
             # supply strips drop straight to the tap line below, which keeps them out of the channel
             if net == supply:
                 rect("Metal1", x + strip[0], rail, x + strip[2], y + 0.1)
+                continue
+            if comb and net == source:
+                rect("Metal1", x + strip[0], y - 1.2, x + strip[2], y + 0.1)
                 continue
             via("Metal1", "Metal2", centre, y + height - 0.15)
             if height < 0.6:
@@ -179,7 +189,8 @@ def mos(model, w, l, ng, drain, gate, source):
         terminals.append((gate, x - 0.5, bar + 0.15))
         return terminals
 
-    return Part(-0.9, bbox.bottom / 1000, bbox.right / 1000, height + 0.6, draw, [drain, gate, source],
+    return Part(-1.2 if comb else -0.9, min(bbox.bottom / 1000, -1.2), bbox.right / 1000, height + 0.6, draw,
+                [drain, gate, source],
                 "p" if name == "pmos" else "n")
 
 
@@ -429,8 +440,6 @@ for row, kind in rows:
         x += part.right + DEVICE_GAP
     right = x
     row_top = base + max(part.top for part in row)
-    if os.environ.get("CORE_DEBUG"):
-        print("R", kind, len(row), round(base, 2), round(right, 2), round(row_top, 2))
     if has_mos:
         tap, net = ("ntap1", "vdd") if kind == "p" else ("ptap1", "vss")
         cell = pcell(tap, w="1u", l="1u")
@@ -444,9 +453,6 @@ for row, kind in rows:
         rect("ThickGateOx", -1.2, base - 0.8, right, row_top + 0.2)
     if kind == "p":
         rect("NWell", -1.6, tap_y - 0.6, right + 2.0, row_top + 0.4)
-    if os.environ.get("CORE_DEBUG"):
-        for terminal in terminals:
-            print("T", kind, round(base, 3), terminal)
     y = channel(terminals, row_top)
 placed_top = y
 
