@@ -13,7 +13,6 @@ ven en 0 {vdd}
 vcode4 code4 0 {vdd}
 vtrim2 trim2 0 {vdd}
 
-.options gminsteps=0
 .ac lin 1 8.5e9 8.5e9
 .control
 run

@@ -302,7 +302,7 @@ Core layout
 -----------
 
 The core is drawn as one cell, ``core``, by layout/core.py from the kit's PCells, and the GDS is
-built under build/gds before every signoff run. The cell is 530.5 um by 632.4 um (335,460 um2). Its
+built under build/gds before every signoff run. The cell is 530.5 um by 637.3 um (338,110 um2). Its
 devices stand in rows, each with a wiring channel above it, from the bottom edge up.
 
 .. image:: core_layout.png
@@ -330,8 +330,8 @@ devices stand in rows, each with a wiring channel above it, from the bottom edge
    * - capacitors, two rows
      - gate-bias filter and switch-node reference, compensation, and the four 50 um decap plates
 
-A tap line runs under every row of transistors, and the source and supply strips drop to it on
-Metal1. Every other terminal rises on Metal2 to a Metal3 track in the channel above its row. A net
+A tap line runs under every row of transistors, and the supply strips drop to it on Metal1. A wide
+switch between two signal nodes joins its sources on a bar below its fingers. Every other terminal rises on Metal2 to a Metal3 track in the channel above its row. A net
 that leaves its row continues on a Metal4 trunk right of the rows, where the other ports are
 labelled at the top edge. dp, dn, gp and gn have their trunks left of the rows instead, keep an empty
 track on either side in every channel, and leave at the bottom edge on TopMetal2, next to the pair.
@@ -351,24 +351,24 @@ carry:
      - to the other side
      - estimated load, fF
    * - dp
-     - 98.9
-     - 63.4
+     - 99.1
+     - 63.6
      - 22.1 (dn)
      - 12
    * - dn
-     - 113.8
-     - 51.1
+     - 113.9
+     - 51.2
      - 22.1 (dp)
      - 12
    * - gp
-     - 195.8
-     - 91.5
-     - 50.6 (gn)
+     - 196.2
+     - 92.2
+     - 51.0 (gn)
      - 10, and 5 to gn
    * - gn
-     - 190.7
-     - 93.9
-     - 50.6 (gp)
+     - 190.2
+     - 95.1
+     - 51.0 (gp)
      - 10, and 5 to gp
    * - pct
      - 123.4
@@ -391,9 +391,9 @@ prints one drain's capacitance at 8.5 GHz with the pair running at band 0, code 
      - 852.9
      - 723.9
    * - extracted
-     - 880.2
-     - 949.2
-     - 810.1
+     - 880.4
+     - 949.3
+     - 810.2
 
 The drain_cap row of signoff/core.toml bounds the extracted figure at tt to 900 fF.
 

@@ -513,6 +513,15 @@ in the schematic at tt. Dropping the supply strips to the tap lines, moving the 
 pair with empty tracks beside them, and putting the band element at the end of its row brought it to
 880 fF. The gates' wiring stays near 190 fF a side, most of it along the bank rows.
 
+Band element nodes coupled by their risers
+------------------------------------------
+
+With the core extracted, core_ac put band 1 at trim 0 only 2% above band 0 (7.51 against 7.36 GHz,
+where the schematic gives 8.82 and 8.14 GHz). The band switch's 128 source and drain strips each rose
+to the channel, alternating, and coupled its two nodes by 489 fF, so the element hardly turned off.
+Wide switches between two signal nodes now join their sources on a Metal1 bar below the fingers with
+one riser, which leaves 89 fF between the nodes.
+
 Planted layout fault caught by a missing label
 ----------------------------------------------
 
