@@ -77,3 +77,13 @@ is still twice the 10,000 s that lets CI land within two hours on 2 cores (signo
 trim search of make trim is one run of about 380 ns a band and corner, outside CI. The rows of
 signoff/crossings.toml add about 180 s of cpu to a signoff run, because they use five block decks at
 five corners.
+
+Extracted core
+--------------
+
+The extracted core carries about 10,000 wiring capacitors beside its devices. The same 4 ns of the
+macro from enable at tt, band 0, code 16, with a 1 ps maximum step, took 18 s of cpu with the
+schematic core and 1,046 s with the extracted one, for the same 4,030 time points. That is about
+260 s a nanosecond, so the function bench alone would take about 17,000 s a corner, and the
+acceptance benches still simulate the schematic with estimated wire loads (signoff/pending). The
+small-signal core_ac bench takes about 25 minutes of cpu with the extracted core, against 18 s.
