@@ -264,13 +264,12 @@ devices = {path: (model, nets, params) for path, model, nets, params in flatten(
 used = set()
 
 
-def take(pattern, nets=None):
+def take(pattern):
     found = [path for path in devices if re.fullmatch(pattern, path) and path not in used]
     used.update(found)
     parts = []
     for path in found:
-        model, device_nets, params = devices[path]
-        parts += device_part(model, nets or device_nets, params)
+        parts += device_part(*devices[path])
     return parts
 
 
@@ -318,24 +317,29 @@ for element in ("xtrim0p", "xtrim1p", "xtrim2p", "xtrim2n", "xtrim1n", "xtrim0n"
 trim_row += dummy_trim(r"xtrim\.xtrim0p")
 
 band_row = take(r"xtrim\.xfixedp") + take(r"xcdm\.xc1") + take(r"xcdm\.xc2") + take(r"xtrim\.xfixedn") + unit(r"xbank\.xband")
+
 nmos_row = []
 for path, (model, _, _) in list(devices.items()):
     if model == "sg13_lv_nmos" and path not in used:
         nmos_row += take(re.escape(path))
+
 # a well tie beside every pmos, since the tallest are 40 um and the kit wants a tie within 20 um
 pmos_row = []
 for path, (model, _, _) in list(devices.items()):
     if model == "sg13_lv_pmos" and path not in used:
         pmos_row += take(re.escape(path))
         pmos_row.append(well_tie(max(1.0, round(pmos_row[-1].top - 0.6, 2))))
+
 resistor_row = []
 for path, (model, _, _) in sorted(devices.items(), key=lambda item: item[0]):
     if model == "rppd" and path not in used:
         resistor_row += take(re.escape(path))
+
 cap_row = []
 for path, (model, _, params) in sorted(devices.items(), key=lambda item: -microns(item[1][2].get("w", "0u"))):
     if model == "cap_cmim" and path not in used:
         cap_row += take(re.escape(path))
+
 left = [path for path in devices if path not in used]
 if left:
     raise SystemExit(f"devices left unplaced: {left}")
