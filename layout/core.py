@@ -211,8 +211,8 @@ def capacitor(w, l, plate, bottom):
     return Part(-0.6, -0.6, w + 0.6, l + 3.0, draw, [plate, bottom])
 
 
-def resistor(w, l, first, second):
-    count = max(1, math.ceil(l / RESISTOR_SEGMENT - 1e-9))
+def resistor(w, l, first, second, segment=RESISTOR_SEGMENT):
+    count = max(1, math.ceil(l / segment - 1e-9))
     length = round(l / count / 0.005) * 0.005
     cell = pcell("rppd", w=f"{w:g}u", l=f"{length:g}u", b="0")
     pitch = w + RESISTOR_PITCH - 0.5
@@ -317,6 +317,12 @@ for element in ("xtrim0p", "xtrim1p", "xtrim2p", "xtrim2n", "xtrim1n", "xtrim0n"
 trim_row += dummy_trim(r"xtrim\.xtrim0p")
 
 band_row = take(r"xtrim\.xfixedp") + take(r"xcdm\.xc1") + take(r"xcdm\.xc2") + take(r"xtrim\.xfixedn") + unit(r"xbank\.xband")
+
+# the band element's node feeds stand beside it in short segments, so its nodes stay in the row
+for side in "pn":
+    used.add(f"xbank.xband.xbias{side}")
+    _, nets, params = devices[f"xbank.xband.xbias{side}"]
+    band_row.append(resistor(microns(params["w"]), microns(params["l"]), nets[0], nets[1], segment=18.0))
 
 nmos_row = []
 for path, (model, _, _) in list(devices.items()):
