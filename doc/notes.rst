@@ -511,7 +511,7 @@ The first routing raised every source strip to the channels, next to the drain r
 nets to trunks at the far right. The drain capacitance came out at 917 fF extracted against 789 fF
 in the schematic at tt. Dropping the supply strips to the tap lines, moving the RF trunks next to the
 pair with empty tracks beside them, and putting the band element at the end of its row brought it to
-880 fF. The gates' wiring stays near 190 fF a side, most of it along the bank rows.
+880 fF. The gates' wiring stays near 190 fF a side.
 
 Band element nodes coupled by their risers
 ------------------------------------------
@@ -520,7 +520,10 @@ With the core extracted, core_ac put band 1 at trim 0 only 2% above band 0 (7.51
 where the schematic gives 8.82 and 8.14 GHz). The band switch's 128 source and drain strips each rose
 to the channel, alternating, and coupled its two nodes by 489 fF, so the element hardly turned off.
 Wide switches between two signal nodes now join their sources on a Metal1 bar below the fingers with
-one riser, which leaves 89 fF between the nodes.
+one riser, which leaves 89 fF between the nodes. Band 1 then rose to 7.65 GHz, still only 4% above
+band 0, because both nodes ran to trunks and to their feeds in the resistor rows and carried about
+300 fF of wiring each. The two 180 um feeds now stand beside the element in the band row, in
+segments of 18 um, and each node carries 91 and 74 fF.
 
 Planted layout fault caught by a missing label
 ----------------------------------------------
