@@ -202,5 +202,6 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
    * - C4
      - Cell-by-cell extraction leaves out the wiring between the core's blocks.
      - high
-     - The core is to be drawn as one cell with its wiring. Not built yet.
-     - pending (layout)
+     - The core is drawn as one cell with the wiring between its blocks, and its extraction is
+       signed off on its own. The acceptance benches still run the schematic with estimated loads.
+     - DRC, LVS and extraction in signoff/core.toml; pending (layout-wiring)
