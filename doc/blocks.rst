@@ -302,7 +302,7 @@ Core layout
 -----------
 
 The core is drawn as one cell, ``core``, by layout/core.py from the kit's PCells, and the GDS is
-built under build/gds before every signoff run. The cell is 530.5 um by 637.3 um (338,110 um2). Its
+built under build/gds before every signoff run. The cell is 529.3 um by 635.7 um (336,450 um2). Its
 devices stand in rows, each with a wiring channel above it, from the bottom edge up.
 
 .. image:: core_layout.png
@@ -320,7 +320,8 @@ devices stand in rows, each with a wiring channel above it, from the bottom edge
    * - trim
      - elements 0p, 1p, 2p, 2n, 1n, 0n, each plate and switch, with a dummy element at both ends
    * - band
-     - the fixed trim plates, the two halves of the floating capacitor, the band element
+     - the fixed trim plates, the two halves of the floating capacitor, the band element and its two
+       node feeds
    * - lv NMOS
      - header inverter, level followers, bit inverters, gate-bias start-up
    * - PMOS
@@ -367,7 +368,7 @@ carry:
      - 10, and 5 to gn
    * - gn
      - 190.2
-     - 95.1
+     - 95.0
      - 51.0 (gp)
      - 10, and 5 to gp
    * - pct
@@ -391,11 +392,39 @@ prints one drain's capacitance at 8.5 GHz with the pair running at band 0, code 
      - 852.9
      - 723.9
    * - extracted
-     - 880.4
-     - 949.3
-     - 810.2
+     - 880.6
+     - 949.5
+     - 810.5
 
 The drain_cap row of signoff/core.toml bounds the extracted figure at tt to 900 fF.
+
+With the core's layout key set in a copy of signoff/lo.toml, core_ac simulates the extracted core
+with the coils and the buffer at tt. lo_core still adds the estimated loads there, which account for
+about 0.7% of f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - f0 at code 16, GHz
+     - band 0, trim 0
+     - band 0, trim 7
+     - band 1, trim 0
+     - band 1, trim 7
+   * - schematic with estimated loads
+     - 8.14
+     - 8.05
+     - 8.82
+     - 8.71
+   * - extracted
+     - 7.36
+     - 7.34
+     - 7.75
+     - 7.73
+
+The drawn core lowers f0 by 9 to 10% in band 0 and by 11 to 12% in band 1, where the bank carries
+less of the tank. Band 1 then lies 5% above band 0 at trim 0, against 8% in the schematic, since the
+band element's nodes keep their wiring when it is off. The bank and the frequency plan must absorb
+this before the acceptance benches run the extracted core (signoff/pending).
 
 Crossing corners
 ----------------
