@@ -302,6 +302,134 @@ The core drives the buffer harder than this bench, with 0.3 to 0.5 V a side and 
 tank is tuned high for the first-harmonic rejection at the top of band 1 at ss_cold, which costs this
 bench's 8.08 GHz figure at tt and ff_hot (design notes).
 
+Core layout
+-----------
+
+The core is drawn as one cell, ``core``, by layout/core.py from the kit's PCells, and the GDS is
+built under build/gds before every signoff run. The cell is 529.3 um by 635.7 um (336,450 um2). Its
+devices stand in rows, each with a wiring channel above it, from the bottom edge up.
+
+.. image:: core_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - contents
+   * - pair
+     - the 52 hv instances of 10 um by 0.45 um in ABBA groups, two dummies at each end, the two
+       gate-bias replicas at the right, one thick-oxide region over the row
+   * - bank, two rows
+     - 16 and 15 code units, each plate, switch, plate, with a dummy unit at both ends of each row
+   * - trim
+     - elements 0p, 1p, 2p, 2n, 1n, 0n, each plate and switch, with a dummy element at both ends
+   * - band
+     - the fixed trim plates, the two halves of the floating capacitor, the band element and its two
+       node feeds
+   * - lv NMOS
+     - header inverter, level followers, bit inverters, gate-bias start-up
+   * - PMOS
+     - supply header, gate-bias mirror and start-up, bit inverters, a well tie beside each device
+   * - resistors, two rows
+     - every rppd, a long one as a series string of straight segments of at most 80 um
+   * - capacitors, two rows
+     - gate-bias filter and switch-node reference, compensation, and the four 50 um decap plates
+
+A tap line runs under every row of transistors, and the supply strips drop to it on Metal1. A wide
+switch between two signal nodes joins its sources on a bar below its fingers. Every other terminal rises on Metal2 to a Metal3 track in the channel above its row. A net
+that leaves its row continues on a Metal4 trunk right of the rows, where the other ports are
+labelled at the top edge. dp, dn, gp and gn have their trunks left of the rows instead, keep an empty
+track on either side in every channel, and leave at the bottom edge on TopMetal2, next to the pair.
+MIM plates over the kit's limit of 5625 um2 per device are drawn as equal squares in parallel: the
+141 um filter capacitor as four of 70.5 um, the 82 um reference capacitor as two of 57.98 um.
+
+The wiring capacitance of the RF and centre-tap nets, extracted (capacitance only) from the drawn
+core in the run of signoff/core.toml, against the estimated loads that the acceptance benches still
+carry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted wiring, fF
+     - of which to vss
+     - to the other side
+     - estimated load, fF
+   * - dp
+     - 99.1
+     - 63.6
+     - 22.1 (dn)
+     - 12
+   * - dn
+     - 113.9
+     - 51.2
+     - 22.1 (dp)
+     - 12
+   * - gp
+     - 196.2
+     - 92.2
+     - 51.0 (gn)
+     - 10, and 5 to gn
+   * - gn
+     - 190.2
+     - 95.0
+     - 51.0 (gp)
+     - 10, and 5 to gp
+   * - pct
+     - 123.4
+     - 28.6
+     - 63.1 (ret)
+     - 8
+
+The core_cap bench drives both drains together, so the floating capacitor carries nothing, and
+prints one drain's capacitance at 8.5 GHz with the pair running at band 0, code 16 and trim 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drain capacitance, fF
+     - tt
+     - ss_cold
+     - ff_hot
+   * - schematic
+     - 789.2
+     - 852.9
+     - 723.9
+   * - extracted
+     - 880.6
+     - 949.5
+     - 810.5
+
+The drain_cap row of signoff/core.toml bounds the extracted figure at tt to 900 fF.
+
+With the core's layout key set in a copy of signoff/lo.toml, core_ac simulates the extracted core
+with the coils and the buffer at tt. lo_core still adds the estimated loads there, which account for
+about 0.7% of f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - f0 at code 16, GHz
+     - band 0, trim 0
+     - band 0, trim 7
+     - band 1, trim 0
+     - band 1, trim 7
+   * - schematic with estimated loads
+     - 8.14
+     - 8.05
+     - 8.82
+     - 8.71
+   * - extracted
+     - 7.36
+     - 7.34
+     - 7.75
+     - 7.73
+
+The drawn core lowers f0 by 9 to 10% in band 0 and by 11 to 12% in band 1, where the bank carries
+less of the tank. Band 1 then lies 5% above band 0 at trim 0, against 8% in the schematic, since the
+band element's nodes keep their wiring when it is off. The bank and the frequency plan must absorb
+this before the acceptance benches run the extracted core (signoff/pending).
+
 Crossing corners
 ----------------
 
