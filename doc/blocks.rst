@@ -336,8 +336,8 @@ devices stand in rows, each with a wiring channel above it, from the bottom edge
      - gate-bias filter and switch-node reference, compensation, and the four 50 um decap plates
 
 A tap line runs under every row of transistors, and the supply strips drop to it on Metal1. A wide
-switch between two signal nodes joins its sources on a bar below its fingers. Every other terminal rises on Metal2 to a Metal3 track in the channel above its row. A net
-that leaves its row continues on a Metal4 trunk right of the rows, where the other ports are
+switch between two signal nodes joins its sources on a bar below its fingers. Every other terminal
+rises on Metal2 to a Metal3 track in the channel above its row. A net that leaves its row continues on a Metal4 trunk right of the rows, where the other ports are
 labelled at the top edge. dp, dn, gp and gn have their trunks left of the rows instead, keep an empty
 track on either side in every channel, and leave at the bottom edge on TopMetal2, next to the pair.
 MIM plates over the kit's limit of 5625 um2 per device are drawn as equal squares in parallel: the
@@ -400,7 +400,8 @@ prints one drain's capacitance at 8.5 GHz with the pair running at band 0, code 
      - 949.5
      - 810.5
 
-The drain_cap row of signoff/core.toml bounds the extracted figure at tt to 900 fF.
+The drain_cap row of signoff/core.toml bounds the extracted figure to 900 fF at every corner. It is
+missed at ss_cold and pending.
 
 With the core's layout key set in a copy of signoff/lo.toml, core_ac simulates the extracted core
 with the coils and the buffer at tt. lo_core still adds the estimated loads there, which account for
