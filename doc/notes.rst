@@ -489,6 +489,23 @@ third harmonic at band 1 code 0 to -7.59 dBm and the rejection to 20.79 dB (tune
 the rejection was 21.5 dB, but the buffer_drive bench lost a further 0.9 dB at 8.08 GHz at ff_hot and
 1.08 V, where it is short already (-15.8 dBm at 3.4 um, -14.2 dBm at 3.58 um).
 
+Trim ranking below the measurement's repeatability
+--------------------------------------------------
+
+After stage 1's tank change the noise bench at tt stopped at its neighbour check in band 0, where trim
+6 read -730.7 MHz/V against -732.3 MHz/V at the table's 7, with a resolution of 1.15 MHz/V from the
+unperturbed windows and a second reading of 7 (-732.1 MHz/V). make trim was run again at all three
+corners on the same circuit. Its searches named the same codes as the table in five of the six rows,
+and at tt band 1 its two end codes read -814.4 and -814.5 MHz/V. Its readings also show how far a
+trim step scatters the sensitivity: code 4, where all three bits change, read 15 to 20 MHz/V off its
+neighbours in band 0 and 40 to 110 MHz/V off in band 1, and code 7 at tt read -729.6 MHz/V in the
+search run against -732.3 MHz/V in the noise run. Adjacent codes are therefore not ranked to 1 MHz/V
+by either bench, and a neighbour that wins by 1.6 MHz/V says nothing about the table. How a code
+step leaves the core unsettled has not been found. The off switches' node feeds, which hang from a
+follower with a 1 uA sink, are the first suspect. The check is kept as it is, and the missing tt
+figures are pending with the trim search. The trim_fcm step of this make trim run failed for a netlist change made
+while it ran, so the table was not rewritten.
+
 MIM plates over the kit's area limit
 -------------------------------------
 
