@@ -669,5 +669,5 @@ The buffer's lowest third harmonic falls to -15.8 dBm at 8.08 GHz at ff_hot_1v08
 ff_hot, since stage 1's tank was tuned high for the first-harmonic rejection at ss_cold. The other figures stay within the rows and the plan's bounds, except f_H/f0 and the supply
 share, which miss the plan at the locked corners as well (signoff/pending). Note that the loop gain at
 band 0 code 31 is 1.22 at ff_wcs, the smallest of any corner simulated and below the 1.29 of ss_cold,
-where that code takes 17.1 ns to start. The startup bench does not run at ff_wcs, because the trim
+where that code takes 18.0 ns to start. The startup bench does not run at ff_wcs, because the trim
 table has no code for it.

@@ -39,7 +39,9 @@ Budget
 
 Every code of the top-level benches starts from enable. Stepping the code within one run was tried
 for tune and pushing, but at the low-gain codes a step left the swing still moving 15 ns later
-(band 0 at tt) or let it die (band 1 at ss_cold). The noise bench settles each band once for its
+(band 0 at tt) or let it die (band 1 at ss_cold). function, startup and stress grow from the seeded
+tank noise, because they judge start-up. tune, pushing and noise start from a fixed differential
+kick of 1 pC at 2 ns, which settles the drains by about 12 ns at ss_cold. The noise bench settles each band once for its
 perturbation windows, which include the trim check, and once more for its impulse run, because
 snapshots cannot restore the OSDI devices (see the design notes).
 
@@ -53,7 +55,7 @@ snapshots cannot restore the OSDI devices (see the design notes).
      - 2 x 32 ns
      - 40
    * - tune
-     - 6 x 36 ns
+     - 6 x 22 ns
      - 60
    * - startup
      - 6 x 32 ns
@@ -62,21 +64,26 @@ snapshots cannot restore the OSDI devices (see the design notes).
      - 6 x 32 ns
      - 60
    * - pushing
-     - 12 x 33 ns (each code at vdd and at vdd + 20 mV)
+     - 12 x 20 ns (each code at vdd and at vdd + 20 mV)
      - 60
    * - noise, nominal corner
-     - 2 x 209 ns of perturbation run and 2 x 73 ns of impulse run
+     - 2 x 131 ns of perturbation run and 2 x 58 ns of impulse run
      - 120
    * - noise, mismatch sample (no trim check)
-     - 2 x 125 ns and 2 x 73 ns
+     - 2 x 61 ns and 2 x 58 ns
      - 120
 
-Every code now reaches 90% within 20 ns, so the runs from enable were cut to 32 to 36 ns. About
-1,620 ns a corner and 400 ns a mismatch sample make about 6,900 ns, or about 22,000 s of cpu, which
-is still twice the 10,000 s that lets CI land within two hours on 2 cores (signoff/pending). The
-trim search of make trim is one run of about 380 ns a band and corner, outside CI. The rows of
-signoff/crossings.toml add about 180 s of cpu to a signoff run, because they use five block decks at
-five corners.
+Every code now reaches 90% within 20 ns. About 1,200 ns a corner and 240 ns a mismatch sample make
+about 4,800 ns of the macro in a signoff run. The cpu this costs depends on how many runs share the
+machine: the CI run of the previous revision summed 17,474 s of simulator cpu over 24 command-bench
+runs, and the clean-clone run of this revision on the 8-core development machine, with eight runs at
+once, summed 32,365 s over 23 of them (the noise bench at tt stopped early) and took 82 minutes
+of wall time, for example 480 to 560 s for the function bench a corner
+against 198 s measured alone. Either is well over the 10,000 s that lets CI land within two hours on
+2 cores (signoff/pending). The mismatch samples take about 1,600 s each there, because each runs both
+bands' perturbation and impulse runs. The trim search of make trim is one run of about 380 ns a band
+and corner, outside CI, about 4,000 s of cpu a corner. The rows of signoff/crossings.toml add about
+180 s of cpu to a signoff run, because they use five block decks at five corners.
 
 Extracted core
 --------------

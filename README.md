@@ -38,41 +38,48 @@ process and temperature.
 
 ## Results
 
-Schematic figures; the core is drawn (`signoff/core.toml`), but the acceptance benches still run
-its schematic with estimated wire loads (`signoff/pending`). Each comes from the bench named in brackets, run with
-`signoff sim signoff/lo.toml BENCH --corner CORNER` (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C;
-ff_hot: ff, 1.32 V, 85 C; stress at 1.32 V and -20 C), the same benches that `make test` runs; the
-noise figures come from the signoff run of `make test` itself. The
-signoff run prints every row, met or pending, at its end. Block-bench figures are in
+Schematic figures from the clean-clone CI run of the revision that added the drawn core (`.ci/run`,
+which runs `make test`). The core is drawn and passes DRC and LVS (`signoff/core.toml`), but the
+acceptance benches still simulate its schematic with estimated wire loads, because the extracted core
+costs about 260 s of cpu a nanosecond and its wiring lowers f0 by 9 to 12% (`signoff/pending`,
+`doc/cpu.rst`). Each figure comes from the bench named in brackets, which
+`signoff sim signoff/lo.toml BENCH --corner CORNER` also runs (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V,
+-20 C; ff_hot: ff, 1.32 V, 85 C; stress at 1.32 V and -20 C). The signoff run prints every row, met or
+pending, at its end. Block-bench figures, the crossing corners and the extracted wiring are in
 `doc/blocks.rst`.
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| output power, lower band centre (function) | -6.6 dBm | -7.3 dBm | -6.9 dBm | at least -12 dBm |
-| output range, lowest to highest code (tune) | 23.37 to 28.57 GHz | 22.73 to 28.27 GHz | 24.05 to 28.83 GHz | 24.25 to 27.5 GHz |
-| band overlap (tune) | 1.30% | 1.34% | 1.27% | at least 1% |
-| third harmonic, worst code (tune) | -8.2 dBm | -9.2 dBm | -8.5 dBm | at least -12 dBm |
-| first-, second-harmonic rejection (tune) | 23.7, 69.9 dB | 21.6, 72.1 dB | 27.4, 71.8 dB | at least 20 dB |
-| drain H3 over H1 at the six codes (tune) | -21.9 to -24.9 dB | | | |
-| total power, worst code (tune) | 35.2 mW | 26.7 mW | 42.4 mW | at most 20 mW at tt |
-| enable to 90%, worst code (startup) | 13.8 ns | 17.1 ns | 12.5 ns | at most 20 ns |
-| supply pushing, worst code (pushing) | 296 MHz/V | 571 MHz/V | 202 MHz/V | at most 100 MHz/V |
-| pair, npn stress at 1.32 V, -20 C (stress) | 2.18, 1.39 V | 2.31, 1.35 V | 2.18, 1.47 V | at most 3.3, 1.5 V |
-| lv switch terminals, lowest node (stress) | 1.82, -0.53 V | 1.93, -0.55 V | 1.73, -0.52 V | plan: 1.32 V, -0.3 V |
-| phase noise at 1 MHz, band 0 and band 1 (noise) | -105.0, -102.2 dBc/Hz | -105.1, -102.6 dBc/Hz | -105.8, -95.8 dBc/Hz | at most -93 dBc/Hz |
-| flicker corner, band 0 and band 1 (noise) | none, 565 kHz | none, none | none, 134 kHz | at most 1 MHz (200 kHz stretch) |
-| flicker corner, five mismatch samples at tt | band 0 none, band 1 410 to 652 kHz | | | at most 1 MHz |
+| output power, band 0 and band 1 centre (function) | -5.4, -4.5 dBm | -6.1, -5.4 dBm | -5.8, -4.8 dBm | at least -12 dBm |
+| output range, lowest to highest code (tune) | 23.35 to 28.11 GHz | 22.72 to 27.73 GHz | 24.03 to 28.81 GHz | 24.25 to 27.5 GHz |
+| band overlap (tune) | 2.14% | 2.24% | 1.26% | at least 1% |
+| third harmonic, worst code (tune) | -7.2 dBm | -8.3 dBm | -7.7 dBm | at least -12 dBm |
+| first-, second-harmonic rejection, worst code (tune) | 22.6, 75.3 dB | 20.8, 76.6 dB | 27.3, 71.0 dB | at least 20 dB |
+| drain H3 over H1 at the six codes (tune) | -28.7 to -23.2 dB | -29.1 to -23.9 dB | -27.1 to -24.9 dB | |
+| total power, worst code (tune) | 37.5 mW | 28.2 mW | 42.4 mW | at most 20 mW at tt |
+| enable to 90%, worst code (startup) | 11.3 ns | 18.0 ns | 11.7 ns | at most 20 ns |
+| supply pushing, worst code (pushing) | 304 MHz/V | 481 MHz/V | 223 MHz/V | at most 100 MHz/V |
+| pair, npn stress at 1.32 V, -20 C (stress) | 2.42, 1.31 V | 2.38, 1.29 V | 2.14, 1.42 V | at most 3.3, 1.5 V |
+| lv switch terminals, lowest node (stress) | 1.89, -0.53 V | 1.99, -0.55 V | 1.69, -0.50 V | plan: 1.32 V, -0.3 V |
+| phase noise at 1 MHz, band 0 and band 1 (noise) | -110.5 dBc/Hz, no figure | -110.0, -109.7 dBc/Hz | -109.8, -107.7 dBc/Hz | at most -93 dBc/Hz |
+| flicker corner, band 0 and band 1 (noise) | 2.89 MHz, no figure | 3.05, 4.92 MHz | 3.60, 1.34 MHz | at most 1 MHz (200 kHz stretch) |
+| flicker corner, five mismatch samples at tt (noise) | 2.89 to 3.51 MHz in band 0, 3.63 to 4.17 MHz in band 1 | | | at most 1 MHz |
 | loop gain at band 0 code 31 (loop_gain) | 1.39 | 1.29 | 1.39 | |
 | buffer mu, both modes (stability) | 1.126 | 1.128 | 1.122 | at least 1 |
 | gate bias from a dead supply (bias_startup) | 0.92 V | 0.97 V | 0.86 V | at least 0.6 V |
 
+The loop-gain and gate-bias figures come from `signoff sim` runs of their block benches. At tt the
+noise bench stops after band 0, where its check finds trim 6 better than the table's 7 by 1.6 MHz/V
+against a resolution of 1.15 MHz/V. A trim step scatters the sensitivity by more than that, so the
+check is kept and band 1 at tt is pending with the trim search (design notes).
+
 Phase-noise figures are estimates: ngspice has no periodic noise analysis and its devices are
 silent in transient, so device densities from .noise are combined with sensitivities from
-transient runs (`pnoise/`, `benches/noise.py`). In band 0 the gate-bias node's white noise, through
-a common-gate sensitivity of about 0.8 GHz/V, lies above the tank's thermal noise at every offset,
-so its flicker corner is not defined (design notes). Power at tt, pushing and the lv switch stress are
-not met, and `signoff/pending` gives each reason with the parts not built yet (the model, the
-datasheet and the recorded sweeps).
+transient runs (`pnoise/`, `benches/noise.py`). The pair's own flicker, through a common-gate
+sensitivity of -0.73 to -0.85 GHz/V, sets 69 to 77% of the non-thermal line at 1 MHz, and the
+gate-bias network the rest, so the flicker corner lies at 1.3 to 4.9 MHz. Power at tt, pushing, the
+flicker corner and the lv switch stress are not met, and `signoff/pending` gives each reason with the
+parts not built yet (the model, the datasheet and the recorded sweeps).
 
 ## Use
 
