@@ -568,6 +568,15 @@ With the decap's bottom plate drawn to vss, the ret port had no terminal left in
 layout lost its trunk and label and LVS failed on the missing port instead of on the plate. Every
 port now gets its trunk and label, and LVS names the plate on the wrong net.
 
+Planted dotting fault after the core became a cell
+--------------------------------------------------
+
+Once pair, bank, trim, decap and the floating capacitor moved into the core cell, the patch of the
+planted dotting fault no longer applied to lo_core, and the signoff run reported the fault as an
+error instead of a catch. The patch now swaps the transformer's gate ends in the new lo_core. On a
+patched copy the function bench at tt prints no output power, so function_tt fails as it must
+(signoff sim on the copy; the whole fault group has not been rerun since).
+
 Simulator traps
 ---------------
 
