@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: cm-sweep crossings gds lo picture test pytest signoff trim venv
+.PHONY: cm-sweep crossings gds lo model-table model-test picture test pytest signoff trim venv
 
 venv: $(VENV)/installed
 
@@ -54,3 +54,13 @@ cm-sweep: $(VENV)/installed
 # runs/crossings/, the block benches at the corners between the locked ones
 crossings: $(VENV)/installed
 	python benches/crossings_table.py
+
+# the model's own testbench in Icarus
+model-test:
+	iverilog -g2012 -o build/lo_model_tb.vvp model/lo_model_tb.sv model/lo_model.sv
+	vvp -n build/lo_model_tb.vvp | tee build/lo_model_tb.log
+	grep -q '^lo_model_tb: pass' build/lo_model_tb.log
+
+# runs/model/, the model bench's frequency against code at every corner
+model-table: $(VENV)/installed
+	python benches/model_table.py $(CORNERS)

@@ -36,6 +36,7 @@ PHASES = 16
 # gave a thermal line 5 dB high, 20 fC 0.6 dB and 50 fC (about 2% of the tank charge) 0.1 dB
 IMPULSE_CHARGE = 50e-15
 IMPULSE_WIDTH = 1e-12
+IMPULSE_EDGE = 1e-13
 IMPULSE_SPACING = 2.5e-9
 SHIFT_SETTLE = 1.2e-9
 # each impulse's shift is read against a line fitted before the first one, so the frequency must
@@ -212,6 +213,16 @@ def side_sensitivities(common, f, band):
     return (common + difference) / 2, (common - difference) / 2
 
 
+def impulse_points(times, charge=IMPULSE_CHARGE, width=IMPULSE_WIDTH, edge=IMPULSE_EDGE):
+    """PWL points of trapezoidal pulses starting at times, each carrying exactly charge."""
+    amplitude = charge / (width - edge)
+    points = [(0.0, 0.0)]
+    for start in times:
+        points += [(start, 0.0), (start + edge, amplitude), (start + width - edge, amplitude),
+                   (start + width, 0.0)]
+    return points
+
+
 def impulse_run(band, trim, netlist, reference):
     """Charge impulses across the tank at 16 phases, one after another once each shift settles.
 
@@ -220,15 +231,11 @@ def impulse_run(band, trim, netlist, reference):
     """
     period = reference["period"]
     first = reference["crossing"]
-    times, points = [], [(0.0, 0.0)]
+    times = []
     for phase in range(PHASES):
         cycle = IMPULSE_START + phase * IMPULSE_SPACING
-        start = first + np.ceil((cycle - first) / period) * period + phase / PHASES * period
-        times.append(start)
-        amplitude = IMPULSE_CHARGE / IMPULSE_WIDTH
-        points += [(start, 0.0), (start + 1e-13, amplitude),
-                   (start + IMPULSE_WIDTH - 1e-13, amplitude), (start + IMPULSE_WIDTH, 0.0)]
-    extra = f"iimpulse xtop.dn xtop.dp pwl({lo.pwl(points)})"
+        times.append(first + np.ceil((cycle - first) / period) * period + phase / PHASES * period)
+    extra = f"iimpulse xtop.dn xtop.dp pwl({lo.pwl(impulse_points(times))})"
     patched = lo.corner()["dir"] / f"noise_b{band}_impulse_cells.sp"
     text = Path(netlist).read_text().replace("@offset@", "0").replace("@flicker1@", "0 0")
     text = text.replace("@flicker2@", "0 0")

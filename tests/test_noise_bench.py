@@ -162,3 +162,12 @@ def test_trim_check_takes_the_repeat_scatter_as_its_resolution(capsys):
     assert "trim_resolution_b1_mhz_per_v = 30" in out
     with pytest.raises(lo.BenchError, match="trim 5 has a smaller"):
         noise.trim_check(1, 6, check_windows(-7.3e8, -7.29e8, [(5, -7.1e8), (7, -7.35e8)]))
+
+
+def test_impulse_points_carry_the_charge():
+    points = np.array(noise.impulse_points([1e-9, 3e-9], charge=50e-15, width=1e-12, edge=1e-13))
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(2 * 50e-15, rel=1e-9)
+    # one pulse alone, later start: the same charge, and no current outside its width
+    single = np.array(noise.impulse_points([5e-9], charge=20e-15, width=2e-12, edge=2e-13))
+    assert np.trapezoid(single[:, 1], single[:, 0]) == pytest.approx(20e-15, rel=1e-9)
+    assert single[1, 1] == 0 and single[-1, 1] == 0 and single[1, 0] == 5e-9
