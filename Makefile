@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: cm-sweep crossings gds lo picture test pytest signoff trim venv
+.PHONY: cm-sweep crossings datasheet gds lo picture test pytest signoff trim venv
 
 venv: $(VENV)/installed
 
@@ -54,3 +54,7 @@ cm-sweep: $(VENV)/installed
 # runs/crossings/, the block benches at the corners between the locked ones
 crossings: $(VENV)/installed
 	python benches/crossings_table.py
+
+# doc/*.png and doc/datasheet_figures.rst; the script names every input that is missing
+datasheet: $(VENV)/installed
+	python doc/plots.py
