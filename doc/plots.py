@@ -24,7 +24,7 @@ TAP_DESIGN_PH = 30
 PNG_LIMIT_BYTES = 100_000
 HARMONICS = (1, 2, 3, 4, 5)
 
-PRODUCTS = ("table", "frequency", "noise", "spectrum", "startup", "tap")
+PRODUCTS = ("table", "frequency", "noise", "spectrum", "startup", "cm", "tap")
 
 MODEL_COLUMNS = ["band", "code", "f_model_ghz", "f_macro_ghz"]
 CURVE_COLUMNS = ["band", "code", "offset_hz", "thermal_dbc", "nonthermal_dbc", "total_dbc"]
@@ -32,6 +32,8 @@ EDGE_COLUMNS = ["band", "code", "trim", "f0_ghz", "pn_1mhz_dbc", "flicker_corner
                 "kcg_mhz_per_v", "status"]
 TAP_COLUMNS = ["tap_ph", "band", "trim", "bracketed", "fcm_ratio", "kcg_mhz_per_v",
                "flicker_corner_khz", "pn_1mhz_dbc", "status"]
+CM_COLUMNS = ["band", "gate_offset_mv", "added_ff_per_drain", "fcm_ratio", "f0_ghz",
+              "kcg_mhz_per_v"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -174,6 +176,22 @@ def read_tap(path):
     if {row["band"] for row in rows} != set(BANDS):
         raise DatasheetError(f"{path}: both bands are needed")
     return sorted(rows, key=lambda row: (row["band"], row["tap_ph"]))
+
+
+def read_cm_sweep(path):
+    """{(band, gate offset in mV): [(f_cm/f0, K_cg in MHz/V)]} of the points that ran, by ratio."""
+    lines = {}
+    for line, row in read_csv(path, CM_COLUMNS):
+        where = f"{path}:{line}"
+        key = (integer(row["band"], where, BANDS), number(row["gate_offset_mv"], where))
+        ratio = number(row["fcm_ratio"], where)
+        kcg = None if row["kcg_mhz_per_v"] == "not running" else number(row["kcg_mhz_per_v"], where)
+        lines.setdefault(key, [])
+        if kcg is not None:
+            lines[key].append((ratio, kcg))
+    if not any(lines.values()):
+        raise DatasheetError(f"{path}: no point has a common-gate sensitivity")
+    return {key: sorted(points) for key, points in lines.items()}
 
 
 def read_values(path):
@@ -498,6 +516,27 @@ def plot_tap(rows, netlist, source, path):
     save(plt, figure_handle, path)
 
 
+def plot_cm(lines, netlist, source, path):
+    plt = pyplot()
+    figure_handle, axes = plt.subplots(figsize=(8, 5))
+    for (band, offset), points in sorted(lines.items()):
+        if not points:
+            continue
+        axes.plot(*zip(*points), marker="o" if band == 0 else "s",
+                  linestyle="-" if offset == 0 else "--",
+                  label=f"band {band}, gate bias {offset:+g} mV")
+    axes.axvline(2.0, color="grey", linewidth=0.8, linestyle=":")
+    axes.axhline(0.0, color="grey", linewidth=0.8)
+    axes.set_xlabel("f_cm / f0")
+    axes.set_ylabel("common-gate sensitivity K_cg at f0 (MHz/V)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    axes.set_title(f"Common-gate sensitivity against the common-mode resonance at tt, code 16, "
+                   f"{netlist}\nfrom {source}")
+    figure_handle.tight_layout()
+    save(plt, figure_handle, path)
+
+
 def spectrum_levels(run, band=0, code=CENTRE_CODE, corner="tt"):
     """Harmonic levels (dBm) at rf_out of a tune run's table, with f0, checked against its log."""
     from benches.tune import PERIODS, WINDOW
@@ -634,6 +673,7 @@ def arguments(argv):
     parser.add_argument("--noise", default=ROOT / "runs" / "noise_edges",
                         help="folder of curves_CORNER.csv and CORNER.csv")
     parser.add_argument("--noise-corner", default="tt", choices=CORNERS)
+    parser.add_argument("--cm", default=ROOT / "runs" / "cm_sweep" / "tt.csv")
     parser.add_argument("--tap", default=ROOT / "runs" / "tap_sweep" / "tt.csv")
     parser.add_argument("--tune-run", default=ROOT / "build" / "ds_tune",
                         help="--out folder of signoff sim signoff/lo.toml tune --corner tt")
@@ -676,6 +716,9 @@ def make(product, options):
         plot_noise(read_curves(curves_path), read_edges(edges_path), corner,
                    configured_netlist(options.config),
                    f"{shown(curves_path)} and {shown(edges_path)}", out / "phase_noise.png")
+    elif product == "cm":
+        plot_cm(read_cm_sweep(options.cm), configured_netlist(options.config), shown(options.cm),
+                out / "cm_sweep.png")
     elif product == "tap":
         plot_tap(read_tap(options.tap), configured_netlist(options.config), shown(options.tap),
                  out / "tap_sweep.png")

@@ -1,0 +1,309 @@
+24.25 to 27.5 GHz LO macro
+==========================
+
+Description
+-----------
+
+The macro is a local oscillator for a 5G millimetre-wave transceiver in IHP SG13G2. Its output is
+the third harmonic of a class-F23 oscillator that runs at 8.08 to 9.17 GHz. The oscillator is a
+voltage-biased cross-coupled pair of sg13_hv_nmos devices on a 1:2 transformer. The secondary drives
+the gates and carries a 5-bit switched capacitor bank with a band element. A floating capacitor
+between the drains pulls the transformer's second differential resonance towards three times the
+fundamental, so the drain voltage carries a third harmonic. The primary centre tap returns to the
+pair's sources through an embedded decoupling capacitor and a 30 pH tap return. With the drain
+capacitance and the 3-bit common-mode trim bank this forms a common-mode tank that resonates just
+above twice the fundamental, which drives the phase between the first-harmonic current and voltage
+towards zero and lowers the conversion of the pair's flicker noise into phase noise. A two-stage
+neutralised npn13G2 buffer tuned at the third harmonic drives 50 ohm through a balun.
+
+The codes are static pins and the macro contains no logic. The coils are lumped models, because the
+kit has no inductor model, and every other element is a device of the kit.
+
+::
+
+   vdd ─[header]─ feed 1 nH ─ pct ─────────┐ primary centre tap
+                              │            │
+                           [decap]   ┌─ dp ══╗╔══ gp ─┬──────┐
+                              │ ret  │ [cdm] ║║       │      ├─[pair 260 um]─ vss (sources)
+                         30 pH return├─ dn ══╝╚══ gn ─┼──────┘
+                              │      │ 122 pH : 488 pH   ├─[bank 5b + band]─ code[4:0], band
+                             vss     │         sct ─ 20 ohm ─ RC filter  ─ [bias] ─ vref
+   trim[2:0] ─────────[trim]─────────┤
+                                     └─ dp, dn ─[buffer]─ tank3 ─ balun ═ rf_out 50 ohm
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one domain
+   * - en
+     - in
+     - high runs the pair and the buffer; the gate bias, its filter and vref stay on while low
+   * - band
+     - in
+     - 0 selects band 0 (lower frequencies), 1 selects band 1
+   * - code[4:0]
+     - in
+     - binary fine code; 0 gives the highest and 31 the lowest frequency of a band
+   * - trim[2:0]
+     - in
+     - common-mode trim, one code per band and corner (see Use)
+   * - rf_out
+     - out
+     - single-ended third harmonic into 50 ohm
+
+The static pins are meant to be driven by logic on the same supply. The testbenches drive them from
+vdd or vss through 1 kohm.
+
+Operating conditions
+--------------------
+
+The macro is specified over a supply of 1.08 to 1.32 V and a temperature of -20 to 85 C. Every
+figure below is given at the three corners of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - vdd
+     - temperature
+     - resistors, capacitors, npn
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+The device stress rows are taken at 1.32 V and -20 C with each corner's models. Where a figure is
+measured over codes, the lowest, centre and highest code of each band are run (0, 16 and 31), and
+phase noise is taken at each band's centre code.
+
+Use
+---
+
+Assert en once the supply is up. The gate-bias reference starts from a dead supply with en low, and
+the output reaches 90% of its settled amplitude within the start-up figure of the table below after
+en rises. band selects the band and code[4:0] the frequency within it. A higher code adds capacitance
+on the secondary and lowers the frequency. The two bands overlap, and together they cover
+24.25 to 27.5 GHz at every corner (rows freq_low, freq_high and band_overlap below).
+
+trim[2:0] sets the common-mode resonance. It must be set to the code of the trim table for the band
+and the process corner in use. The table below is the trim table as written by ``make trim`` (in
+cal/cm_trim.csv), with f_cm/f0 at the chosen code. At every corner the common-gate sensitivity of
+the core kept one sign over the whole trim range, so the search chose the end nearer to a null
+rather than a bracketed optimum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0 trim
+     - band 0 f_cm/f0
+     - band 1 trim
+     - band 1 f_cm/f0
+   * - tt
+     - 7
+     - 2.157
+     - 7
+     - 1.995
+   * - ss_cold
+     - 7
+     - 2.118
+     - 7
+     - 1.946
+   * - ff_hot
+     - 7
+     - 2.201
+     - 0
+     - 2.259
+
+Figures
+-------
+
+The table gives every row of the specification at every corner, from the last whole signoff run.
+Every figure in it is from the schematic. The acceptance benches simulate the whole macro (pair,
+bank, trim and capacitors of the core as schematic with estimated wire loads, the lumped coils and
+the schematic buffer), because the extracted core is not yet run by them (see Not met). The netlist
+"configured" marks a block deck, which simulates the cells that signoff/lo.toml lists, its
+schematics. A cell marked missed is outside the limit.
+
+.. include:: datasheet_figures.rst
+
+Frequency against code
+~~~~~~~~~~~~~~~~~~~~~~
+
+The real-number model gives the output frequency at every code of both bands. The transistor points
+are the codes that the model bench also runs on the macro. The figure is made by
+``python doc/plots.py frequency`` from runs/model/, and its title names the netlist of the
+transistor points.
+
+.. figure:: frequency_code.png
+
+   Output frequency (3 f0) against code for both bands at tt, ss_cold and ff_hot. Lines are the
+   model and circles the transistors, from the model tables in runs/model/.
+
+Phase noise
+~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise
+is an estimate. The thermal line combines a 16-phase impulse-sensitivity function with device
+densities from .noise. The non-thermal line sums each pair device's flicker density and the
+gate-bias network's density, each through its own frequency sensitivity from transient runs. The
+term of vref is not counted yet. The output figure is the fundamental's plus 9.5 dB, and the flicker corner is the offset where the two
+lines meet.
+
+.. figure:: phase_noise.png
+
+   Phase noise at the output against offset at the centre code of both bands at tt, with the
+   thermal and non-thermal lines and the flicker corner, from the noise rows in runs/noise_edges/
+   (estimate on the schematic).
+
+Output spectrum
+~~~~~~~~~~~~~~~
+
+.. figure:: spectrum.png
+
+   Harmonics at rf_out into 50 ohm at band 0 code 16 at tt, from the table of a tune run on the
+   schematic (``signoff sim signoff/lo.toml tune --corner tt``). The levels are read over the last
+   40 periods of the bench's window, as the bench reads them, and the third harmonic matches the
+   figure that the run printed.
+
+The fourth and fifth harmonics are not rows of the specification and are shown for the user's
+filter planning.
+
+Start-up
+~~~~~~~~
+
+.. figure:: startup.png
+
+   Envelope of rf_out and of the differential drain voltage after en rises, at the slowest of the
+   six codes at tt, each over its settled value, from the table of a startup run on the schematic
+   (``signoff sim signoff/lo.toml startup --corner tt``). Each window holds two periods of the
+   settled fundamental.
+
+The runs start from a seeded tank-noise current, because a symmetric core started without noise
+grows only from rounding error.
+
+Common-mode resonance
+~~~~~~~~~~~~~~~~~~~~~
+
+The common-gate sensitivity K_cg, the shift of f0 per volt on both gates together, sets how the
+noise of the pair and of the gate bias reaches the phase. A common-mode resonance at exactly twice
+the fundamental should bring it to a null. On this core K_cg keeps one sign over f_cm/f0 of 1.7 to
+2.9 in both bands and at both gate biases (runs/cm_sweep/tt.csv), because the part that follows the
+pair's gate capacitance against its bias does not depend on the common-mode tank.
+
+.. figure:: cm_sweep.png
+
+   K_cg against f_cm/f0 at the centre code of both bands at tt, with capacitance added to or taken
+   from the common-mode tank at the gate bias and 60 mV above it, from the common-mode sweep
+   (``make cm-sweep``) on the schematic.
+
+The tap sweep varies the tap return from 20 to 400 pH, searches the trim at each, and records
+f_cm/f0 and the flicker corner. It shows what the embedded decoupling capacitor and its short return
+buy against a common-mode tank closed through a longer return.
+
+.. figure:: tap_sweep.png
+
+   f_cm/f0 at the searched trim and the flicker corner at the output against the tap return at tt,
+   from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv).
+
+Layout
+------
+
+The core (pair, bank, trim, floating capacitor and decoupling capacitor, with the gate-bias
+network) is drawn as one cell, ``core``, from the kit's parameterised cells. In the clean-clone CI run
+of revision 0aef1e0 it passes DRC and LVS and has an area of 336,450 um2. Its rows are described in
+the block-bench notes (Block benches, section Core layout).
+
+.. image:: core_layout.png
+
+Not met
+-------
+
+The items below are not met in the runs named. Each stays open until it is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - item
+     - figure
+     - reason
+   * - total power at tt, at most 20 mW
+     - 37.55 mW (tune, CI run)
+     - The running current of the voltage-biased pair follows its steady swing, which grows until
+       the pair enters triode. The pair width that starts band 0 at ss_cold draws about 29 mA in
+       the core. A narrower pair meets the power row but does not start at ss_cold, and a
+       current-limited header needs a change of the architecture.
+   * - supply pushing, at most 100 MHz/V
+     - 304.2, 481.2 and 223.0 MHz/V at tt, ss_cold and ff_hot (pushing, CI run)
+     - The gate bias moves with the supply within the run by enough to explain up to about
+       65 MHz/V through the common-gate sensitivity. The rest is attributed to the drains and
+       collectors on the supply, and the mechanisms are not yet separated.
+   * - flicker corner, at most 1 MHz (and the 200 kHz stretch)
+     - no row figure in the CI run; its noise bench printed 2.89 MHz (band 0 at tt), 3.05 and
+       4.92 MHz (ss_cold), 3.60 and 1.34 MHz (ff_hot) in its logs
+     - The pair's own flicker sets the corner, 69 to 77% of the non-thermal line at 1 MHz. The
+       common-gate sensitivity of -0.73 to -0.85 GHz/V has no null within or beyond the trim range.
+   * - flicker corner over mismatch at tt
+     - 3.63 to 4.17 MHz, the worse band of each of five samples (noise, CI run)
+     - The pair's own flicker sets the corner, as at the nominal corners.
+   * - phase noise at 1 MHz, at most -93 dBc/Hz
+     - no row figure at tt; -110.5 dBc/Hz in band 0 at tt, -109.7 and -107.7 dBc/Hz as the worse
+       band at ss_cold and ff_hot (noise bench logs, CI run)
+     - At tt the noise bench stops after band 0, where its neighbour check finds trim 6 better
+       than the table's 7 by 1.6 MHz/V, against a resolution of 1.15 MHz/V. The trim search's own
+       readings scatter by more than that from one run of a code to the next, so band 1 at tt
+       waits for the settling of a trim step to be found. Every figure measured meets the limit.
+   * - model frequency within 0.5% of the transistors
+     - no figure
+     - The real-number model and its bench are not built yet.
+   * - extracted core
+     - none of the figures above
+     - The acceptance benches still simulate the core's schematic, because the extracted core
+       costs about 260 s of cpu a nanosecond of the macro. Its wiring lowers f0 by 9 to 12% against
+       the schematic at tt (core_ac with the extracted core), which the bank and the frequency plan
+       must absorb first.
+   * - bank and trim switch stress at 1.32 V and -20 C
+     - up to 1.99 V between terminals, nodes down to -0.55 V (stress, ss_cold)
+     - The secondary swings further than the 1 V a side that the single lv switch was sized for. A
+       stack with a biased mid-node is needed. The plan's bound is 1.32 V and -0.3 V.
+   * - gate bias against the supply with slow MOS and fast resistors
+     - dVg/dVdd of 0.51 (ss_cold_bcs) and 1.21 (ss_bcs) at 1.08 V (crossing corners)
+     - The reference's mirror runs out of drop below 1.10 to 1.14 V at these crossings, so the bias
+       follows the supply there. The core still starts, but pushing is much worse there.
+   * - buffer third harmonic at fast-hot and 1.08 V
+     - -15.8 dBm at 8.08 GHz (buffer bench, ff_hot_1v08)
+     - Fast npn and bcs capacitors tune tank3 above the band's low edge, and at 1.08 V the tails
+       carry 15 to 16% less current. The buffer bench drives a weaker third harmonic than the core
+       does, and the whole macro has not been run at this crossing.
+
+The crossing corners are from the ``make crossings`` run recorded in runs/crossings/, and the switch
+stress from the stress bench of the CI run.
+
+Some figures of the design plan are also missed without breaking a row of the specification. The
+second differential resonance lies at 3.3 to 3.6 f0 instead of 2.8 to 3.2 f0, because the floating
+capacitor that would place it takes the tuning range below the specification. Band 0 code 31 takes
+18.0 ns to start at ss_cold, inside the 20 ns row but over the plan's 16 ns target. The phase-noise
+estimate runs at a fixed 1 ps maximum step that has not yet been checked for convergence against a
+known answer, and it leaves out the vref term.
