@@ -91,7 +91,8 @@ On a fresh machine with the tools below:
 `make trim` regenerates `cal/cm_trim.csv` from the trim search at each corner, `make cm-sweep` records
 the common-gate sensitivity against f_cm/f0 beyond the trim range in `runs/cm_sweep/`, and
 `make crossings` records the block benches at the corners between the locked ones in
-`runs/crossings/`. `make gds` draws the core into `build/gds/core.gds` (`make test` does so first),
+`runs/crossings/`. `make datasheet` draws the plots of `doc/datasheet.rst` and writes its figure table
+(`doc/plots.py`, whose `--help` lists the runs and tables that it reads). `make gds` draws the core into `build/gds/core.gds` (`make test` does so first),
 and `make picture` renders it to `doc/core_layout.png`.
 
 ## Tools
@@ -99,10 +100,12 @@ and `make picture` renders it to `doc/core_layout.png`.
 - `signoff` judges the project (`signoff help`). Only `SIGNOFF PASS` on its last line is signed off;
   `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the kit's OSDI models, IHP SG13G2 under `$PDK_ROOT`.
-- Python 3.11 with NumPy, pytest and the KLayout module, installed into `.venv` by the Makefile.
+- Python 3.11 with NumPy, pytest, Matplotlib and the KLayout module, installed into `.venv` by the
+  Makefile.
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro's reference manual for its user.
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/notes.rst`: failures met while sizing, with cause and fix.
 - `doc/cpu.rst`: simulation cost and the time each bench is given.
