@@ -46,13 +46,13 @@ Pins
      - 1.08 to 1.32 V, one domain
    * - en
      - in
-     - high runs the pair and the buffer; the gate bias, its filter and vref stay on while low
+     - high runs the pair and the buffer. The gate bias, its filter and vref stay on while low.
    * - band
      - in
      - 0 selects band 0 (lower frequencies), 1 selects band 1
    * - code[4:0]
      - in
-     - binary fine code; 0 gives the highest and 31 the lowest frequency of a band
+     - binary fine code, where 0 gives the highest and 31 the lowest frequency of a band
    * - trim[2:0]
      - in
      - common-mode trim, one code per band and corner (see Use)
@@ -261,7 +261,7 @@ The items below are not met in the runs named. Each stays open until it is met.
        65 MHz/V through the common-gate sensitivity. The rest is attributed to the drains and
        collectors on the supply, and the mechanisms are not yet separated.
    * - flicker corner, at most 1 MHz (and the 200 kHz stretch)
-     - no row figure in the CI run; its noise bench printed 2.89 MHz (band 0 at tt), 3.05 and
+     - no row figure in the CI run, whose noise bench printed 2.89 MHz (band 0 at tt), 3.05 and
        4.92 MHz (ss_cold), 3.60 and 1.34 MHz (ff_hot) in its logs
      - The pair's own flicker sets the corner, 69 to 77% of the non-thermal line at 1 MHz. The
        common-gate sensitivity of -0.73 to -0.85 GHz/V has no null within or beyond the trim range.
@@ -269,8 +269,8 @@ The items below are not met in the runs named. Each stays open until it is met.
      - 3.63 to 4.17 MHz, the worse band of each of five samples (noise, CI run)
      - The pair's own flicker sets the corner, as at the nominal corners.
    * - phase noise at 1 MHz, at most -93 dBc/Hz
-     - no row figure at tt; -110.5 dBc/Hz in band 0 at tt, -109.7 and -107.7 dBc/Hz as the worse
-       band at ss_cold and ff_hot (noise bench logs, CI run)
+     - no row figure in the CI run, whose noise bench printed -110.5 dBc/Hz (band 0 at tt) and
+       -109.7 and -107.7 dBc/Hz as the worse band at ss_cold and ff_hot in its logs
      - At tt the noise bench stops after band 0, where its neighbour check finds trim 6 better
        than the table's 7 by 1.6 MHz/V, against a resolution of 1.15 MHz/V. The trim search's own
        readings scatter by more than that from one run of a code to the next, so band 1 at tt
