@@ -107,7 +107,7 @@ on the secondary and lowers the frequency. The two bands overlap, and together t
 24.25 to 27.5 GHz at every corner (rows freq_low, freq_high and band_overlap below).
 
 trim[2:0] sets the common-mode resonance. It must be set to the code of the trim table for the band
-and the process corner in use. The table below is the trim table as written by ``make trim`` (in
+and the corner. The table holds the three corners of the specification only. The table below is the trim table as written by ``make trim`` (in
 cal/cm_trim.csv), with f_cm/f0 at the chosen code. At every corner the common-gate sensitivity of
 the core kept one sign over the whole trim range, so the search chose the end nearer to a null
 rather than a bracketed optimum.
@@ -140,11 +140,11 @@ Figures
 -------
 
 The table gives every row of the specification at every corner, from the last whole signoff run.
-Every figure in it is from the schematic. The acceptance benches simulate the whole macro (pair,
+In that run every figure comes from the schematic. The acceptance benches simulate the whole macro (pair,
 bank, trim and capacitors of the core as schematic with estimated wire loads, the lumped coils and
 the schematic buffer), because the extracted core is not yet run by them (see Not met). The netlist
-"configured" marks a block deck, which simulates the cells that signoff/lo.toml lists, its
-schematics. A cell marked missed is outside the limit.
+"configured" marks a block deck, which simulates the schematics of the cells that it
+instantiates. A cell marked missed is outside the limit.
 
 .. include:: datasheet_figures.rst
 
