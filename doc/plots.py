@@ -5,6 +5,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -117,7 +118,10 @@ def read_model(path):
 
 
 def read_curves(path, code=CENTRE_CODE):
-    """{band: arrays of offset, thermal, non-thermal and total (dBc/Hz)} at one code."""
+    """{band: arrays of offset, thermal, non-thermal and total (dBc/Hz)} at one code.
+
+    A band whose code was not measured has no points and no entry.
+    """
     points = {band: [] for band in BANDS}
     for line, row in read_csv(path, CURVE_COLUMNS):
         where = f"{path}:{line}"
@@ -130,12 +134,14 @@ def read_curves(path, code=CENTRE_CODE):
         points[band].append(values)
     curves = {}
     for band, rows in points.items():
+        if not rows:
+            continue
         if len(rows) < 2:
             raise DatasheetError(f"{path}: {len(rows)} points for band {band} code {code}, "
                                  "at least 2 needed")
         array = np.array(rows)
         if np.any(np.diff(array[:, 0]) <= 0):
-            raise DatasheetError(f"{path}: offsets of band {band} code {code} do not increase")
+                raise DatasheetError(f"{path}: offsets of band {band} code {code} do not increase")
         curves[band] = {"offset": array[:, 0], "thermal": array[:, 1],
                         "nonthermal": array[:, 2], "total": array[:, 3]}
     return curves
@@ -439,30 +445,43 @@ def plot_frequency(models, netlist, source, path):
 
 
 def plot_noise(curves, edges, corner, netlist, source, path):
-    plt = pyplot()
-    figure_handle, panels = plt.subplots(1, 2, figsize=(8, 5), sharey=True)
-    for band, axes in zip(BANDS, panels):
-        line = curves[band]
-        axes.semilogx(line["offset"], line["total"], color="black", label="total")
-        axes.semilogx(line["offset"], line["thermal"], color="tab:blue", linestyle="--",
-                      label="thermal")
-        axes.semilogx(line["offset"], line["nonthermal"], color="tab:red", linestyle="--",
-                      label="non-thermal")
-        axes.plot(PN_LIMIT_OFFSET_HZ, PN_LIMIT_DBC, "kv", label="limit at 1 MHz")
-        edge = edges.get((band, CENTRE_CODE))
-        if edge is None:
+    rows = {}
+    for band in BANDS:
+        rows[band] = edges.get((band, CENTRE_CODE))
+        if rows[band] is None:
             raise DatasheetError(f"{source}: no noise row for band {band} code {CENTRE_CODE}")
+        if (band in curves) != (rows[band]["status"] == "measured"):
+            raise DatasheetError(f"{source}: band {band} code {CENTRE_CODE} has status "
+                                 f"{rows[band]['status']!r} {'with' if band in curves else 'without'} "
+                                 "curves")
+    if not curves:
+        raise DatasheetError(f"{source}: neither band centre was measured "
+                             f"({rows[0]['status']}; {rows[1]['status']})")
+    plt = pyplot()
+    figure_handle, panels = plt.subplots(1, 2, figsize=(8, 5), sharex=True, sharey=True)
+    for band, axes in zip(BANDS, panels):
+        edge = rows[band]
+        axes.set_title(f"band {band}, code {CENTRE_CODE}, trim {edge['trim']}")
+        axes.set_xscale("log")
+        axes.set_xlabel("offset (Hz)")
+        axes.grid(alpha=0.3, which="both")
+        if band not in curves:
+            reason = textwrap.fill(f"not measured: {edge['status']}", 40)
+            axes.text(0.5, 0.5, reason, transform=axes.transAxes, ha="center", va="center")
+            continue
+        line = curves[band]
+        axes.plot(line["offset"], line["total"], color="black", label="total")
+        axes.plot(line["offset"], line["thermal"], color="tab:blue", linestyle="--", label="thermal")
+        axes.plot(line["offset"], line["nonthermal"], color="tab:red", linestyle="--",
+                  label="non-thermal")
+        axes.plot(PN_LIMIT_OFFSET_HZ, PN_LIMIT_DBC, "kv", label="limit at 1 MHz")
         if edge["flicker_corner_khz"] is not None:
             axes.axvline(edge["flicker_corner_khz"] * 1e3, color="grey", linestyle=":",
                          label=f"corner {edge['flicker_corner_khz']:.0f} kHz")
         else:
-            axes.plot([], [], " ", label=f"no corner: {edge['status']}")
+            axes.plot([], [], " ", label="no corner")
         axes.axvline(CORNER_LIMIT_KHZ * 1e3, color="tab:red", linewidth=0.6, alpha=0.5,
                      label="corner limit 1 MHz")
-        trim = f", trim {edge['trim']}"
-        axes.set_title(f"band {band}, code {CENTRE_CODE}{trim}")
-        axes.set_xlabel("offset (Hz)")
-        axes.grid(alpha=0.3, which="both")
         axes.legend(loc="lower left")
     panels[0].set_ylabel("phase noise at the output (dBc/Hz)")
     figure_handle.suptitle(f"Phase-noise estimate at {corner}, band centres, {netlist}\n"
@@ -638,7 +657,7 @@ def plot_startup(run, netlist, path):
         ends, swings, settled, _ = traces[label]
         name = "rf_out" if label == "rf_out" else "drains, differential"
         axes.plot((ends - enable) * 1e9, swings / settled, color=colour,
-                  label=f"{name}, settled {settled * 1e3:.0f} mV")
+                  label=f"{name}, settled amplitude {settled * 1e3:.0f} mV")
     axes.axhline(0.9, color="grey", linewidth=0.8, linestyle=":", label="90%")
     axes.axvline(t90, color="tab:blue", linewidth=0.8, linestyle="--",
                  label=f"rf_out at 90%, {t90:.1f} ns")

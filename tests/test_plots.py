@@ -114,7 +114,24 @@ def test_noise_rows_keep_an_empty_corner_with_its_status():
     edges = plots.read_edges(CASES / "noise_edges" / "tt.csv")
     assert edges[0, 16]["flicker_corner_khz"] == 2512
     assert edges[1, 16]["flicker_corner_khz"] is None
-    assert edges[1, 16]["status"] == "no crossing"
+    assert edges[1, 16]["status"] == "measured"
+
+
+def test_a_band_centre_not_measured_keeps_its_panel_with_the_reason(tmp_path):
+    folder = CASES / "noise_stopped"
+    curves = plots.read_curves(folder / "curves_tt.csv")
+    edges = plots.read_edges(folder / "tt.csv")
+    assert list(curves) == [0]
+    assert edges[1, 16]["status"].startswith("bench stopped before this code")
+    plots.plot_noise(curves, edges, "tt", "schematic", "noise_stopped", tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").stat().st_size > 0
+
+
+def test_a_measured_band_without_curves_fails(tmp_path):
+    curves = plots.read_curves(CASES / "noise_stopped" / "curves_tt.csv")
+    edges = plots.read_edges(CASES / "noise_edges" / "tt.csv")
+    with pytest.raises(DatasheetError, match="band 1 code 16 has status 'measured' without curves"):
+        plots.plot_noise(curves, edges, "tt", "schematic", "mixed", tmp_path / "noise.png")
 
 
 def test_tap_sweep_rows_in_order():
