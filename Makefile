@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: cm-sweep crossings gds lo model-table model-test picture test pytest signoff trim venv
+.PHONY: cm-sweep crossings datasheet gds lo model-table model-test picture test pytest signoff trim venv
 
 venv: $(VENV)/installed
 
@@ -64,3 +64,7 @@ model-test:
 # runs/model/, the model bench's frequency against code at every corner
 model-table: $(VENV)/installed
 	python benches/model_table.py $(CORNERS)
+
+# doc/*.png and doc/datasheet_figures.rst; the script names every input that is missing
+datasheet: $(VENV)/installed
+	python doc/plots.py
