@@ -52,53 +52,44 @@ vtp tp pct_sw dc 0 ac 0.5
 vtn tn pct_sw dc 0 ac 0.5 180
 
 .control
+* figures are echoed at the end, because gmin-stepping notes on stderr can split a line echoed
+* between analyses
 set frequency = @frequency@
+setplot new
+set store = $curplot
+let pair = vector(8) * 0
+let bank = vector(64) * 0
+let trim = vector(64) * 0
 op
 let supply = v(vdd)
 set supply = "$&supply"
-let gate_level = v(sct)
-let drain_level = v(pct_sw)
-echo "gate_level_v = $&gate_level"
-echo "drain_level_v = $&drain_level"
-destroy all
+destroy $curplot
 
 * pair two-port: drains driven, then gates driven, 1 V differential each
 alter vdp acmag = 0.5
 alter vdn acmag = 0.5
 alter vdn acphase = 180
 ac lin 1 $frequency $frequency
-let y11 = (i(vdn) - i(vdp)) / 2
-let y21 = (i(vgn) - i(vgp)) / 2
-let y11_re = real(y11)
-let y11_im = imag(y11)
-let y21_re = real(y21)
-let y21_im = imag(y21)
-echo "pair_y11_re = $&y11_re"
-echo "pair_y11_im = $&y11_im"
-echo "pair_y21_re = $&y21_re"
-echo "pair_y21_im = $&y21_im"
-destroy all
+let {$store}.pair[0] = real((i(vdn) - i(vdp)) / 2)
+let {$store}.pair[1] = imag((i(vdn) - i(vdp)) / 2)
+let {$store}.pair[2] = real((i(vgn) - i(vgp)) / 2)
+let {$store}.pair[3] = imag((i(vgn) - i(vgp)) / 2)
+destroy $curplot
 alter vdp acmag = 0
 alter vdn acmag = 0
 alter vgp acmag = 0.5
 alter vgn acmag = 0.5
 alter vgn acphase = 180
 ac lin 1 $frequency $frequency
-let y22 = (i(vgn) - i(vgp)) / 2
-let y12 = (i(vdn) - i(vdp)) / 2
-let y22_re = real(y22)
-let y22_im = imag(y22)
-let y12_re = real(y12)
-let y12_im = imag(y12)
-echo "pair_y22_re = $&y22_re"
-echo "pair_y22_im = $&y22_im"
-echo "pair_y12_re = $&y12_re"
-echo "pair_y12_im = $&y12_im"
-destroy all
+let {$store}.pair[4] = real((i(vgn) - i(vgp)) / 2)
+let {$store}.pair[5] = imag((i(vgn) - i(vgp)) / 2)
+let {$store}.pair[6] = real((i(vdn) - i(vdp)) / 2)
+let {$store}.pair[7] = imag((i(vdn) - i(vdp)) / 2)
+destroy $curplot
 alter vgp acmag = 0
 alter vgn acmag = 0
 
-* bank at every band and code, trim at every code alongside
+* bank at every band and code, trim at every code alongside: index = 32 band + code
 foreach band 0 1
   alter vband dc = $band * $supply
   foreach b4 0 1
@@ -115,16 +106,42 @@ foreach band 0 1
             alter vcode0 dc = $b0 * $supply
             alter vtrim0 dc = $b0 * $supply
             ac lin 1 $frequency $frequency
-            let code = 16 * $b4 + 8 * $b3 + 4 * $b2 + 2 * $b1 + $b0
-            let bank = imag((i(vbn) - i(vbp)) / 2)
-            let trim = imag((i(vtn) - i(vtp)) / 2)
-            echo "bank_b{$band}_c{$&code}_im = $&bank"
-            echo "trim_b{$band}_c{$&code}_im = $&trim"
-            destroy all
+            let index = 32 * $band + 16 * $b4 + 8 * $b3 + 4 * $b2 + 2 * $b1 + $b0
+            set index = "$&index"
+            let {$store}.bank[$index] = imag((i(vbn) - i(vbp)) / 2)
+            let {$store}.trim[$index] = imag((i(vtn) - i(vtp)) / 2)
+            destroy $curplot
           end
         end
       end
     end
+  end
+end
+
+setplot $store
+let value = pair[0]
+echo "pair_y11_re = $&value"
+let value = pair[1]
+echo "pair_y11_im = $&value"
+let value = pair[2]
+echo "pair_y21_re = $&value"
+let value = pair[3]
+echo "pair_y21_im = $&value"
+let value = pair[4]
+echo "pair_y22_re = $&value"
+let value = pair[5]
+echo "pair_y22_im = $&value"
+let value = pair[6]
+echo "pair_y12_re = $&value"
+let value = pair[7]
+echo "pair_y12_im = $&value"
+foreach band 0 1
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let index = 32 * $band + $code
+    let value = bank[index]
+    echo "bank_b{$band}_c{$code}_im = $&value"
+    let value = trim[index]
+    echo "trim_b{$band}_c{$code}_im = $&value"
   end
 end
 .endc

@@ -577,6 +577,26 @@ error instead of a catch. The patch now swaps the transformer's gate ends in the
 patched copy the function bench at tt prints no output power, so function_tt fails as it must
 (signoff sim on the copy; the whole fault group has not been rerun since).
 
+Impulses short of their charge
+------------------------------
+
+The noise bench's charge impulses were trapezoids with 0.1 ps edges and a plateau at the charge over
+the 1 ps width, so each carried 45 fC while the impulse-sensitivity function was divided by 50 fC.
+The function read 10% low and the thermal line 0.92 dB low in every noise figure made before the
+model bench took over the impulse run, which is where the missing area was found. The plateau is
+now the charge over the width less one edge, and a test integrates the PWL of one and of two
+pulses. Recorded figures made before the fix say so where they are kept.
+
+Timestep too small at an impulse
+--------------------------------
+
+The model bench's first impulse run at tt, band 1, stopped at 40.6 ns, at the tenth impulse, with
+"timestep too small" in the buffer's first-stage npn. The same deck with the impulse train moved by
+0.3 ps completed, and so did the deck with the corrected pulse amplitude, so the stop is taken to be
+the step control meeting a 0.1 ps edge of 50 mA at an unlucky instant. Nothing in the circuit was
+changed for it. The bench still fails the run if it happens again, because a retry at shifted times
+would sample the impulse-sensitivity function at other phases.
+
 Simulator traps
 ---------------
 
