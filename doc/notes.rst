@@ -603,4 +603,7 @@ Simulator traps
 A source given only as a PWL is 0 V at the operating point of .ac and .noise, so such sources carry
 a dc value as well. In a control-section define an argument named c is read as the speed of light.
 In a control-section let, ">" is read as output redirection, so comparisons use gt. A noise analysis
-of one point makes onoise_spectrum a scalar that cannot be indexed.
+of one point makes onoise_spectrum a scalar that cannot be indexed. Gmin-stepping notes go to
+stderr and can split a line echoed between analyses when both streams share one log (the model's
+cells deck lost a figure that way at ss_cold), so decks keep their figures in vectors and echo them
+after the last analysis.
