@@ -72,6 +72,14 @@ snapshots cannot restore the OSDI devices (see the design notes).
    * - noise, mismatch sample (no trim check)
      - 2 x 61 ns and 2 x 58 ns
      - 120
+   * - model
+     - 6 x 32 ns from enable, 2 x 18 ns of reference run and 2 x 58 ns of impulse run
+     - 60
+
+The model bench repeats the startup bench's six runs, because its start-up delays and its
+transistor frequencies come from them, and the impulse runs of the noise bench's thermal estimate at
+both band centres. It took 2,357 s of cpu at tt with two of its runs at once and about eight other
+simulations on the machine.
 
 Every code now reaches 90% within 20 ns. About 1,200 ns a corner and 240 ns a mismatch sample make
 about 4,800 ns of the macro in a signoff run. The cpu this costs depends on how many runs share the
