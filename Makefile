@@ -66,5 +66,11 @@ model-table: $(VENV)/installed
 	python benches/model_table.py $(CORNERS)
 
 # doc/*.png and doc/datasheet_figures.rst; the script names every input that is missing
+comma := ,
+empty :=
+space := $(empty) $(empty)
+MODEL_VALUES := $(subst $(space),$(comma),$(foreach corner,$(CORNERS),build/model/$(corner)/spec/values.csv))
+
 datasheet: $(VENV)/installed
-	python doc/plots.py
+	python doc/plots.py --row-values model_frequency=$(MODEL_VALUES) \
+	  --row-values-run "the model bench runs of make model-table (runs/model/)"

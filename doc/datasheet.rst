@@ -227,6 +227,109 @@ buy against a common-mode tank closed through a longer return.
    f_cm/f0 at the searched trim and the flicker corner at the output against the tap return at tt,
    from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv).
 
+Behavioural model
+-----------------
+
+model/lo_model.sv is a timed real-number model of the macro for system simulation in Icarus Verilog
+(``-g2012``). It has the macro's control pins and gives the output as real values and an edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - port
+     - direction
+     - function
+   * - en, band, code[4:0], trim[2:0]
+     - in
+     - as on the macro
+   * - rf_out
+     - out (real)
+     - output voltage into 50 ohm, sampled at each quarter of the output period
+   * - frequency
+     - out (real)
+     - output frequency (3 f0) in Hz, 0 while disabled
+   * - phase
+     - out (real)
+     - output periods since the start-up delay ended
+   * - clock
+     - out
+     - rises once each output period
+   * - ready
+     - out
+     - high from the end of the start-up delay until en falls
+
+The fundamental is the low resonance of the transformer tank. With the differential inductance
+matrix [[L1, M], [M, L2]] and capacitance matrix [[C1, Cm], [Cm, C2]] between the drain pair and the
+gate pair, the resonances satisfy det(I - w^2 L C) = 0, and the model takes the larger root in
+1/w^2. C1 holds the pair's drain side, the floating capacitor, the buffer input, the wire loads and
+the trim at its code. C2 holds the pair's gate side, the wire loads and the bank at its band and
+code, plus one effective-capacitance offset a band. Each output period carries a Gaussian jitter of
+variance c T, where c comes from the thermal line of the phase-noise estimate at the band centre, so
+the edge times follow a seeded random walk. Edges are due at absolute times, so rounding to the 1 fs
+time precision does not accumulate. The start-up delay is interpolated over code between the
+enable-to-90% times at codes 0, 16 and 31.
+
+The model bench (``signoff sim signoff/lo.toml model --corner CORNER``) fits every parameter at the
+corner. The coils come from coils/transformer.sp. One AC run at 8.6 GHz gives the pair with its loads
+as a two-port and the bank and trim at every code, and the bit weights are a least-squares fit
+whose largest residual is under 0.04 fF. Six runs of the macro from enable at codes 0, 16 and 31 of
+both bands give the start-up delays and the transistors' frequencies, and the centre code of each
+band sets that band's offset. The other four codes are predictions. Impulse runs at both centres
+give the thermal line by the noise bench's method. The bench then runs the model over all 64 codes
+in Icarus and prints the largest error, the overlap of both and whether the model's codes fall
+monotonically. A self-checking testbench (model/lo_model_tb.sv, ``make model-test``) checks the
+outputs at rest and after disable, the monotonic order of codes, the edges against the frequency
+output and the jitter, and fails on any unknown output after enable.
+
+The table gives the model's error against the schematic at each simulated code (make model-table,
+runs/model/). The error at the centre codes is zero because the offset is set there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0 code 0
+     - band 0 code 31
+     - band 1 code 0
+     - band 1 code 31
+     - largest
+     - offset band 0, band 1
+     - overlap, model and transistors
+     - jitter a period, band 0 and band 1
+   * - tt
+     - -0.23%
+     - 0.11%
+     - 0.07%
+     - 0.16%
+     - 0.23%
+     - -13.8, -17.7 fF
+     - 1.75%, 2.14%
+     - 0.46, 0.40 fs
+   * - ss_cold
+     - -0.22%
+     - 0.11%
+     - 0.12%
+     - 0.11%
+     - 0.22%
+     - -15.5, -19.1 fF
+     - 1.92%, 2.25%
+     - 0.51, 0.41 fs
+   * - ff_hot
+     - -0.20%
+     - 0.08%
+     - -0.28%
+     - 0.11%
+     - 0.28%
+     - -10.9, -9.8 fF
+     - 0.96%, 1.27%
+     - 0.44, 0.62 fs
+
+The specification allows 0.5%. The model's overlap reads 0.3 to 0.4 points under the transistors',
+because its errors at band 0 code 0 and band 1 code 31 add there, so the overlap row is judged on
+the transistors (tune bench) and the model's figure is printed beside it. The thermal line behind
+the jitter is -115.2 dBc/Hz at 1 MHz at tt at the output.
+
 Layout
 ------
 
@@ -275,9 +378,6 @@ The items below are not met in the runs named. Each stays open until it is met.
        than the table's 7 by 1.6 MHz/V, against a resolution of 1.15 MHz/V. The trim search's own
        readings scatter by more than that from one run of a code to the next, so band 1 at tt
        waits for the settling of a trim step to be found. Every figure measured meets the limit.
-   * - model frequency within 0.5% of the transistors
-     - no figure
-     - The real-number model and its bench are not built yet.
    * - extracted core
      - none of the figures above
      - The acceptance benches still simulate the core's schematic, because the extracted core
@@ -300,6 +400,10 @@ The items below are not met in the runs named. Each stays open until it is met.
 
 The crossing corners are from the ``make crossings`` run recorded in runs/crossings/, and the switch
 stress from the stress bench of the CI run.
+
+The noise figures of the CI run were made before the impulse-charge fix (design notes, Impulses short
+of their charge). Their thermal line reads 0.92 dB low, so their flicker corners read high and their
+phase noise at 1 MHz reads slightly low. The model bench and later noise runs carry the fix.
 
 Some figures of the design plan are also missed without breaking a row of the specification. The
 second differential resonance lies at 3.3 to 3.6 f0 instead of 2.8 to 3.2 f0, because the floating

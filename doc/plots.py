@@ -683,6 +683,11 @@ def arguments(argv):
                         help="values.csv of a whole signoff run")
     parser.add_argument("--values-run", default="",
                         help="the run that wrote --values, where its file name does not say")
+    parser.add_argument("--row-values", action="append", default=[], metavar="ROW=PATH,...",
+                        help="take ROW from the values.csv files of other runs (signoff sim), "
+                             "for a row that the whole run had no bench for")
+    parser.add_argument("--row-values-run", default="",
+                        help="the runs that wrote the --row-values files")
     parser.add_argument("--limits", default=ROOT / "signoff" / "lo.limits.toml")
     parser.add_argument("--pending", default=ROOT / "signoff" / "pending")
     parser.add_argument("--config", default=ROOT / "signoff" / "lo.toml",
@@ -715,11 +720,29 @@ def make(product, options):
     out = Path(options.out)
     if product == "table":
         sources = [options.values, options.limits, options.pending]
-        corners, rows, notes = figure_rows(read_limits(options.limits), read_values(options.values),
-                                           read_pending(options.pending))
+        values = read_values(options.values)
         label = values_label(options.values, options.values_run)
-        caption = (f"Figures of every row at every corner from {label}, with the netlist that "
-                   "each bench simulated.")
+        caption = f"Figures of every row at every corner from {label}"
+        taken = []
+        for item in options.row_values:
+            row, _, paths = item.partition("=")
+            if not row or not paths:
+                raise DatasheetError(f"--row-values {item!r}: ROW=PATH,... expected")
+            if not options.row_values_run:
+                raise DatasheetError("--row-values needs --row-values-run to name its runs")
+            values[row] = []
+            for path in paths.split(","):
+                found = read_values(path)
+                if row not in found:
+                    raise DatasheetError(f"{path}: no values for {row}")
+                values[row] += found[row]
+                sources.append(path)
+            taken.append(row)
+        if taken:
+            caption += f", except {', '.join(taken)} from {options.row_values_run}"
+        caption += ", with the netlist that each bench simulated."
+        corners, rows, notes = figure_rows(read_limits(options.limits), values,
+                                           read_pending(options.pending))
         target = out / "datasheet_figures.rst"
         target.write_text(figure_table(corners, rows, notes, [shown(path) for path in sources],
                                        caption))

@@ -170,3 +170,29 @@ def test_spectrum_levels_of_known_harmonics(tmp_path):
 def test_spectrum_against_a_different_printed_figure_fails(tmp_path):
     with pytest.raises(DatasheetError, match="in the bench's log"):
         plots.spectrum_levels(tune_run(tmp_path, {1: -30.0, 3: -5.0}, -6.0))
+
+
+def table_options(tmp_path, *extra):
+    return ["table", "--values", str(CASES / "values.csv"), "--values-run", "a test run",
+            "--limits", str(CASES / "limits.toml"), "--pending", str(CASES / "pending"),
+            "--out", str(tmp_path), *extra]
+
+
+def test_a_row_taken_from_another_run_replaces_the_whole_run_figures(tmp_path):
+    plots.main(table_options(tmp_path, "--row-values", f"h3_power={CASES / 'values_other_run.csv'}",
+                             "--row-values-run", "another test run"))
+    text = (tmp_path / "datasheet_figures.rst").read_text()
+    assert "except h3_power from another test run" in text
+    assert "     - -6\n     - -6.5\n" in text
+    assert "-13.5" not in text
+
+
+def test_a_row_from_another_run_needs_its_run_named(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.main(table_options(tmp_path, "--row-values", f"h3_power={CASES / 'values_other_run.csv'}"))
+
+
+def test_a_row_missing_from_the_other_run_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.main(table_options(tmp_path, "--row-values", f"power={CASES / 'values_other_run.csv'}",
+                                 "--row-values-run", "another test run"))
