@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: cm-sweep crossings gds lo picture test pytest signoff trim venv
+.PHONY: cm-sweep crossings gds lo noise-edges picture tap-sweep test pytest signoff trim venv
 
 venv: $(VENV)/installed
 
@@ -50,6 +50,14 @@ trim: $(VENV)/installed
 # runs/cm_sweep/tt.csv: common-gate sensitivity against f_cm/f0 beyond the trim range
 cm-sweep: $(VENV)/installed
 	python benches/cm_table.py
+
+# runs/noise_edges/: noise figures and lines at each band's lowest, centre and highest code
+noise-edges: $(VENV)/installed
+	python benches/noise_edges_table.py $(CORNERS)
+
+# runs/tap_sweep/tt.csv: trim search and noise at tap returns of 20 to 400 pH
+tap-sweep: $(VENV)/installed
+	python benches/tap_table.py
 
 # runs/crossings/, the block benches at the corners between the locked ones
 crossings: $(VENV)/installed

@@ -15,9 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import lo
-from pnoise import (MeasurementError, NoCrossingError, NotResolvedError, TrimError, baseband_noise,
-                    corner, density_on, flicker_noise, frequency, interior_minimum, isf,
-                    output_phase_noise, phase_shift, power_sum, read_log, read_table,
+from pnoise import (MeasurementError, NoCrossingError, NotResolvedError, TrimError, at_output,
+                    baseband_noise, corner, density_on, flicker_noise, frequency, interior_minimum,
+                    isf, output_phase_noise, phase_shift, power_sum, read_log, read_table,
                     rising_crossings, sensitivity, thermal_noise, trim_search, worst_max)
 from pnoise.flicker import RESOLUTION
 
@@ -137,23 +137,41 @@ def window_frequency(columns, window, label):
     return frequency(time[inside], drains, CROSSINGS, label)
 
 
-def run_macro(name, band, trim, noise, extra, stop, netlist, folder=None):
+# tap return inductance for the tap sweep, placed on the rendered decks only; None keeps the
+# product's 30 pH from lo_core
+TAP = None
+
+
+def with_tap(deck):
+    """Set the tap return on the deck's one instance of lo_top, lo_core or tap_return."""
+    if TAP is None:
+        return deck
+    text = deck.read_text()
+    text, count = re.subn(r"^(x\S+ .* (?:lo_top|lo_core|tap_return))[ \t]*$", rf"\1 ltap={TAP}",
+                          text, flags=re.M | re.I)
+    if count != 1:
+        raise lo.BenchError(f"{deck}: {count} instances to carry the tap return, 1 expected")
+    deck.write_text(text)
+    return deck
+
+
+def run_macro(name, band, trim, noise, extra, stop, netlist, folder=None, code=lo.CENTRE_CODE):
     """trim is a code, or a list of (time, code)."""
     where = lo.corner()
     folder = folder or where["dir"]
     table = folder / f"{name}.txt"
     deck = lo.render(TEMPLATE, folder / f"{name}.sp", {
-        "band": band, "code": lo.CENTRE_CODE, "header": where["header"], "netlist": netlist,
-        "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "noise": lo.pwl(noise),
+        "band": band, "code": code, "header": where["header"], "netlist": netlist,
+        "root": lo.ROOT, "pins": lo.pin_sources(band, code, trim), "noise": lo.pwl(noise),
         "extra": extra, "stop": f"{stop:.6e}", "max_step": MAX_STEP, "table": table,
         "vectors": lo.DRAIN,
     })
-    lo.run(deck)
+    lo.run(with_tap(deck))
     return read_table(table)
 
 
 def perturbation_run(band, trim, netlist, devices, neighbours=(), offset=0.0, extra="", name=None,
-                     folder=None, repeat=False):
+                     folder=None, repeat=False, code=lo.CENTRE_CODE):
     """Settle, two unperturbed windows, both gates together, the gates in opposite directions, and
     the common gate steps again at each neighbouring trim code.
 
@@ -185,7 +203,7 @@ def perturbation_run(band, trim, netlist, devices, neighbours=(), offset=0.0, ex
     text = text.replace("@flicker1@", lo.pwl(steps(plan.flicker[1])))
     text = text.replace("@flicker2@", lo.pwl(steps(plan.flicker[2])))
     patched.write_text(text)
-    columns = run_macro(name, band, plan.trims, lo.kick(), extra, plan.time, patched, folder)
+    columns = run_macro(name, band, plan.trims, lo.kick(), extra, plan.time, patched, folder, code)
     f = {name: window_frequency(columns, window, f"band {band} trim {trim} {name}")
          for name, window in plan.windows.items()}
     return plan, columns, f
@@ -195,7 +213,7 @@ def common_sensitivity(f, label, at=""):
     return sensitivity(f["common+" + at], f["common-" + at], f["a"], f["b"], STEP_V, label=label)
 
 
-def side_sensitivities(common, f, band):
+def side_sensitivities(common, f, band, tag=None):
     """Each pair side's sensitivity from the common step (k1 + k2) and the opposite step (k1 - k2).
 
     A balanced pair leaves the opposite step below the resolution of the unperturbed runs; k1 - k2
@@ -204,15 +222,15 @@ def side_sensitivities(common, f, band):
     try:
         difference = sensitivity(f["differential+"], f["differential-"], f["a"], f["b"], STEP_V,
                                  f"band {band} opposite gates")
-        lo.report(f"kdiff_b{band}_mhz_per_v", difference / 1e6)
+        lo.report(f"kdiff_{tag or f'b{band}'}_mhz_per_v", difference / 1e6)
     except NotResolvedError as error:
         print(error, file=sys.stderr)
         difference = RESOLUTION * abs(f["a"] - f["b"]) / (2 * STEP_V)
-        lo.report(f"kdiff_bound_b{band}_mhz_per_v", difference / 1e6)
+        lo.report(f"kdiff_bound_{tag or f'b{band}'}_mhz_per_v", difference / 1e6)
     return (common + difference) / 2, (common - difference) / 2
 
 
-def impulse_run(band, trim, netlist, reference):
+def impulse_run(band, trim, netlist, reference, code=lo.CENTRE_CODE, folder=None):
     """Charge impulses across the tank at 16 phases, one after another once each shift settles.
 
     The phases are placed from the perturbation run's period, and the shifts are read against this
@@ -229,12 +247,14 @@ def impulse_run(band, trim, netlist, reference):
         points += [(start, 0.0), (start + 1e-13, amplitude),
                    (start + IMPULSE_WIDTH - 1e-13, amplitude), (start + IMPULSE_WIDTH, 0.0)]
     extra = f"iimpulse xtop.dn xtop.dp pwl({lo.pwl(points)})"
-    patched = lo.corner()["dir"] / f"noise_b{band}_impulse_cells.sp"
+    folder = folder or lo.corner()["dir"]
+    patched = folder / f"noise_b{band}_impulse_cells.sp"
     text = Path(netlist).read_text().replace("@offset@", "0").replace("@flicker1@", "0 0")
     text = text.replace("@flicker2@", "0 0")
     patched.write_text(text)
     stop = times[-1] + IMPULSE_SPACING
-    columns = run_macro(f"noise_b{band}_impulse", band, trim, lo.kick(), extra, stop, patched)
+    columns = run_macro(f"noise_b{band}_impulse", band, trim, lo.kick(), extra, stop, patched,
+                        folder, code)
     window = (IMPULSE_START - (REFERENCE_CROSSINGS + 3) * period, IMPULSE_START)
     return np.array(times), columns, settled_phase(columns, window, REFERENCE_CROSSINGS)
 
@@ -267,9 +287,10 @@ def impulse_shifts(times, columns, line):
     return np.array(shifts)
 
 
-def densities(band_bias):
+def densities(band_bias, folder=None):
     """Drain thermal noise of each pair side at 16 phases, and gate-referred flicker at rest."""
     where = lo.corner()
+    folder = folder or where["dir"]
     lines = []
     for index, (drain, gate) in enumerate(band_bias):
         lines.append(f"alter vdrain dc = {drain:.6f}")
@@ -278,7 +299,7 @@ def densities(band_bias):
         lines.append("let thermal = onoise_spectrum")
         lines.append(f'echo "thermal{index} = $&thermal"')
     sweep = "\n".join(lines)
-    deck = lo.render(DENSITY_TEMPLATE, where["dir"] / "noise_density.sp", {
+    deck = lo.render(DENSITY_TEMPLATE, folder / "noise_density.sp", {
         "header": where["header"], "netlist": where["netlist"], "sweep": sweep,
     })
     log = lo.run(deck)
@@ -292,23 +313,24 @@ def densities(band_bias):
     return thermal, (low - white) * 1e3 ** exponent, exponent
 
 
-def tank_density(band, trim, temp, f0):
+def tank_density(band, trim, temp, f0, code=lo.CENTRE_CODE, folder=None):
     where = lo.corner()
-    deck = lo.render(TANK_TEMPLATE, where["dir"] / f"noise_tank_b{band}.sp", {
+    deck = lo.render(TANK_TEMPLATE, (folder or where["dir"]) / f"noise_tank_b{band}.sp", {
         "header": where["header"], "netlist": where["netlist"], "root": lo.ROOT,
-        "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "f0": f"{f0:.6e}",
+        "pins": lo.pin_sources(band, code, trim), "f0": f"{f0:.6e}",
     })
-    conductance = read_log(lo.run(deck), "tank_g")["tank_g"]
+    conductance = read_log(lo.run(with_tap(deck)), "tank_g")["tank_g"]
     if conductance <= 0:
         raise MeasurementError(f"tank conductance {conductance} S is not positive")
     return 4 * BOLTZMANN * (temp + 273.15) * conductance
 
 
-def bias_density():
+def bias_density(folder=None):
     """Noise density at the gate-bias node sct (V^2/Hz) on OFFSETS, from .noise of the bias network."""
     where = lo.corner()
-    table = where["dir"] / "noise_bias.txt"
-    deck = lo.render(BIAS_TEMPLATE, where["dir"] / "noise_bias.sp", {
+    folder = folder or where["dir"]
+    table = folder / "noise_bias.txt"
+    deck = lo.render(BIAS_TEMPLATE, folder / "noise_bias.sp", {
         "header": where["header"], "netlist": where["netlist"], "table": table,
     })
     lo.run(deck)
@@ -316,7 +338,7 @@ def bias_density():
     return density_on(OFFSETS, columns["frequency"], columns["onoise_spectrum"] ** 2, "sct noise")
 
 
-def search(band, netlist):
+def search(band, netlist, folder=None):
     """The trim search of make trim: the chosen code, and whether a sign change bracketed it.
 
     Every code is settled and measured in one run, because a run for each code the search asks for
@@ -326,7 +348,7 @@ def search(band, netlist):
     says so and the common-mode bench can show whether the resonance is misplaced there.
     """
     others = [code for code in range(8) if code != 0]
-    f = perturbation_run(band, 0, netlist, devices=False, neighbours=others)[2]
+    f = perturbation_run(band, 0, netlist, devices=False, neighbours=others, folder=folder)[2]
     values = {}
 
     def evaluate(code):
@@ -354,13 +376,13 @@ def search(band, netlist):
     return chosen
 
 
-def search_or_fcm(band, netlist):
+def search_or_fcm(band, netlist, folder=None):
     """The search's code; where the core does not run, the code whose f_cm is nearest 2.1 f0."""
     try:
-        return search(band, netlist)
+        return search(band, netlist, folder)
     except MeasurementError as error:
         print(f"band {band}: no search, the core does not run: {error}", file=sys.stderr)
-    ratios = {code: fcm_ratio(band, code) for code in range(8)}
+    ratios = {code: fcm_ratio(band, code, folder=folder) for code in range(8)}
     chosen = min(ratios, key=lambda code: abs(ratios[code] - FCM_TARGET))
     lo.report(f"trim_search_b{band}", chosen)
     lo.report(f"trim_bracketed_b{band}", -1)
@@ -402,59 +424,162 @@ def mismatch_sample():
     return bool(lo.os.environ.get("SIGNOFF_SEED"))
 
 
-def band_noise(band, where, netlist):
+def band_noise(band, where, netlist, code=lo.CENTRE_CODE, trim=None, tag=None, folder=None,
+               checked=None):
+    """Noise figures at one code; by default the centre code with the table's trim code.
+
+    tag names the printed figures (b0 by default) and checked lists the neighbouring trim codes
+    to rank the trim against, None for the table code's own neighbours on a nominal run.
+    """
     temp = where["temp"]
-    trim = lo.trim_code(where["name"], band)
+    trim = lo.trim_code(where["name"], band) if trim is None else trim
+    tag = tag or f"b{band}"
+    folder = folder or where["dir"]
     # a mismatch sample keeps the table's typical code, as the macro does, so only the nominal
     # runs check the table against its neighbours
-    checked = () if mismatch_sample() else neighbours(trim)
-    schedule, columns, f = perturbation_run(band, trim, netlist, True, checked, repeat=bool(checked))
+    if checked is None:
+        checked = () if mismatch_sample() else neighbours(trim)
+    schedule, columns, f = perturbation_run(band, trim, netlist, True, checked, repeat=bool(checked),
+                                            folder=folder, code=code)
     common = common_sensitivity(f, f"band {band} common gate")
-    k1, k2 = side_sensitivities(common, f, band)
-    lo.report(f"k1_b{band}_mhz_per_v", k1 / 1e6)
-    lo.report(f"k2_b{band}_mhz_per_v", k2 / 1e6)
+    k1, k2 = side_sensitivities(common, f, band, tag)
+    lo.report(f"k1_{tag}_mhz_per_v", k1 / 1e6)
+    lo.report(f"k2_{tag}_mhz_per_v", k2 / 1e6)
 
     reference = settled_phase(columns, schedule.windows["a"])
     f0 = 1 / reference["period"]
-    times, impulses, own = impulse_run(band, trim, netlist, reference)
+    times, impulses, own = impulse_run(band, trim, netlist, reference, code, folder)
     shifts = impulse_shifts(times, impulses, own["line"])
     sensitivity_isf = isf(shifts, IMPULSE_CHARGE)
 
-    thermal_side, flicker_1hz, exponent = densities(phase_bias(columns, reference))
+    thermal_side, flicker_1hz, exponent = densities(phase_bias(columns, reference), folder)
     opposite = np.roll(thermal_side, PHASES // 2)
-    tank = tank_density(band, trim, temp, f0)
+    tank = tank_density(band, trim, temp, f0, code, folder)
     # a drain current to ground is half a differential current, so its density counts a quarter
     thermal = thermal_noise(sensitivity_isf, [thermal_side, opposite, tank], [0.25, 0.25, 1.0], OFFSETS)
     pair = flicker_noise([k1, k2], [flicker_1hz, flicker_1hz], OFFSETS, exponent)
     # the bias noise at sct reaches both gates together, so it counts through the common-gate
     # sensitivity with its whole filtered density
-    lo.report(f"kcg_b{band}_mhz_per_v", common / 1e6)
-    gate_bias = baseband_noise(common, bias_density(), OFFSETS)
+    lo.report(f"kcg_{tag}_mhz_per_v", common / 1e6)
+    gate_bias = baseband_noise(common, bias_density(folder), OFFSETS)
     nonthermal = power_sum(pair, gate_bias)
     for name, offset in SHARE_OFFSETS.items():
         index = np.argmin(np.abs(OFFSETS - offset))
         for term, level in (("pair", pair), ("sct", gate_bias)):
-            lo.report(f"share_{term}_b{band}_{name}", 10 ** ((level[index] - nonthermal[index]) / 10))
+            lo.report(f"share_{term}_{tag}_{name}", 10 ** ((level[index] - nonthermal[index]) / 10))
     at_1mhz = np.argmin(np.abs(OFFSETS - 1e6))
     noise_1mhz = output_phase_noise(thermal[at_1mhz], nonthermal[at_1mhz])
-    lo.report(f"f0_b{band}_ghz", f0 / 1e9)
-    lo.report(f"pn_1mhz_b{band}_dbc", noise_1mhz)
-    lo.report(f"excess_b{band}_1m_db", nonthermal[at_1mhz] - thermal[at_1mhz])
-    lo.report(f"excess_b{band}_100m_db", nonthermal[-1] - thermal[-1])
+    lo.report(f"f0_{tag}_ghz", f0 / 1e9)
+    lo.report(f"pn_1mhz_{tag}_dbc", noise_1mhz)
+    lo.report(f"excess_{tag}_1m_db", nonthermal[at_1mhz] - thermal[at_1mhz])
+    lo.report(f"excess_{tag}_100m_db", nonthermal[-1] - thermal[-1])
     # a white baseband term above the tank's thermal noise leaves the lines parallel with no
     # crossing, and then the corner is not printed
     try:
         flicker_corner = corner(OFFSETS, thermal, nonthermal) / 1e3
-        lo.report(f"flicker_corner_b{band}_khz", flicker_corner)
+        lo.report(f"flicker_corner_{tag}_khz", flicker_corner)
     except NoCrossingError as error:
         print(f"band {band}: {error}", file=sys.stderr)
         flicker_corner = None
     if checked:
         trim_check(band, trim, f)
-    else:
+    elif mismatch_sample():
         print(f"band {band}: mismatch sample, trim table not checked against its neighbours",
               file=sys.stderr)
-    return flicker_corner, noise_1mhz
+    return flicker_corner, noise_1mhz, (thermal, nonthermal)
+
+
+# the lines written for a plot, 4 points a decade
+CURVE_OFFSETS = np.logspace(3, 8, 21)
+
+
+def curve_lines(thermal, nonthermal, offsets=CURVE_OFFSETS):
+    """Output-referred thermal, non-thermal and total lines (dBc/Hz) at offsets, from OFFSETS."""
+    grid = np.log10(OFFSETS)
+    at = np.log10(offsets)
+    thermal = np.interp(at, grid, thermal)
+    nonthermal = np.interp(at, grid, nonthermal)
+    return at_output(thermal), at_output(nonthermal), output_phase_noise(thermal, nonthermal)
+
+
+def write_curves(path, lines, title):
+    rows = [f"# {title}", "offset_hz,thermal_dbc,nonthermal_dbc,total_dbc"]
+    for offset, *values in zip(CURVE_OFFSETS, *lines):
+        rows.append(f"{offset:.4e}," + ",".join(f"{value:.2f}" for value in values))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def state(tag, what, reason):
+    """A line that the table scripts read: a code or band that failed or has no corner."""
+    print(f"{tag} {what}: {' '.join(str(reason).split())}")
+    sys.stdout.flush()
+
+
+def edge_point(job):
+    """Noise figures and lines at one code of the edge run, or its failure."""
+    band, code, netlist = job
+    where = lo.corner()
+    tag = f"b{band}_c{code}"
+    folder = where["dir"] / f"edge_{tag}"
+    folder.mkdir(exist_ok=True)
+    try:
+        flicker_corner, _, lines = band_noise(band, where, netlist, code=code,
+                                              trim=lo.trim_code(where["name"], band), tag=tag,
+                                              folder=folder, checked=())
+        write_curves(where["dir"] / f"curves_{tag}.csv", curve_lines(*lines),
+                     f"phase-noise estimate at the output, {where['name']} band {band} code {code}, "
+                     "written by benches/noise.py --edges")
+    except Exception as error:
+        state(tag, "failed", error)
+        return False
+    if flicker_corner is None:
+        state(tag, "no crossing", "the non-thermal line does not meet the thermal one between "
+              "1 kHz and 100 MHz")
+    return True
+
+
+def edges(netlist, workers):
+    """Noise at the lowest, centre and highest code of each band with the table's trim code.
+
+    The table holds one trim code a band, tuned at the centre, so no edge code is checked
+    against its neighbouring trim codes.
+    """
+    print("edge codes: trim table not checked against its neighbours")
+    jobs = [(band, code, netlist) for band in (0, 1) for code in lo.EDGE_CODES]
+    with ThreadPoolExecutor(workers) as pool:
+        done = list(pool.map(edge_point, jobs))
+    failed = [f"b{band}_c{code}" for (band, code, _), ok in zip(jobs, done) if not ok]
+    if failed:
+        raise lo.BenchError(f"{len(failed)} of {len(jobs)} edge codes failed: {', '.join(failed)}")
+
+
+def tap_band(band, netlist):
+    """Trim search with the swept tap return, then f_cm/f0 and noise at the centre code."""
+    folder = lo.corner()["dir"] / f"tap_b{band}"
+    folder.mkdir(exist_ok=True)
+    tag = f"b{band}"
+    try:
+        chosen = search_or_fcm(band, netlist, folder)
+        lo.report(f"fcm_ratio_{tag}", fcm_ratio(band, chosen, folder=folder))
+        flicker_corner = band_noise(band, lo.corner(), netlist, trim=chosen, folder=folder,
+                                    checked=())[0]
+    except Exception as error:
+        state(tag, "failed", error)
+        return False
+    if flicker_corner is None:
+        state(tag, "no crossing", "the non-thermal line does not meet the thermal one between "
+              "1 kHz and 100 MHz")
+    return True
+
+
+def tap_sweep(netlist, tap):
+    global TAP
+    TAP = tap
+    print(f"tap return {tap}; the searched trim code is not checked against its neighbours again")
+    with ThreadPoolExecutor(2) as pool:
+        done = list(pool.map(lambda band: tap_band(band, netlist), (0, 1)))
+    if not all(done):
+        raise lo.BenchError(f"tap return {tap}: band {done.index(False)} failed")
 
 
 def phase_bias(columns, reference):
@@ -474,7 +599,7 @@ def fcm_ratio(band, trim, netlist=None, extra="", name=None, folder=None):
         "band": band, "trim": trim, "header": where["header"], "netlist": netlist or where["netlist"],
         "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "extra": extra,
     })
-    return read_log(lo.run(deck), "fcm_ratio")["fcm_ratio"]
+    return read_log(lo.run(with_tap(deck)), "fcm_ratio")["fcm_ratio"]
 
 
 # common-mode sweep: capacitance added to each drain (F, negative to take some away) and gate bias
@@ -523,6 +648,13 @@ def main():
     if sys.argv[1:] == ["--cm-sweep"]:
         cm_sweep(netlist)
         return
+    mode = sys.argv[1:]
+    if len(mode) == 1 and re.fullmatch(r"--edges(=[12])?", mode[0]):
+        edges(netlist, int(mode[0].partition("=")[2] or 2))
+        return
+    if len(mode) == 1 and re.fullmatch(r"--tap=\d+", mode[0]):
+        tap_sweep(netlist, mode[0].partition("=")[2] + "p")
+        return
     if sys.argv[1:] == ["--trim"]:
         with ThreadPoolExecutor(2) as pool:
             chosen = list(pool.map(lambda band: search_or_fcm(band, netlist), (0, 1)))
@@ -531,7 +663,7 @@ def main():
         return
     corners, noise = {}, {}
     for band in (0, 1):
-        corners[band], noise[band] = band_noise(band, where, netlist)
+        corners[band], noise[band], _ = band_noise(band, where, netlist)
     lo.report("pn_1mhz_dbc", worst_max(noise, "phase noise")[1])
     missing = [band for band, value in corners.items() if value is None]
     found = {band: value for band, value in corners.items() if value is not None}

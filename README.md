@@ -89,9 +89,11 @@ On a fresh machine with the tools below:
     make test    # what CI runs: pytest, then signoff on every configuration in signoff/
 
 `make trim` regenerates `cal/cm_trim.csv` from the trim search at each corner, `make cm-sweep` records
-the common-gate sensitivity against f_cm/f0 beyond the trim range in `runs/cm_sweep/`, and
-`make crossings` records the block benches at the corners between the locked ones in
-`runs/crossings/`. `make gds` draws the core into `build/gds/core.gds` (`make test` does so first),
+the common-gate sensitivity against f_cm/f0 beyond the trim range in `runs/cm_sweep/`,
+`make noise-edges` records the noise estimate at the lowest, centre and highest code of each band in
+`runs/noise_edges/`, `make tap-sweep` records the trim search and the noise at tap returns of 20 to
+400 pH in `runs/tap_sweep/`, and `make crossings` records the block benches at the corners between the
+locked ones in `runs/crossings/`. `make gds` draws the core into `build/gds/core.gds` (`make test` does so first),
 and `make picture` renders it to `doc/core_layout.png`.
 
 ## Tools
