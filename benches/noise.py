@@ -1,5 +1,9 @@
 """Phase-noise estimate at each band's centre code: trim check, flicker corner, noise at 1 MHz.
 
+The argument selects a recorded sweep in place of the bench: --trim (the trim search of make trim),
+--cm-sweep, --edges[=1|2] (the lowest, centre and highest codes, one or two at once) and --tap=PH
+(the trim search and the noise with the tap return set to PH picohenry).
+
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate: device densities come from .noise, and the transient runs give the
 frequency sensitivities and the impulse-sensitivity function they multiply.

@@ -72,14 +72,15 @@ def code_row(band, code, values, states, stopped, log):
         reason = f"bench stopped before this code: {stopped}" if stopped else \
             "no figure for this code in the log"
         return {"status": reason}
+    # a run that is killed or times out leaves a code cut short without a failure line
     if len(present) < 3:
-        raise SystemExit(f"{log}: {tag} printed only {', '.join(present)}, and no failure line")
+        return {"status": f"cut short after {', '.join(present)} with no failure line"}
     if names["corner"] in values:
         flicker_corner = f"{values[names['corner']]:.4g}"
     elif "no crossing" in state:
         flicker_corner = "no crossing"
     else:
-        raise SystemExit(f"{log}: {tag} printed no flicker corner and no line saying there is none")
+        return {"status": "cut short before the flicker corner with no failure line"}
     return {"f0_ghz": f"{values[names['f0']]:.4f}", "pn_1mhz_dbc": f"{values[names['pn']]:.1f}",
             "flicker_corner_khz": flicker_corner, "kcg_mhz_per_v": f"{values[names['kcg']]:.4g}",
             "status": "measured"}

@@ -63,7 +63,7 @@ def band_row(tap, band, values, states, stopped, log):
                                           "flicker_corner_khz")):
         row["status"] = "measured"
     elif len(row) > 2:
-        raise SystemExit(f"{log}: band {band} stopped without a failure line")
+        row["status"] = "cut short with no failure line"
     else:
         row["status"] = f"bench stopped before this band: {stopped}" if stopped else \
             "no figure for this band in the log"

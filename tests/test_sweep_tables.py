@@ -58,14 +58,16 @@ def test_a_garbled_log_fails(tmp_path, text, message):
         noise_edges_table.figures(tmp_path / "command.log")
 
 
-def test_a_code_cut_short_without_a_failure_line_fails(tmp_path):
+def test_a_code_cut_short_without_a_failure_line_is_a_failed_row(tmp_path):
     (tmp_path / "command.log").write_text("kcg_b0_c0_mhz_per_v = -800\nf0_b0_c0_ghz = 7.9\n")
-    with pytest.raises(SystemExit, match="printed only f0, kcg"):
-        noise_edges_table.tables("tt", TRIMS, tmp_path)
+    rows, curves = noise_edges_table.tables("tt", TRIMS, tmp_path)
+    assert rows[0] == ["0", "0", "7", "", "", "", "", "cut short after f0, kcg with no failure line"]
+    assert curves == []
     (tmp_path / "command.log").write_text(
         "kcg_b0_c0_mhz_per_v = -800\nf0_b0_c0_ghz = 7.9\npn_1mhz_b0_c0_dbc = -110\n")
-    with pytest.raises(SystemExit, match="no flicker corner"):
-        noise_edges_table.tables("tt", TRIMS, tmp_path)
+    rows, _ = noise_edges_table.tables("tt", TRIMS, tmp_path)
+    assert rows[0][-1] == "cut short before the flicker corner with no failure line"
+    assert [row[-1] for row in rows[1:]] == ["no figure for this code in the log"] * 5
 
 
 def test_a_garbled_curves_file_fails(tmp_path):
@@ -95,9 +97,16 @@ def test_tap_rows_of_a_missing_log_say_so(tmp_path):
     assert all(row[2:8] == [""] * 6 and row[-1].endswith("command.log is missing") for row in rows)
 
 
-def test_a_tap_band_cut_short_without_a_failure_line_fails(tmp_path):
+def test_a_tap_band_cut_short_keeps_its_trim_and_says_so(tmp_path):
     (tmp_path / "command.log").write_text("trim_search_b0 = 3\ntrim_bracketed_b0 = 1\n")
-    with pytest.raises(SystemExit, match="band 0 stopped without a failure line"):
+    rows = tap_table.rows(20, tmp_path)
+    assert rows[0] == ["20", "0", "3", "sign change", "", "", "", "", "cut short with no failure line"]
+    assert rows[1][2:] == [""] * 6 + ["no figure for this band in the log"]
+
+
+def test_a_tap_band_that_does_not_say_how_it_chose_fails(tmp_path):
+    (tmp_path / "command.log").write_text("trim_search_b0 = 3\n")
+    with pytest.raises(SystemExit, match="without saying how"):
         tap_table.rows(20, tmp_path)
 
 
