@@ -175,7 +175,8 @@ lines meet.
 
    Phase noise at the output against offset at the centre code of both bands at tt, with the
    thermal and non-thermal lines and the flicker corner, from the noise rows in runs/noise_edges/
-   (estimate on the schematic).
+   (``make noise-edges``, estimate on the schematic). These runs were made before the impulse-charge
+   fix, so their thermal line is 0.92 dB low and their corners read high.
 
 Output spectrum
 ~~~~~~~~~~~~~~~
@@ -225,7 +226,8 @@ buy against a common-mode tank closed through a longer return.
 .. figure:: tap_sweep.png
 
    f_cm/f0 at the searched trim and the flicker corner at the output against the tap return at tt,
-   from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv).
+   from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv, schematic, made before the
+   impulse-charge fix).
 
 Behavioural model
 -----------------
