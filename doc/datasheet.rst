@@ -400,6 +400,9 @@ The items below are not met in the runs named. Each stays open until it is met.
        carry 15 to 16% less current. The buffer bench drives a weaker third harmonic than the core
        does, and the whole macro has not been run at this crossing.
 
+The tap sweep is recorded at 30 and 400 pH only, so its plot shows the two ends and not yet the
+trend between them. The recorded noise tables are to be rerun with the fixed impulse charge.
+
 The crossing corners are from the ``make crossings`` run recorded in runs/crossings/, and the switch
 stress from the stress bench of the CI run.
 

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it (R1 to R10), a second set of
-cases came from a later reading of the plan and the specification (C1 to C4), and the first cut was
-reviewed with the revised plan (R11 to R24). The table keeps each finding with the
+cases came from a later reading of the plan and the specification (C1 to C4), the first cut was
+reviewed with the revised plan (R11 to R24), and the model and the recorded sweeps added their own
+findings (M1 to M6). The table keeps each finding with the
 fix taken and the test or run that covers it. Severity is the reviewers'.
 
 .. list-table::
@@ -205,3 +206,46 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - The core is drawn as one cell with the wiring between its blocks, and its extraction is
        signed off on its own. The acceptance benches still run the schematic with estimated loads.
      - DRC, LVS and extraction in signoff/core.toml; pending (layout-wiring)
+   * - M1
+     - The noise bench's impulses carried 45 fC while the impulse-sensitivity function divided by
+       50 fC, so every thermal line was 0.92 dB low and every flicker corner read high.
+     - high
+     - The pulse plateau is the charge over the width less one edge. The recorded noise tables made
+       before the fix say so and stay pending for a rerun.
+     - tests/test_noise_bench.py (impulse_points); signoff/pending (recorded-noise)
+   * - M2
+     - The model's centre codes agree with the transistors by construction, because the band offset
+       is set there, so model_frequency is decided at the four edge codes.
+     - medium
+     - The bench prints the error at every code and the offset, -9.8 to -19.1 fF against a secondary
+       of about 0.4 to 0.7 pF, so the cell runs carry nearly all of the capacitance. The largest
+       errors are 0.23, 0.22 and 0.28% at tt, ss_cold and ff_hot, at band 0 code 0 or band 1 code 0.
+     - model bench (freq_error_b*_c*_pct, offset_b*_ff)
+   * - M3
+     - The model's band overlap reads 0.3 to 0.4 points under the transistors' (0.96 against 1.27%
+       at ff_hot), because its errors at the top of band 0 and the bottom of band 1 add there.
+     - medium
+     - The overlap row stays on the tune bench's transistor runs, and the model bench prints both.
+     - model bench (overlap_model_pct, overlap_macro_pct)
+   * - M4
+     - The thermal jitter a period is 0.40 to 0.62 fs, under the 1 fs time precision of Icarus, so each
+       edge interval is rounded.
+     - low
+     - Edges are due at absolute times, so the random walk accumulates in the phase and the rounding
+       does not. The testbench checks the jitter with a coefficient ten times the product's.
+     - model/lo_model_tb.sv
+   * - M5
+     - A bank fault moves the model and the transistors together, because the model is fitted to the
+       bank that it is given, so model_frequency cannot catch it.
+     - medium
+     - The planted bank-MSB fault names the overlap row. On a patched copy at tt the tune bench gave
+       an overlap of -0.57% and the model bench showed both bands no longer monotonic, with the model
+       still within 0.19%.
+     - signoff/lo.toml fault bank_msb_half (spec:band_overlap)
+   * - M6
+     - At 30 pH the tap sweep's own trim search found an interior minimum at trim 3 in band 0 at tt,
+       while the trim table holds 7 there (nearer end, no sign change).
+     - medium
+     - Not fixed. The trim readings scatter between runs by more than the step between codes, so the
+       table and the sweep disagree within that scatter (trim-search in signoff/pending).
+     - make tap-sweep, make trim

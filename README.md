@@ -67,8 +67,15 @@ pending, at its end. Block-bench figures, the crossing corners and the extracted
 | loop gain at band 0 code 31 (loop_gain) | 1.39 | 1.29 | 1.39 | |
 | buffer mu, both modes (stability) | 1.126 | 1.128 | 1.122 | at least 1 |
 | gate bias from a dead supply (bias_startup) | 0.92 V | 0.97 V | 0.86 V | at least 0.6 V |
+| model frequency error, largest of six codes (model) | 0.23% | 0.22% | 0.28% | at most 0.5% |
+| band overlap, model and transistors (model) | 1.75%, 2.14% | 1.92%, 2.25% | 0.96%, 1.27% | |
 
-The loop-gain and gate-bias figures come from `signoff sim` runs of their block benches. At tt the
+The loop-gain and gate-bias figures come from `signoff sim` runs of their block benches, and the model
+figures from the runs of `make model-table` (`runs/model/`). The timed real-number model
+(`model/lo_model.sv`, Icarus Verilog) takes its coils from `coils/transformer.sp`, its capacitances
+from AC runs of the cells, one offset a band from the transistors at the band's centre code, its
+start-up delays from runs from enable and its jitter from the thermal phase-noise estimate, all at
+the corner; `doc/datasheet.rst` describes it. At tt the
 noise bench stops after band 0, where its check finds trim 6 better than the table's 7 by 1.6 MHz/V
 against a resolution of 1.15 MHz/V. A trim step scatters the sensitivity by more than that, so the
 check is kept and band 1 at tt is pending with the trim search (design notes).
@@ -77,9 +84,11 @@ Phase-noise figures are estimates: ngspice has no periodic noise analysis and it
 silent in transient, so device densities from .noise are combined with sensitivities from
 transient runs (`pnoise/`, `benches/noise.py`). The pair's own flicker, through a common-gate
 sensitivity of -0.73 to -0.85 GHz/V, sets 69 to 77% of the non-thermal line at 1 MHz, and the
-gate-bias network the rest, so the flicker corner lies at 1.3 to 4.9 MHz. Power at tt, pushing, the
-flicker corner and the lv switch stress are not met, and `signoff/pending` gives each reason with the
-parts not built yet (the model, the datasheet and the recorded sweeps).
+gate-bias network the rest, so the flicker corner lies at 1.3 to 4.9 MHz. These noise figures were
+made before the impulse-charge fix, with a thermal line 0.92 dB low (design notes). Power at tt,
+pushing, the flicker corner and the lv switch stress are not met, and `signoff/pending` gives each
+reason with the parts not finished (the tap sweep at four of its six tap returns, and a rerun of the
+recorded noise tables).
 
 ## Use
 
@@ -105,6 +114,7 @@ and `make picture` renders it to `doc/core_layout.png`.
 - `signoff` judges the project (`signoff help`). Only `SIGNOFF PASS` on its last line is signed off;
   `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the kit's OSDI models, IHP SG13G2 under `$PDK_ROOT`.
+- Icarus Verilog (`iverilog -g2012`, `vvp`) for the model and its testbench.
 - Python 3.11 with NumPy, pytest, Matplotlib and the KLayout module, installed into `.venv` by the
   Makefile.
 
