@@ -2,7 +2,8 @@
 
 The argument selects a recorded sweep in place of the bench: --trim (the trim search of make trim),
 --cm-sweep, --edges[=1|2] (the lowest, centre and highest codes, one or two at once) and --tap=PH
-(the trim search and the noise with the tap return set to PH picohenry).
+(the trim search and the noise with the tap return set to PH picohenry) and --fcm=PH:T0,T1 (f_cm/f0
+at trim codes T0 and T1 of the two bands with that tap return, - to leave a band out).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate: device densities come from .noise, and the transient runs give the
@@ -558,13 +559,12 @@ def edges(netlist, workers):
 
 
 def tap_band(band, netlist):
-    """Trim search with the swept tap return, then f_cm/f0 and noise at the centre code."""
+    """Trim search with the swept tap return, then noise at the centre code with the chosen trim."""
     folder = lo.corner()["dir"] / f"tap_b{band}"
     folder.mkdir(exist_ok=True)
     tag = f"b{band}"
     try:
         chosen = search_or_fcm(band, netlist, folder)
-        lo.report(f"fcm_ratio_{tag}", fcm_ratio(band, chosen, folder=folder))
         flicker_corner = band_noise(band, lo.corner(), netlist, trim=chosen, folder=folder,
                                     checked=())[0]
     except Exception as error:
@@ -586,6 +586,23 @@ def tap_sweep(netlist, tap):
         raise lo.BenchError(f"tap return {tap}: band {done.index(False)} failed")
 
 
+def tap_fcm(tap, trims):
+    """f_cm/f0 of each band at its trim code (None to leave the band out) with the tap return."""
+    global TAP
+    TAP = tap
+    failed = []
+    for band, trim in enumerate(trims):
+        if trim is None:
+            continue
+        try:
+            lo.report(f"fcm_ratio_b{band}", fcm_ratio(band, trim))
+        except Exception as error:
+            state(f"b{band}", "failed", error)
+            failed.append(band)
+    if failed:
+        raise lo.BenchError(f"tap return {tap}: no f_cm/f0 in band {failed}")
+
+
 def phase_bias(columns, reference):
     """Drain and gate voltage of pair side 1 at 16 phases of one settled period."""
     start, period = reference["line"]
@@ -596,6 +613,12 @@ def phase_bias(columns, reference):
     return list(zip(drain, gate))
 
 
+# common-mode window of trim_fcm.sp (points, start, stop); a long tap return pulls the resonance
+# below 12 GHz, so the tap sweep widens the window on its rendered decks
+CM_WINDOW = "ac lin 1601 12e9 26e9"
+TAP_CM_WINDOW = "ac lin 2629 3e9 26e9"
+
+
 def fcm_ratio(band, trim, netlist=None, extra="", name=None, folder=None):
     where = lo.corner()
     folder = folder or where["dir"]
@@ -603,7 +626,19 @@ def fcm_ratio(band, trim, netlist=None, extra="", name=None, folder=None):
         "band": band, "trim": trim, "header": where["header"], "netlist": netlist or where["netlist"],
         "root": lo.ROOT, "pins": lo.pin_sources(band, lo.CENTRE_CODE, trim), "extra": extra,
     })
-    return read_log(lo.run(with_tap(deck)), "fcm_ratio")["fcm_ratio"]
+    text = deck.read_text()
+    if text.count(CM_WINDOW) != 1:
+        raise lo.BenchError(f"{deck}: no '{CM_WINDOW}' line")
+    window = CM_WINDOW if TAP is None else TAP_CM_WINDOW
+    deck.write_text(text.replace(CM_WINDOW, window))
+    values = read_log(lo.run(with_tap(deck)), ["fcm_ratio", "fcm_hz"])
+    points, start, stop = (float(word) for word in window.split()[2:])
+    step = (stop - start) / (points - 1)
+    if not start + step < values["fcm_hz"] < stop - step:
+        raise MeasurementError(f"band {band} trim {trim}: f_cm at {values['fcm_hz'] / 1e9:.4g} GHz is "
+                               f"an end of the {start / 1e9:g} to {stop / 1e9:g} GHz sweep, so the "
+                               "common-mode resonance lies outside it")
+    return values["fcm_ratio"]
 
 
 # common-mode sweep: capacitance added to each drain (F, negative to take some away) and gate bias
@@ -658,6 +693,10 @@ def main():
         return
     if len(mode) == 1 and re.fullmatch(r"--tap=\d+", mode[0]):
         tap_sweep(netlist, mode[0].partition("=")[2] + "p")
+        return
+    found = re.fullmatch(r"--fcm=(\d+):([0-7-]),([0-7-])", mode[0]) if len(mode) == 1 else None
+    if found:
+        tap_fcm(found[1] + "p", [None if code == "-" else int(code) for code in found.groups()[1:]])
         return
     if sys.argv[1:] == ["--trim"]:
         with ThreadPoolExecutor(2) as pool:

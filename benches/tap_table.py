@@ -26,18 +26,48 @@ def output(tap):
     return ROOT / "build" / "tap_sweep" / f"{tap}ph"
 
 
+def fcm_output(tap):
+    return ROOT / "build" / "tap_sweep" / f"{tap}ph_fcm"
+
+
 def run_folder(tap):
     return output(tap) / "spec" / "noise" / CORNER
 
 
-def simulate(tap):
+def fcm_folder(tap):
+    return fcm_output(tap) / "spec" / "noise" / CORNER
+
+
+def sim(mode, out):
     subprocess.run(["signoff", "sim", "signoff/lo.toml", "noise", "--corner", CORNER,
-                    "-D", f"noise_mode=--tap={tap}", "--samples", "0", "--out", str(output(tap))],
+                    "-D", f"noise_mode={mode}", "--samples", "0", "--out", str(out)],
                    cwd=ROOT, capture_output=True, text=True)
 
 
-def band_row(tap, band, values, states, stopped, log):
-    """One row; what the band printed before a failure is kept beside the reason."""
+def searched_trims(log):
+    """The trim code each band's search chose, - for a band that printed none."""
+    try:
+        values = figures(log)[0]
+    except SystemExit:
+        return None
+    trims = [values.get(f"trim_search_b{band}") for band in (0, 1)]
+    return None if trims == [None, None] else ["-" if trim is None else str(int(trim)) for trim in trims]
+
+
+def simulate(tap, recorded=False):
+    """The search and noise run, unless recorded, then f_cm/f0 at the codes it chose."""
+    if not recorded:
+        sim(f"--tap={tap}", output(tap))
+    trims = searched_trims(run_folder(tap) / "command.log")
+    if trims:
+        sim(f"--fcm={tap}:{','.join(trims)}", fcm_output(tap))
+
+
+def band_row(tap, band, values, states, stopped, log, fcm):
+    """One row; what the band printed before a failure is kept beside the reason.
+
+    fcm holds the figures, states and stop line of the f_cm/f0 run, or the reason it has none.
+    """
     tag = f"b{band}"
     row = {"tap_ph": str(tap), "band": str(band)}
     if f"trim_search_{tag}" in values:
@@ -46,8 +76,14 @@ def band_row(tap, band, values, states, stopped, log):
         if bracketed not in RULES:
             raise SystemExit(f"{log}: band {band} chose trim {row['trim']} without saying how")
         row["bracketed"] = RULES[bracketed]
-    if f"fcm_ratio_{tag}" in values:
-        row["fcm_ratio"] = f"{values[f'fcm_ratio_{tag}']:.4f}"
+    if isinstance(fcm, str):
+        fcm_failure = fcm
+    else:
+        fcm_failure = fcm[1].get(tag, {}).get("failed")
+        if f"fcm_ratio_{tag}" in fcm[0]:
+            row["fcm_ratio"] = f"{fcm[0][f'fcm_ratio_{tag}']:.4f}"
+        elif not fcm_failure:
+            fcm_failure = f"no f_cm/f0: {fcm[2]}" if fcm[2] else "no f_cm/f0 in its log"
     noise = {"kcg_mhz_per_v": f"kcg_{tag}_mhz_per_v", "pn_1mhz_dbc": f"pn_1mhz_{tag}_dbc"}
     for column, name in noise.items():
         if name in values:
@@ -59,6 +95,8 @@ def band_row(tap, band, values, states, stopped, log):
         row["flicker_corner_khz"] = "no crossing"
     if "failed" in state:
         row["status"] = state["failed"]
+    elif "trim" in row and "fcm_ratio" not in row:
+        row["status"] = fcm_failure
     elif all(column in row for column in ("trim", "fcm_ratio", "kcg_mhz_per_v", "pn_1mhz_dbc",
                                           "flicker_corner_khz")):
         row["status"] = "measured"
@@ -70,18 +108,21 @@ def band_row(tap, band, values, states, stopped, log):
     return [row.get(column, "") for column in COLUMNS]
 
 
-def rows(tap, folder=None):
+def rows(tap, folder=None, fcm_folder_path=None):
     log = Path(folder or run_folder(tap)) / "command.log"
     try:
         values, states, stopped = figures(log)
     except SystemExit as error:
         return [[str(tap), str(band)] + [""] * 6 + [str(error)] for band in (0, 1)]
-    return [band_row(tap, band, values, states, stopped, log) for band in (0, 1)]
+    try:
+        fcm = figures(Path(fcm_folder_path or fcm_folder(tap)) / "command.log")
+    except SystemExit as error:
+        fcm = str(error)
+    return [band_row(tap, band, values, states, stopped, log, fcm) for band in (0, 1)]
 
 
 def record(tap, recorded=False):
-    if not recorded:
-        simulate(tap)
+    simulate(tap, recorded)
     return rows(tap)
 
 
@@ -112,7 +153,8 @@ def main():
     parser.add_argument("--jobs", type=int, choices=range(1, 5), default=4,
                         help="tap returns simulated at once, two runs each")
     parser.add_argument("--recorded", action="store_true",
-                        help="rows from the runs already in build/tap_sweep, without simulating")
+                        help="search and noise from the runs already in build/tap_sweep; "
+                             "only f_cm/f0 is simulated again")
     arguments = parser.parse_args()
     found = []
     with ThreadPoolExecutor(arguments.jobs) as pool:

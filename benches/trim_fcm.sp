@@ -33,5 +33,6 @@ let zc = mag(v(dp))
 meas ac fcm max_at zc
 let ratio = fcm / $f0v
 echo "fcm_ratio = $&ratio"
+echo "fcm_hz = $&fcm"
 .endc
 .end
