@@ -221,7 +221,9 @@ pair's gate capacitance against its bias does not depend on the common-mode tank
 
 The tap sweep varies the tap return from 20 to 400 pH, searches the trim at each, and records
 f_cm/f0 and the flicker corner. It shows what the embedded decoupling capacitor and its short return
-buy against a common-mode tank closed through a longer return.
+buy against a common-mode tank closed through a longer return. On this core they buy little: f_cm/f0
+moves from 2.44 at 20 pH to 0.79 at 400 pH while K_cg changes by less than 7% and the flicker corner
+stays at 2.6 to 4.0 MHz.
 
 .. figure:: tap_sweep.png
 
@@ -400,8 +402,8 @@ The items below are not met in the runs named. Each stays open until it is met.
        carry 15 to 16% less current. The buffer bench drives a weaker third harmonic than the core
        does, and the whole macro has not been run at this crossing.
 
-The tap sweep is recorded at 30 and 400 pH only, so its plot shows the two ends and not yet the
-trend between them. The recorded noise tables are to be rerun with the fixed impulse charge.
+The tap sweep is recorded at 20, 30, 100 and 400 pH. The runs at 50 and 200 pH were not made. The
+recorded noise tables are to be rerun with the fixed impulse charge.
 
 The crossing corners are from the ``make crossings`` run recorded in runs/crossings/, and the switch
 stress from the stress bench of the CI run.

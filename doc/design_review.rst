@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it (R1 to R10), a second set of
 cases came from a later reading of the plan and the specification (C1 to C4), the first cut was
 reviewed with the revised plan (R11 to R24), and the model and the recorded sweeps added their own
-findings (M1 to M6). The table keeps each finding with the
+findings (M1 to M7). The table keeps each finding with the
 fix taken and the test or run that covers it. Severity is the reviewers'.
 
 .. list-table::
@@ -249,3 +249,12 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - Not fixed. The trim readings scatter between runs by more than the step between codes, so the
        table and the sweep disagree within that scatter (trim-search in signoff/pending).
      - make tap-sweep, make trim
+   * - M7
+     - Over tap returns of 20 to 400 pH, f_cm/f0 moves from 2.44 to 0.79 at the searched trim while
+       K_cg stays within -681 to -731 MHz/V in band 0 and -768 to -814 MHz/V in band 1, and the
+       flicker corner stays at 2.6 to 4.0 MHz, so on this core the common-mode tank does not set
+       the common-gate sensitivity that the embedded capacitor was meant to null.
+     - high
+     - Not fixed. The sensitivity follows the pair's gate capacitance against its bias, as the
+       common-mode sweep showed, and the remedy is a change of the architecture.
+     - make tap-sweep (runs/tap_sweep/tt.csv), make cm-sweep; flicker_corner pending

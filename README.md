@@ -87,7 +87,7 @@ sensitivity of -0.73 to -0.85 GHz/V, sets 69 to 77% of the non-thermal line at 1
 gate-bias network the rest, so the flicker corner lies at 1.3 to 4.9 MHz. These noise figures were
 made before the impulse-charge fix, with a thermal line 0.92 dB low (design notes). Power at tt,
 pushing, the flicker corner and the lv switch stress are not met, and `signoff/pending` gives each
-reason with the parts not finished (the tap sweep at four of its six tap returns, and a rerun of the
+reason with the parts not finished (the tap sweep at two of its six tap returns, and a rerun of the
 recorded noise tables).
 
 ## Use
