@@ -194,10 +194,10 @@ def perturbation_run(band, trim, netlist, devices, neighbours=(), offset=0.0, ex
     if devices:
         plan.gates("differential+", STEP_V, -STEP_V)
         plan.gates("differential-", -STEP_V, STEP_V)
-    for code in neighbours:
-        plan.trim(code)
-        plan.gates(f"common+ at {code}", STEP_V, STEP_V)
-        plan.gates(f"common- at {code}", -STEP_V, -STEP_V)
+    for neighbour in neighbours:
+        plan.trim(neighbour)
+        plan.gates(f"common+ at {neighbour}", STEP_V, STEP_V)
+        plan.gates(f"common- at {neighbour}", -STEP_V, -STEP_V)
     if repeat:
         plan.trim(trim)
         plan.gates("common+ again", STEP_V, STEP_V)

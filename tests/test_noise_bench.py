@@ -171,3 +171,22 @@ def test_impulse_points_carry_the_charge():
     single = np.array(noise.impulse_points([5e-9], charge=20e-15, width=2e-12, edge=2e-13))
     assert np.trapezoid(single[:, 1], single[:, 0]) == pytest.approx(20e-15, rel=1e-9)
     assert single[1, 1] == 0 and single[-1, 1] == 0 and single[1, 0] == 5e-9
+
+
+@pytest.mark.parametrize("code, neighbours", [(16, [6]), (0, [6, 5]), (31, [])])
+def test_perturbation_run_keeps_its_bank_code_past_the_neighbours(tmp_path, monkeypatch, code, neighbours):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("@offset@ @flicker1@ @flicker2@\n")
+    seen = {}
+
+    def run_macro(name, band, trim, kick, extra, stop, patched, folder, bank_code):
+        seen["code"] = bank_code
+        seen["trims"] = trim
+        return {}
+
+    monkeypatch.setattr(noise, "run_macro", run_macro)
+    monkeypatch.setattr(noise, "window_frequency", lambda columns, window, label: 8e9)
+    noise.perturbation_run(0, 7, netlist, True, neighbours, folder=tmp_path, repeat=bool(neighbours),
+                           code=code)
+    assert seen["code"] == code
+    assert [trim for _, trim in seen["trims"]] == [7, *neighbours] + ([7] if neighbours else [])
