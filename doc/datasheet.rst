@@ -229,7 +229,7 @@ stays at 2.6 to 4.0 MHz.
 
    f_cm/f0 at the searched trim and the flicker corner at the output against the tap return at tt,
    from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv, schematic, made before the
-   impulse-charge fix).
+   impulse-charge fix, with the trim searched at bank code 7).
 
 Behavioural model
 -----------------
@@ -402,8 +402,9 @@ The items below are not met in the runs named. Each stays open until it is met.
        carry 15 to 16% less current. The buffer bench drives a weaker third harmonic than the core
        does, and the whole macro has not been run at this crossing.
 
-The tap sweep is recorded at 20, 30, 100 and 400 pH. The runs at 50 and 200 pH were not made. The
-recorded noise tables are to be rerun with the fixed impulse charge.
+The tap sweep is recorded at 20, 30, 100 and 400 pH. The runs at 50 and 200 pH were not made, and
+its trim searches ran at bank code 7 instead of 16 (design notes, Bank code lost to a loop variable).
+The recorded noise tables are to be rerun with the fixed impulse charge and the fixed code.
 
 The crossing corners are from the ``make crossings`` run recorded in runs/crossings/, and the switch
 stress from the stress bench of the CI run.

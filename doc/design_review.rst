@@ -246,8 +246,9 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - At 30 pH the tap sweep's own trim search found an interior minimum at trim 3 in band 0 at tt,
        while the trim table holds 7 there (nearer end, no sign change).
      - medium
-     - Not fixed. The trim readings scatter between runs by more than the step between codes, so the
-       table and the sweep disagree within that scatter (trim-search in signoff/pending).
+     - Not settled. The sweep's searches ran at bank code 7 instead of 16 (design notes, Bank code
+       lost to a loop variable), and the trim readings scatter between runs by more than the step
+       between codes, so the sweep is to be rerun (recorded-noise and trim-search in signoff/pending).
      - make tap-sweep, make trim
    * - M7
      - Over tap returns of 20 to 400 pH, f_cm/f0 moves from 2.44 to 0.79 at the searched trim while

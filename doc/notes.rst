@@ -597,6 +597,17 @@ the step control meeting a 0.1 ps edge of 50 mA at an unlucky instant. Nothing i
 changed for it. The bench still fails the run if it happens again, because a retry at shifted times
 would sample the impulse-sensitivity function at other phases.
 
+Bank code lost to a loop variable
+---------------------------------
+
+When the noise bench learnt to measure other bank codes, the perturbation run took the code as an
+argument, but its loop over the neighbouring trim codes reused the name. Every run with neighbours
+then rendered its deck at the last neighbour's value as the bank code: the nominal noise runs of a
+clean-clone CI run measured band 0 and band 1 at code 6 instead of 16, and the tap sweep's trim
+searches ran at code 7. The edge-code runs and the mismatch samples have no neighbours and were not
+affected. The loop variable is renamed, and a test checks the code that reaches the deck with and
+without neighbours.
+
 Simulator traps
 ---------------
 

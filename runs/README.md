@@ -16,7 +16,9 @@ The noise-edge and tap-sweep tables were made with the noise bench as it stood b
 impulse-charge fix (design notes, Impulses short of their charge). Their thermal line reads 0.92 dB
 low, so their flicker corners read high and their phase noise at 1 MHz reads a little low. The edge codes keep the trim table's code of their band and are
 not checked against neighbouring trim codes. The tap sweep searches the trim at each tap return and
-takes its figures at the searched code. The model tables were made after the fix.
+takes its figures at the searched code. The tap sweep's trim searches also ran at bank code 7 instead of 16 (design notes, Bank code lost to
+a loop variable), so its trim and bracketed columns are not the centre code's, while its noise
+figures were taken at code 16 with the trim so found. The model tables were made after the impulse fix, and the model bench runs no trim neighbours.
 
 Every phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. Device densities from .noise are combined with frequency sensitivities and a
