@@ -534,13 +534,23 @@ def edge_point(job):
     tag = f"b{band}_c{code}"
     folder = where["dir"] / f"edge_{tag}"
     folder.mkdir(exist_ok=True)
-    try:
+
+    def measure():
         flicker_corner, _, lines = band_noise(band, where, netlist, code=code,
                                               trim=lo.trim_code(where["name"], band), tag=tag,
                                               folder=folder, checked=())
         write_curves(where["dir"] / f"curves_{tag}.csv", curve_lines(*lines),
                      f"phase-noise estimate at the output, {where['name']} band {band} code {code}, "
                      "written by benches/noise.py --edges")
+        return flicker_corner
+
+    return recorded_point(tag, measure)
+
+
+def recorded_point(tag, measure):
+    """Run one point of a recorded sweep; a failure or a missing corner is stated, never dropped."""
+    try:
+        flicker_corner = measure()
     except Exception as error:
         state(tag, "failed", error)
         return False
@@ -569,18 +579,12 @@ def tap_band(band, netlist):
     """Trim search with the swept tap return, then noise at the centre code with the chosen trim."""
     folder = lo.corner()["dir"] / f"tap_b{band}"
     folder.mkdir(exist_ok=True)
-    tag = f"b{band}"
-    try:
+
+    def measure():
         chosen = search_or_fcm(band, netlist, folder)
-        flicker_corner = band_noise(band, lo.corner(), netlist, trim=chosen, folder=folder,
-                                    checked=())[0]
-    except Exception as error:
-        state(tag, "failed", error)
-        return False
-    if flicker_corner is None:
-        state(tag, "no crossing", "the non-thermal line does not meet the thermal one between "
-              "1 kHz and 100 MHz")
-    return True
+        return band_noise(band, lo.corner(), netlist, trim=chosen, folder=folder, checked=())[0]
+
+    return recorded_point(f"b{band}", measure)
 
 
 def tap_sweep(netlist, tap):
