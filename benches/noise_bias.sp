@@ -1,4 +1,4 @@
-gate-bias node noise with the pair's gates as its load
+gate-bias, vref and drain-feed noise with the pair's gates as load and the core's running current
 
 .include @header@
 .include @netlist@
@@ -14,12 +14,21 @@ vdn dn 0 {vdd}
 rgp gp sct 1
 rgn gn sct 1
 xpair dp dn gp gn sct pct_sw vref en vdd 0 pair
+* the feed carries the core's running current from an ideal, noiseless sink, so v(pct_sw) is the
+* feed's open-circuit noise, the series source that the drain-path sensitivity multiplies
+iload pct_sw 0 dc @feed_current@
 
 .control
 set wr_singlescale
 set wr_vecnames
 noise v(sct) vreference dec 20 900 1.1e8
 setplot noise1
-wrdata @table@ onoise_spectrum
+wrdata @table_sct@ onoise_spectrum
+noise v(vref) vreference dec 20 900 1.1e8
+setplot noise3
+wrdata @table_vref@ onoise_spectrum
+noise v(pct_sw) vreference dec 20 900 1.1e8
+setplot noise5
+wrdata @table_drain@ onoise_spectrum
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Writes runs/tap_sweep/tt.csv from the trim search and noise bench at each tap return (make tap-sweep)."""
+"""Writes runs/tap_sweep/tt.csv from the trim choice and noise bench at each tap return (make tap-sweep)."""
 
 import argparse
 import csv
@@ -19,7 +19,7 @@ TABLE = ROOT / "runs" / "tap_sweep" / f"{CORNER}.csv"
 COLUMNS = ["tap_ph", "band", "trim", "bracketed", "fcm_ratio", "kcg_mhz_per_v", "flicker_corner_khz",
            "pn_1mhz_dbc", "status"]
 RULES = {1: "sign change", 2: "interior minimum", 0: "no, nearer end",
-         -1: "no, core not running so f_cm nearest 2.1 f0"}
+         -1: "no, core not running so f_cm nearest 2.1 f0", 3: "f_cm nearest 2.1 f0"}
 
 
 def output(tap):

@@ -1,4 +1,4 @@
-"""Writes cal/cm_trim.csv from the trim search at each corner (make trim)."""
+"""Writes cal/cm_trim.csv at each corner (make trim): the trim code whose f_cm/f0 lies nearest 2.1."""
 
 import re
 import subprocess
@@ -11,7 +11,7 @@ TABLE = ROOT / "cal" / "cm_trim.csv"
 
 
 def search(corner):
-    """Run the trim search at one corner; its figures land in the run's command.log."""
+    """Run the f_cm/f0 sweep of the trim codes at one corner; its figures land in the run's command.log."""
     subprocess.run(["signoff", "sim", "signoff/lo.toml", "noise", "--corner", corner,
                     "-D", "noise_mode=--trim", "--samples", "0", "--out", str(output(corner))],
                    cwd=ROOT, capture_output=True, text=True)
@@ -33,13 +33,9 @@ def rows(corner):
         try:
             code = int(float(figures[f"trim_search_b{band}"]))
             ratio = float(figures[f"fcm_ratio_b{band}"])
-            bracketed = int(float(figures[f"trim_bracketed_b{band}"]))
         except KeyError as missing:
             raise SystemExit(f"trim search at {corner} printed no {missing}; see {log}")
-        rule = {1: "bracketed", 2: "interior minimum of the fitted magnitude",
-                0: "nearer end with no sign change",
-                -1: "core not running so f_cm nearest 2.1 f0"}[bracketed]
-        found.append(f"{corner},{band},{code},{ratio:.4f},{rule}")
+        found.append(f"{corner},{band},{code},{ratio:.4f},f_cm nearest 2.1 f0")
     return found
 
 

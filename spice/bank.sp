@@ -8,6 +8,41 @@ xbiasp np bias vss rppd w=0.5u l=36u b=0
 xbiasn nn bias vss rppd w=0.5u l=36u b=0
 .ends
 
+* binary elements, each the unit's devices n times over in one element: plates of the same area and
+* edge capacitance, switch and node feeds n times as wide, so the element behaves as n units in
+* parallel with one node pair
+.subckt bank_x2 gp gn gate bias vss
+xplatep gp np cap_cmim w=4.505u l=4.505u
+xplaten gn nn cap_cmim w=4.505u l=4.505u
+xswitch np gate nn vss sg13_lv_nmos w=24u l=0.13u ng=10
+xbiasp np bias vss rppd w=1u l=36u b=0
+xbiasn nn bias vss rppd w=1u l=36u b=0
+.ends
+
+.subckt bank_x4 gp gn gate bias vss
+xplatep gp np cap_cmim w=6.395u l=6.395u
+xplaten gn nn cap_cmim w=6.395u l=6.395u
+xswitch np gate nn vss sg13_lv_nmos w=48u l=0.13u ng=20
+xbiasp np bias vss rppd w=2u l=36u b=0
+xbiasn nn bias vss rppd w=2u l=36u b=0
+.ends
+
+.subckt bank_x8 gp gn gate bias vss
+xplatep gp np cap_cmim w=9.065u l=9.065u
+xplaten gn nn cap_cmim w=9.065u l=9.065u
+xswitch np gate nn vss sg13_lv_nmos w=96u l=0.13u ng=40
+xbiasp np bias vss rppd w=4u l=36u b=0
+xbiasn nn bias vss rppd w=4u l=36u b=0
+.ends
+
+.subckt bank_x16 gp gn gate bias vss
+xplatep gp np cap_cmim w=12.84u l=12.84u
+xplaten gn nn cap_cmim w=12.84u l=12.84u
+xswitch np gate nn vss sg13_lv_nmos w=192u l=0.13u ng=80
+xbiasp np bias vss rppd w=8u l=36u b=0
+xbiasn nn bias vss rppd w=8u l=36u b=0
+.ends
+
 .subckt bank_band gp gn gate bias vss
 * one element for the 80 fF band step, not built from code units
 * 381u keeps its off-state vds under 1.32 v, as in the unit
@@ -71,46 +106,14 @@ xdivideband bandn tapband vss rppd w=0.5u l=20u b=0
 xholdband tapband vss vss rppd w=0.5u l=640u b=0
 xgateband tapband gateband vss rppd w=0.5u l=40u b=0
 
-* code0
+* one element a bit, weights 1:2:4:8:16
+* an element rather than repeated units, because each unit's two node feeds cost as much
+* simulation time as a pair device
 xcode0 gp gn gate0 bias0 vss bank_unit
-
-* code1
-xcode1_1 gp gn gate1 bias1 vss bank_unit
-xcode1_2 gp gn gate1 bias1 vss bank_unit
-
-* code2
-xcode2_1 gp gn gate2 bias2 vss bank_unit
-xcode2_2 gp gn gate2 bias2 vss bank_unit
-xcode2_3 gp gn gate2 bias2 vss bank_unit
-xcode2_4 gp gn gate2 bias2 vss bank_unit
-
-* code3
-xcode3_1 gp gn gate3 bias3 vss bank_unit
-xcode3_2 gp gn gate3 bias3 vss bank_unit
-xcode3_3 gp gn gate3 bias3 vss bank_unit
-xcode3_4 gp gn gate3 bias3 vss bank_unit
-xcode3_5 gp gn gate3 bias3 vss bank_unit
-xcode3_6 gp gn gate3 bias3 vss bank_unit
-xcode3_7 gp gn gate3 bias3 vss bank_unit
-xcode3_8 gp gn gate3 bias3 vss bank_unit
-
-* code4
-xcode4_1 gp gn gate4 bias4 vss bank_unit
-xcode4_2 gp gn gate4 bias4 vss bank_unit
-xcode4_3 gp gn gate4 bias4 vss bank_unit
-xcode4_4 gp gn gate4 bias4 vss bank_unit
-xcode4_5 gp gn gate4 bias4 vss bank_unit
-xcode4_6 gp gn gate4 bias4 vss bank_unit
-xcode4_7 gp gn gate4 bias4 vss bank_unit
-xcode4_8 gp gn gate4 bias4 vss bank_unit
-xcode4_9 gp gn gate4 bias4 vss bank_unit
-xcode4_10 gp gn gate4 bias4 vss bank_unit
-xcode4_11 gp gn gate4 bias4 vss bank_unit
-xcode4_12 gp gn gate4 bias4 vss bank_unit
-xcode4_13 gp gn gate4 bias4 vss bank_unit
-xcode4_14 gp gn gate4 bias4 vss bank_unit
-xcode4_15 gp gn gate4 bias4 vss bank_unit
-xcode4_16 gp gn gate4 bias4 vss bank_unit
+xcode1 gp gn gate1 bias1 vss bank_x2
+xcode2 gp gn gate2 bias2 vss bank_x4
+xcode3 gp gn gate3 bias3 vss bank_x8
+xcode4 gp gn gate4 bias4 vss bank_x16
 
 * band group, on in band 0
 xband gp gn gateband biasband vss bank_band

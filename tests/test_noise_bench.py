@@ -1,7 +1,10 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
-from benches import lo, noise
+from benches import lo, noise, restart, thermal
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 F0 = 8.7e9
@@ -17,39 +20,52 @@ def phase_jumps(times, jumps, shifts):
 def test_impulse_shifts_recover_known_jumps():
     period = 1 / F0
     times = np.arange(0, 50e-9, 0.25e-12)
-    jumps = 5e-9 + np.arange(16) * noise.IMPULSE_SPACING + 0.3 * period
+    jumps = 5e-9 + np.arange(16) * thermal.IMPULSE_SPACING + 0.3 * period
     known = 4e-3 * np.sin(2 * np.pi * np.arange(16) / 16 + 0.5)
     volts = np.sin(2 * np.pi * F0 * times + phase_jumps(times, jumps, known))
     line = (0.0, period)
-    shifts = noise.impulse_shifts(jumps, {"time": times, lo.DRAIN: volts}, line)
+    shifts = thermal.impulse_shifts(jumps, {"time": times, lo.DRAIN: volts}, line)
     # an advance in phase gives earlier crossings and a positive shift
     assert np.allclose(shifts, known, atol=2e-5)
 
 
-def test_settled_phase_fits_period_and_start():
+def test_impulse_times_sit_one_sixteenth_period_apart_after_a_crossing():
+    period = 1 / F0
+    crossing = -37e-12
+    times = thermal.impulse_times(F0, crossing, 3e-9)
+    phases = ((times - crossing) / period) % 1
+    assert phases == pytest.approx(np.arange(16) / 16, abs=1e-9)
+    earliest = 3e-9 + np.arange(16) * thermal.IMPULSE_SPACING
+    assert np.all(times >= earliest) and np.all(times < earliest + 2 * period)
+    # the other direction of a late crossing gives the same phases
+    later = thermal.impulse_times(F0, crossing + 5 * period, 3e-9)
+    assert later == pytest.approx(times, abs=1e-15)
+
+
+def test_reference_line_fits_period_and_start():
     period = 1 / F0
     times = np.arange(0, 20e-9, 0.3e-12)
     volts = np.sin(2 * np.pi * F0 * (times - 3e-12))
-    fit = noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 12e-9))
-    assert fit["period"] == pytest.approx(period, rel=1e-6)
+    start, fitted = thermal.reference_line({"time": times, lo.DRAIN: volts}, (2e-9, 12e-9))
+    assert fitted == pytest.approx(period, rel=1e-6)
     first = 3e-12 + np.ceil((2e-9 - 3e-12) / period) * period
-    assert fit["crossing"] == pytest.approx(first, abs=0.05e-12)
+    assert start == pytest.approx(first, abs=0.05e-12)
 
 
-def test_settled_phase_needs_its_crossings():
+def test_reference_line_needs_its_crossings():
     times = np.arange(0, 20e-9, 0.3e-12)
     volts = np.sin(2 * np.pi * F0 * times)
-    with pytest.raises(Exception, match="50 needed"):
-        noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 6e-9), noise.REFERENCE_CROSSINGS)
     with pytest.raises(Exception, match="25 needed"):
-        noise.settled_phase({"time": times, lo.DRAIN: volts}, (2e-9, 4.5e-9))
+        thermal.reference_line({"time": times, lo.DRAIN: volts}, (2e-9, 4.5e-9))
 
 
-def test_steps_hold_each_level_until_the_next():
-    points = noise.steps([(0.0, 0.5), (10e-9, 1.0), (20e-9, -1.0)], edge=1e-12)
-    assert points[0] == (0.0, 0.5)
-    assert points[1:3] == [(10e-9, 0.5), (10e-9 + 1e-12, 1.0)]
-    assert points[3:] == [(20e-9, 1.0), (20e-9 + 1e-12, -1.0)]
+def test_impulse_points_carry_the_charge():
+    points = np.array(thermal.impulse_points([1e-9, 3e-9], charge=50e-15, width=1e-12, edge=1e-13))
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(2 * 50e-15, rel=1e-9)
+    # one pulse alone, later start: the same charge, and no current outside its width
+    single = np.array(thermal.impulse_points([5e-9], charge=20e-15, width=2e-12, edge=2e-13))
+    assert np.trapezoid(single[:, 1], single[:, 0]) == pytest.approx(20e-15, rel=1e-9)
+    assert single[1, 1] == 0 and single[-1, 1] == 0 and single[1, 0] == 5e-9
 
 
 def test_pwl_refuses_times_that_do_not_increase():
@@ -57,31 +73,191 @@ def test_pwl_refuses_times_that_do_not_increase():
         lo.pwl([(0.0, 0.0), (1e-9, 1.0), (1e-9, 0.0)])
 
 
-def test_gate_sources_patch_only_the_pair_devices(tmp_path):
+# slow sources in the cells
+
+def test_source_cells_patch_the_pair_the_generator_and_the_feed(tmp_path):
     target = tmp_path / "cells.sp"
-    assert noise.gate_sources(CASES / "noise_pair_cells.sp", target) == 4
+    assert restart.source_cells(CASES / "noise_pair_cells.sp", target) == 4
     text = target.read_text()
     assert text.count("dp g1 vss vss") == 2 and text.count("dn g2 vss vss") == 2
-    assert "vflicker1 g1 gn" in text and "vflicker2 g2 gp" in text
+    assert "vflicker1 g1 gn dc {base_g1}" in text and "vflicker2 g2 gp dc {base_g2}" in text
+    assert "xbias sct vref_bias vdd vss bias" in text and "vvref vref vref_bias" in text
+    assert "xhp pct_feed hg vdd vdd" in text and "vdrain pct_sw pct_feed" in text
     assert "xrep vb vb vss vss" in text
     assert "xm9 a gn vss vss" in text
-    assert "xbias sct vref vdd vss bias" in text
+    # the sources step by .param after the restart's hold
+    assert "{step_time}" in text and "{base_drain + step_drain}" in text
 
 
-def test_gate_sources_find_the_pair_in_a_flat_core(tmp_path):
-    target = tmp_path / "cells.sp"
-    assert noise.gate_sources(CASES / "noise_core_flat.sp", target) == 3
-    text = target.read_text()
-    assert "xm1 dp g1 vss vss" in text and "xm2 vss g1 dp vss" in text and "xm3 dn g2 vss vss" in text
-    assert "xm4 vss vss vss vss" in text
-    assert "vflicker1 g1 gn" in text
+def test_source_cells_fail_on_a_flat_core_without_its_generator(tmp_path):
+    with pytest.raises(lo.BenchError, match="gate-bias generators"):
+        restart.source_cells(CASES / "noise_core_flat.sp", tmp_path / "cells.sp")
 
 
-def test_gate_sources_fail_without_a_pair(tmp_path):
+def test_source_cells_fail_without_a_pair(tmp_path):
     source = tmp_path / "cells.sp"
     source.write_text(".subckt bank a b\n.ends bank\n")
     with pytest.raises(lo.BenchError, match="no .subckt pair"):
-        noise.gate_sources(source, tmp_path / "out.sp")
+        restart.source_cells(source, tmp_path / "out.sp")
+
+
+def test_source_params_set_base_and_step_of_each_source():
+    line = restart.source_params({"vref": 0.01}, {"g1": -0.01})
+    assert "base_vref=1.000000e-02" in line and "step_g1=-1.000000e-02" in line
+    assert "base_g1=0.000000e+00" in line and "step_drain=0.000000e+00" in line
+    with pytest.raises(lo.BenchError, match="no slow source"):
+        restart.source_params({"sct": 0.01})
+
+
+# saved states
+
+def write_raw(path, names, values, flags="real", cut=0):
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
+    header += [f"\t{number}\t{name}\t{'time' if number == 0 else 'voltage'}"
+               for number, name in enumerate(names)]
+    data = np.asarray(values, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[:len(data) - cut])
+    return path
+
+
+def test_read_raw_gives_each_vector(tmp_path):
+    times = np.linspace(0, 1e-9, 11)
+    values = np.column_stack([times, np.sin(times * 1e9), 2 * times])
+    found = restart.read_raw(write_raw(tmp_path / "a.raw", ["time", "v(a)", "i(l.x.l1)"], values))
+    assert found["v(a)"] == pytest.approx(np.sin(times * 1e9))
+    assert found["i(l.x.l1)"] == pytest.approx(2 * times)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"cut": 8}, "cut short"),
+    ({"flags": "complex"}, "a real plot expected"),
+])
+def test_read_raw_refuses_damaged_files(tmp_path, change, message):
+    times = np.linspace(0, 1e-9, 11)
+    values = np.column_stack([times, times])
+    path = write_raw(tmp_path / "a.raw", ["time", "v(a)"], values, **change)
+    with pytest.raises(lo.BenchError, match=message):
+        restart.read_raw(path)
+
+
+def test_read_raw_refuses_a_missing_file_and_text(tmp_path):
+    with pytest.raises(lo.BenchError, match="not found"):
+        restart.read_raw(tmp_path / "none.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n 0 0\n")
+    with pytest.raises(lo.BenchError, match="not a binary raw"):
+        restart.read_raw(tmp_path / "text.raw")
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is needed to write a raw file")
+def test_read_raw_reads_what_ngspice_writes(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("rc charge\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 3n 1n\n.save all\n"
+                    ".control\nrun\nwrite rc.raw\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, check=True)
+    found = restart.read_raw(tmp_path / "rc.raw")
+    assert found["time"][0] >= 1e-9 and found["time"][-1] == pytest.approx(3e-9)
+    # a step into 1 kohm and 1 pF from the operating point stays at 1 V
+    assert found["v(b)"] == pytest.approx(1.0, abs=1e-6)
+
+
+def state_vectors():
+    times = np.arange(0, 1e-9, 1e-12)
+    return {"time": times, "v(xtop.dp)": np.sin(2 * np.pi * F0 * times),
+            "v(n.xtop.xm1.nsg13_hv_nmos#gp)": times, "v(q.xtop.q1#collci)": times,
+            **{f"i(l.{path}.l1)": times * 0 + 1e-3 for path in restart.COIL_INSTANCES}}
+
+
+def test_state_holds_every_circuit_node_and_coil_but_no_device_node():
+    state = restart.state_at(state_vectors(), 0.5e-9, "state")
+    assert list(state["nodes"]) == ["xtop.dp"]
+    assert state["time"] == pytest.approx(0.5e-9)
+    assert state["nodes"]["xtop.dp"][0] == pytest.approx(np.sin(2 * np.pi * F0 * 0.5e-9), abs=1e-9)
+    assert len(state["nodes"]["xtop.dp"]) == len(state["grid"])
+    assert state["grid"][-1] == pytest.approx(restart.HOLD)
+    assert state["coils"]["ic_transformer_l1"] == 1e-3 and len(state["coils"]) == 5
+
+
+def test_state_needs_its_hold_and_every_coil():
+    with pytest.raises(lo.BenchError, match="of trajectory needed"):
+        restart.state_at(state_vectors(), 0.95e-9, "late")
+    vectors = state_vectors()
+    del vectors["i(l.xtop.xcore.xfeed.l1)"]
+    with pytest.raises(lo.BenchError, match="feed_coil"):
+        restart.state_at(vectors, 0.5e-9, "no feed")
+
+
+def test_state_lines_set_ic_and_hold_each_node():
+    state = restart.state_at(state_vectors(), 0.5e-9, "state")
+    text = restart.state_lines(state)
+    assert ".ic v(xtop.dp)=" in text and ".param ic_feed_coil_l1=1.0000000000e-03" in text
+    assert "bhold0 xtop.dp 0 i=v(holdctl)*(v(xtop.dp)-v(hold0))" in text
+    assert f"vholdctl holdctl 0 pwl(0 {restart.HOLD_CONDUCTANCE} {restart.HOLD:.4e} 0)" in text
+
+
+def test_coil_copies_take_each_current_from_a_param(tmp_path):
+    transformer, buffer_coils = restart.coil_copies(tmp_path)
+    text = transformer.read_text()
+    assert "lp1 dp p1 55.454p ic={ic_transformer_lp1}" in text
+    assert "l1 a n1 1n ic={ic_feed_coil_l1}" in text
+    assert "l1 pct n1 {ltap} ic={ic_tap_return_l1}" in text
+    assert "ic={ic_balun_ls}" in buffer_coils.read_text()
+    assert "kpp lp1 lp2 0.1\n" in text
+
+
+# sensitivities
+
+def test_window_frequency_refuses_a_core_that_is_not_running():
+    times = np.arange(0, 10e-9, 0.3e-12)
+    quiet = 1e-4 * np.sin(2 * np.pi * F0 * times)
+    with pytest.raises(Exception, match="not running"):
+        noise.window_frequency({"time": times, lo.DRAIN: quiet}, "quiet")
+    running = 0.3 * np.sin(2 * np.pi * F0 * times)
+    assert noise.window_frequency({"time": times, lo.DRAIN: running}, "running") == \
+        pytest.approx(F0, rel=1e-6)
+
+
+def side_windows(k1, k2, spread=1e3):
+    base = 8.1e9
+    step = noise.STEP_V
+    return {"a": base, "b": base + spread,
+            "common+": base + (k1 + k2) * step, "common-": base - (k1 + k2) * step,
+            "differential+": base + (k1 - k2) * step, "differential-": base - (k1 - k2) * step}
+
+
+@pytest.mark.parametrize("k1, k2", [(-4.0e8, -3.0e8), (-3.0e8, -4.0e8)])
+def test_pair_sensitivities_recover_unequal_sides(k1, k2, capsys):
+    found = noise.pair_sensitivities(side_windows(k1, k2), "b0")
+    assert found == pytest.approx((k1 + k2, k1, k2), rel=1e-9)
+
+
+def test_balanced_sides_take_the_resolution_as_their_difference(capsys):
+    common = -7.0e8
+    found = noise.pair_sensitivities(side_windows(common / 2, common / 2, spread=2e3), "b1")
+    bound = noise.RESOLUTION * 2e3 / (2 * noise.STEP_V)
+    assert found == pytest.approx((common, (common + bound) / 2, (common - bound) / 2), rel=1e-9)
+    assert found[1] ** 2 + found[2] ** 2 > common ** 2 / 2
+    assert "kdiff_bound_b1_mhz_per_v" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slow_sensitivity_from_a_settled_pair(sign, capsys):
+    f = {"a": 8.1e9, "b": 8.1e9 + 2e3}
+    value, resolved = noise.slow_sensitivity(8.1e9 + sign * 0.7e6, 8.1e9, f, "vref")
+    assert resolved and value == pytest.approx(sign * 0.7e6 / noise.STEP_V, rel=1e-9)
+
+
+def test_unresolved_slow_sensitivity_takes_its_bound(capsys):
+    f = {"a": 8.1e9, "b": 8.1e9 + 2e3}
+    value, resolved = noise.slow_sensitivity(8.1e9 + 5e3, 8.1e9, f, "vref")
+    assert not resolved and value == pytest.approx(noise.RESOLUTION * 2e3 / noise.STEP_V)
+    assert "not resolved" in capsys.readouterr().err
+
+
+def test_run_length_holds_the_step_settling_and_the_crossings():
+    length = noise.run_length(8e9)
+    assert length == pytest.approx(restart.STEP_TIME + noise.STEP_SETTLE + 53 / 8e9)
+    assert noise.CROSSINGS == 50
 
 
 def test_seed_noise_stops_and_repeats_with_its_seed():
@@ -94,99 +270,33 @@ def test_seed_noise_stops_and_repeats_with_its_seed():
     assert np.std(values) == pytest.approx(5e-6, rel=0.1)
 
 
-def test_window_frequency_refuses_a_core_that_is_not_running():
-    times = np.arange(0, 10e-9, 0.3e-12)
-    quiet = 1e-4 * np.sin(2 * np.pi * F0 * times)
-    with pytest.raises(Exception, match="not running"):
-        noise.window_frequency({"time": times, lo.DRAIN: quiet}, (1e-9, 9e-9), "quiet")
-    running = 0.3 * np.sin(2 * np.pi * F0 * times)
-    assert noise.window_frequency({"time": times, lo.DRAIN: running}, (1e-9, 9e-9), "running") == \
-        pytest.approx(F0, rel=1e-6)
+# trim comparison
 
-
-def side_windows(k1, k2, spread=1e3):
+def comparison_windows(at_table, from_b, spread=100.0):
     base = 8.1e9
     step = noise.STEP_V
-    return {"a": base, "b": base + spread,
-            "differential+": base + (k1 - k2) * step, "differential-": base - (k1 - k2) * step}
+    return {"a": base, "b": base + spread, "common+ b": base + from_b * step,
+            "common- b": base - from_b * step}
 
 
-@pytest.mark.parametrize("k1, k2", [(-4.0e8, -3.0e8), (-3.0e8, -4.0e8)])
-def test_side_sensitivities_recover_unequal_sides(k1, k2, capsys):
-    found = noise.side_sensitivities(k1 + k2, side_windows(k1, k2), 0)
-    assert found == pytest.approx((k1, k2), rel=1e-9)
+@pytest.mark.parametrize("better, other", [(5, 7), (7, 5)])
+def test_trim_comparison_reports_a_better_neighbour_and_never_stops(monkeypatch, tmp_path, capsys,
+                                                                     better, other):
+    values = {better: -6.5e8, other: -7.2e8}
 
+    class Settled:
+        def __init__(self, trim):
+            self.trim = trim
 
-def test_balanced_sides_take_the_resolution_as_their_difference(capsys):
-    common = -7.0e8
-    found = noise.side_sensitivities(common, side_windows(common / 2, common / 2, spread=2e3), 1)
-    bound = noise.RESOLUTION * 2e3 / (2 * noise.STEP_V)
-    assert found == pytest.approx(((common + bound) / 2, (common - bound) / 2), rel=1e-9)
-    assert found[0] ** 2 + found[1] ** 2 > common ** 2 / 2
-    assert "kdiff_bound_b1_mhz_per_v" in capsys.readouterr().out
+        def frequency(self):
+            return 8.1e9
 
-
-def test_schedule_offset_holds_both_gates_through_every_step():
-    plan = noise.Schedule(1 / 8e9, 3, offset=0.06)
-    plan.window("a", 0.0)
-    plan.gates("common+", noise.STEP_V, noise.STEP_V)
-    plan.trim(4)
-    first = noise.steps(plan.flicker[1])
-    assert first[0] == (0.0, 0.06)
-    assert [value for _, value in first[1:]] == pytest.approx([0.06, 0.07, 0.07, 0.06])
-
-
-def check_windows(at_table, again, neighbour_values, spread=100.0):
-    """Window frequencies that give the stated common-gate sensitivities (Hz/V)."""
-    base = 8.1e9
-    step = noise.STEP_V
-    windows = {"a": base, "b": base + spread}
-    for suffix, value in [("", at_table), (" again", again)] + [(f" at {c}", v) for c, v in neighbour_values]:
-        windows["common+" + suffix] = base + value * step
-        windows["common-" + suffix] = base - value * step
-    return windows
-
-
-@pytest.mark.parametrize("better", [5, 7])
-def test_trim_check_fails_on_a_clearly_better_neighbour(better, capsys):
-    values = {5: -7.0e8, 7: -7.0e8, better: -6.5e8}
-    f = check_windows(-7.0e8, -7.01e8, [(5, values[5]), (7, values[7])])
-    with pytest.raises(lo.BenchError, match=f"trim {better} has a smaller"):
-        noise.trim_check(0, 6, f)
-
-
-def test_trim_check_takes_the_repeat_scatter_as_its_resolution(capsys):
-    f = check_windows(-7.3e8, -7.2e8, [(5, -7.1e8), (7, -7.35e8)])
-    noise.trim_check(1, 6, f)
-    out = capsys.readouterr().out
-    assert "trim_resolution_b1_mhz_per_v = 30" in out
-    with pytest.raises(lo.BenchError, match="trim 5 has a smaller"):
-        noise.trim_check(1, 6, check_windows(-7.3e8, -7.29e8, [(5, -7.1e8), (7, -7.35e8)]))
-
-
-def test_impulse_points_carry_the_charge():
-    points = np.array(noise.impulse_points([1e-9, 3e-9], charge=50e-15, width=1e-12, edge=1e-13))
-    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(2 * 50e-15, rel=1e-9)
-    # one pulse alone, later start: the same charge, and no current outside its width
-    single = np.array(noise.impulse_points([5e-9], charge=20e-15, width=2e-12, edge=2e-13))
-    assert np.trapezoid(single[:, 1], single[:, 0]) == pytest.approx(20e-15, rel=1e-9)
-    assert single[1, 1] == 0 and single[-1, 1] == 0 and single[1, 0] == 5e-9
-
-
-@pytest.mark.parametrize("code, neighbours", [(16, [6]), (0, [6, 5]), (31, [])])
-def test_perturbation_run_keeps_its_bank_code_past_the_neighbours(tmp_path, monkeypatch, code, neighbours):
-    netlist = tmp_path / "cells.sp"
-    netlist.write_text("@offset@ @flicker1@ @flicker2@\n")
-    seen = {}
-
-    def run_macro(name, band, trim, kick, extra, stop, patched, folder, bank_code):
-        seen["code"] = bank_code
-        seen["trims"] = trim
-        return {}
-
-    monkeypatch.setattr(noise, "run_macro", run_macro)
-    monkeypatch.setattr(noise, "window_frequency", lambda columns, window, label: 8e9)
-    noise.perturbation_run(0, 7, netlist, True, neighbours, folder=tmp_path, repeat=bool(neighbours),
-                           code=code)
-    assert seen["code"] == code
-    assert [trim for _, trim in seen["trims"]] == [7, *neighbours] + ([7] if neighbours else [])
+    monkeypatch.setattr(restart, "settle", lambda name, band, code, trim, *args, **kwargs: Settled(trim))
+    monkeypatch.setattr(noise, "restarted", lambda settled, f0, name, state="a", step=None:
+                        lambda: 8.1e9 + (1 if name == "common+" else -1) * values[settled.trim] * noise.STEP_V)
+    noise.trim_comparison(0, 6, "cells", tmp_path, comparison_windows(-7.0e8, -7.01e8), -7.0e8, "b0")
+    out, err = capsys.readouterr()
+    assert "trim_scatter_b0_mhz_per_v = 1" in out
+    assert f"trim_margin_b0_t{better} = -50" in out and f"trim_margin_b0_t{other} = 20" in out
+    assert f"trim {better} has a smaller common-gate sensitivity" in err
+    assert f"trim {other} has" not in err

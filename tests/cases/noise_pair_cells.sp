@@ -6,6 +6,7 @@ xm2_1 dn gp vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xm2_2 dn gp vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xrep vb vb vss vss sg13_hv_nmos w=1u l=0.45u
 xbias sct vref vdd vss bias
+xhp pct_sw hg vdd vdd sg13_lv_pmos w=300u l=0.13u ng=30
 .ends pair
 .subckt other a b
 xm9 a gn vss vss sg13_hv_nmos w=1u l=0.45u

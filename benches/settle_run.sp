@@ -1,4 +1,4 @@
-lo macro for the noise estimate, band @band@ code @code@
+lo macro settled from a kick, band @band@ code @code@ trim @trim@
 
 .include @header@
 .include @netlist@
@@ -18,17 +18,19 @@ ren en_drv en 1k
 xtop en band code0 code1 code2 code3 code4 trim0 trim1 trim2 rf_out vdd 0 lo_top
 rport rf_out 0 50
 
-* seeded tank noise until the core settles, then none
-itank xtop.dp xtop.dn pwl(@noise@)
+* tank kick once the header and the feed have settled
+itank xtop.dp xtop.dn pwl(@kick@)
+
+* slow sources in the cells
+@params@
 @extra@
 
+* every vector of the last nanoseconds, for the restarts
 .options method=gear
-.tran 0.5p @stop@ 0 @max_step@
-.save v(xtop.dp) v(xtop.dn) v(xtop.xcore.gn)
+.tran 0.5p @stop@ @start@ @max_step@
+.save all
 .control
-set wr_singlescale
-set wr_vecnames
 run
-wrdata @table@ @vectors@ v(xtop.dp) v(xtop.xcore.gn)
+write @raw@
 .endc
 .end
