@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.noise import CM_DELTAS, CM_OFFSETS
+from benches.noise_sweeps import CM_DELTAS, CM_OFFSETS
 
 CORNER = "tt"
 OUTPUT = ROOT / "build" / "cm_sweep"

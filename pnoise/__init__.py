@@ -1,11 +1,10 @@
 from .corner import corner, corner_from_coefficients
-from .errors import MeasurementError, NoCrossingError, NotResolvedError, ReadError, TrimError
+from .errors import MeasurementError, NoCrossingError, NotResolvedError, ReadError
 from .flicker import baseband_noise, density_on, flicker_coefficient, flicker_noise, sensitivity
 from .frequency import fit_period, frequency, rising_crossings
 from .isf import isf, normalised_isf, phase_shift, thermal_coefficient, thermal_noise
 from .output import at_output, output_phase_noise, power_sum
 from .readers import read_log, read_table
-from .trim import interior_minimum, trim_search
 from .worst import worst_max, worst_min
 
 __all__ = [
@@ -13,7 +12,6 @@ __all__ = [
     "NoCrossingError",
     "NotResolvedError",
     "ReadError",
-    "TrimError",
     "at_output",
     "baseband_noise",
     "corner",
@@ -23,7 +21,6 @@ __all__ = [
     "flicker_coefficient",
     "flicker_noise",
     "frequency",
-    "interior_minimum",
     "isf",
     "normalised_isf",
     "output_phase_noise",
@@ -35,7 +32,6 @@ __all__ = [
     "sensitivity",
     "thermal_coefficient",
     "thermal_noise",
-    "trim_search",
     "worst_max",
     "worst_min",
 ]

@@ -12,10 +12,3 @@ class NotResolvedError(MeasurementError):
 
 class NoCrossingError(MeasurementError):
     pass
-
-
-class TrimError(MeasurementError):
-    def __init__(self, message, nearer=None, values=None):
-        super().__init__(message)
-        self.nearer = nearer
-        self.values = dict(values or {})

@@ -1,7 +1,7 @@
 import pytest
 
 from benches import cm_table
-from benches.noise import CM_DELTAS, CM_OFFSETS
+from benches.noise_sweeps import CM_DELTAS, CM_OFFSETS
 
 
 def figures(skip=(), idle=()):

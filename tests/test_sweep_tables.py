@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import noise, noise_edges_table, tap_table
+from benches import noise, noise_edges_table, noise_sweeps, restart, tap_table
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 TRIMS = {0: 7, 1: 6}
@@ -23,7 +23,7 @@ def test_edge_rows_keep_every_code_with_its_status():
 
 def test_edge_curves_follow_the_measured_codes():
     _, curves = noise_edges_table.tables("tt", TRIMS, CASES / "noise_edges")
-    assert len(curves) == 4 * len(noise.CURVE_OFFSETS)
+    assert len(curves) == 4 * len(noise_sweeps.CURVE_OFFSETS)
     assert {(row[0], row[1]) for row in curves} == {("0", "0"), ("0", "16"), ("1", "0"), ("1", "16")}
     assert curves[0][:3] == ["0", "0", "1.0000e+03"]
 
@@ -146,9 +146,9 @@ def test_tap_table_keeps_other_taps_in_order(tmp_path, monkeypatch):
 def test_curve_lines_take_the_coarse_grid_at_the_output():
     thermal = 10 * np.log10(1e-2 / noise.OFFSETS ** 2)
     nonthermal = 10 * np.log10(1e4 / noise.OFFSETS ** 3)
-    hot, cold, total = noise.curve_lines(thermal, nonthermal)
-    assert len(noise.CURVE_OFFSETS) == 21
-    assert noise.CURVE_OFFSETS[1] == pytest.approx(10 ** 3.25)
+    hot, cold, total = noise_sweeps.curve_lines(thermal, nonthermal)
+    assert len(noise_sweeps.CURVE_OFFSETS) == 21
+    assert noise_sweeps.CURVE_OFFSETS[1] == pytest.approx(10 ** 3.25)
     # the output carries the third harmonic, 20 log10(3) above the fundamental
     assert hot[0] == pytest.approx(-20 - 60 + 9.542, abs=1e-3)
     assert cold[-1] == pytest.approx(40 - 240 + 9.542, abs=1e-3)
@@ -160,13 +160,12 @@ def test_curve_lines_take_the_coarse_grid_at_the_output():
     ("xret ret 0 tap_return", 1),
     ("* no instance\n.include lo_top.sp", 0),
 ])
-def test_the_tap_lands_on_one_instance(tmp_path, monkeypatch, line, count):
+def test_the_tap_lands_on_one_instance(tmp_path, line, count):
     deck = tmp_path / "deck.sp"
     deck.write_text(f"title\n{line}\n.end\n")
-    assert noise.with_tap(deck).read_text() == f"title\n{line}\n.end\n"
-    monkeypatch.setattr(noise, "TAP", "200p")
+    assert restart.with_tap(deck, None).read_text() == f"title\n{line}\n.end\n"
     if count:
-        assert f"{line} ltap=200p" in noise.with_tap(deck).read_text()
+        assert f"{line} ltap=200p" in restart.with_tap(deck, "200p").read_text()
     else:
-        with pytest.raises(noise.lo.BenchError, match="0 instances"):
-            noise.with_tap(deck)
+        with pytest.raises(restart.lo.BenchError, match="0 instances"):
+            restart.with_tap(deck, "200p")
