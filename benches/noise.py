@@ -67,8 +67,8 @@ def window_frequency(columns, label):
 def restarted(settled, f0, name, state="a", step=None):
     """A job: one restart from the settled state and its windowed frequency."""
     def job():
-        columns = restart.restart(settled, state, f"{settled.name}_{name.replace('+', 'p').replace('-', 'm')}",
-                                  run_length(f0), step)
+        label = name.replace("+", "p").replace("-", "m").replace(" ", "_")
+        columns = restart.restart(settled, state, f"{settled.name}_{label}", run_length(f0), step)
         return window_frequency(columns, f"{settled.name} {name}")
     return job
 

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it (R1 to R10), a second set of
 cases came from a later reading of the plan and the specification (C1 to C4), the first cut was
-reviewed with the revised plan (R11 to R24), and the model and the recorded sweeps added their own
-findings (M1 to M7). The table keeps each finding with the
-fix taken and the test or run that covers it. Severity is the reviewers'.
+reviewed with the revised plan (R11 to R24), the model and the recorded sweeps added their own
+findings (M1 to M7), and the drawn second cut was reviewed with a revised plan (R25 to R38). The
+table keeps each finding with the fix taken and the test or run that covers it, and says so plainly
+where the covering part is not built yet. Severity is the reviewers'.
 
 .. list-table::
    :header-rows: 1
@@ -60,14 +61,18 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
    * - R7
      - The trim search can return an end code silently.
      - medium
-     - Codes 0 and 7 first; no sign change raises an error naming the nearer end.
-     - tests/test_pnoise_trim.py
+     - The search by sensitivity was replaced: make trim now names the code whose f_cm/f0 lies
+       nearest 2.1 and prints every code's ratio, so no end code is taken silently.
+     - make trim (fcm_ratio_b*_t* in its log, cal/cm_trim.csv)
    * - R8
      - .ic with uic cannot reach extracted net pieces or VBIC internal nodes.
      - high
      - snsave and snload were tried and do not restore the OSDI devices (71 ps offset after a
-       restart). Each band is settled once and the perturbations follow in one transient.
-     - noise bench (two unperturbed windows give the spread); design notes
+       restart). Restarts use .ic on every circuit node and ic= on every coil with uic, and hold each
+       node along its saved trajectory for 120 ps while the OSDI devices' internal state catches up
+       (design notes, Restarted runs knocked off their state). On the schematic it is shown at tt; the
+       extracted core is not simulated yet.
+     - noise bench --restart-check at tt; not built yet for the extracted core
    * - R9
      - Symmetric benches start from rounding error.
      - medium
@@ -134,8 +139,9 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
        only where the spread is well under the step between codes. The sweep beyond the trim range
        (f_cm/f0 from 1.7 to 2.9, two gate biases) shows no null either: the sensitivity falls
        monotonically from about -0.8 to -0.6 GHz/V with more common-mode capacitance, so most of it
-       comes from the pair's capacitance against its bias. Not met (pending).
-     - tests/test_pnoise_trim.py; make trim; make cm-sweep (runs/cm_sweep/tt.csv)
+       comes from the pair's capacitance against its bias. The table now takes the code nearest
+       f_cm/f0 of 2.1 (R29), and the noise bench compares it with its neighbours without stopping.
+     - make trim; make cm-sweep (runs/cm_sweep/tt.csv); noise bench (trim_margin_*)
    * - R18
      - The phase-noise readers accept a table cut in its last number, noise that adds crossings, non-
        UTF-8 input and 1e400.
@@ -259,3 +265,114 @@ fix taken and the test or run that covers it. Severity is the reviewers'.
      - Not fixed. The sensitivity follows the pair's gate capacitance against its bias, as the
        common-mode sweep showed, and the remedy is a change of the architecture.
      - make tap-sweep (runs/tap_sweep/tt.csv), make cm-sweep; flicker_corner pending
+   * - R25
+     - The estimated wire loads (12 fF a drain, 10 fF a gate, 5 fF between the gates, 8 fF on the
+       centre tap) are eight to fifteen times under the drawn core's extraction (99 and 114, 196 and
+       190, 51 and 123 fF). With the extracted loads the band edges at tt fall from 23.15-27.68 to
+       21.71-25.33 GHz at the output and the loop gain at band 0 code 31 at ss_cold from 1.29 to 1.20.
+     - high
+     - Acceptance benches on the extracted core, a floorplan that cuts the wiring to about a third and
+       a frequency plan re-centred on the extraction. Not built yet: every acceptance bench still
+       simulates the schematic with the estimated loads.
+     - not built yet (signoff/pending: layout-wiring)
+   * - R26
+     - The drawn core is no 9 GHz layout: gn runs 268 um of 0.2 um Metal3 (118 ohm) along 26 gates,
+       dp 252 um (111 ohm) carrying 11.7 mA, the sources return through one via and about 376 ohm of
+       Metal3 and Metal4, the decap sits about 600 um from the pair, and dp and dn extract at 99.1
+       and 113.9 fF. Capacitance-only extraction hides every resistance, and DRC and LVS pass.
+     - high
+     - A mirror-symmetric floorplan with the pair as a common-centroid array at the transformer
+       ports, wide short top-metal straps and a source plane to a decap beside the pair, with each
+       track's resistance printed against a stated budget. Not built yet; the present layout carries
+       only the merged bank elements and the pair's instance change.
+     - not built yet (signoff/pending: layout-wiring, core:spec:drain_cap)
+   * - R27
+     - The header (9.3 ohm) and the feed (5.47 ohm) leave pct at 0.89 V at tt, following vdd at
+       0.8 V/V, and f0 moves about 94 MHz/V per volt of pct, so 224 to 227 MHz/V at the output comes
+       from the drain path alone.
+     - high
+     - A regulated drain feed, with a gate-bias slope that may cancel the residue. Not built yet.
+     - not built yet (signoff/pending: lo:spec:pushing, regulator)
+   * - R28
+     - A current-limited header pulls pct down 2 to 3 V/V with the gate, keeps the pair in triode and
+       raises K_cg 2 to 3.4 times, with pushing still 211 to 417 MHz/V.
+     - high
+     - Rejected; the feed is to be regulated in voltage. The trial runs are in the review.
+     - not built yet (signoff/pending: regulator)
+   * - R29
+     - The phase-noise estimate left out the header's noise through the drain path (9% of the pair's
+       term at tt, 28% at ss_cold), fitted 25 crossings against the 50 specified, took its spread
+       from two windows of one run, and its trim check stopped band 1 at tt with no figure.
+     - medium
+     - Each band is settled once and every short run restarts from its saved state (design notes,
+       Restarted runs knocked off their state). Frequencies are fitted over 50 crossings, the spread
+       comes from two runs restarted from states 0.35 ns apart, and the pair, sct, vref and the drain
+       feed at pct_sw each add their whole density. The trim table's code is compared with its
+       neighbours against the scatter of its own K_cg between the two states, printed, and never
+       stops a band.
+     - noise bench at every corner and sample (share_*, trim_margin_*, spread_*); noise bench
+       --restart-check at tt; tests/test_noise_bench.py
+   * - R30
+     - bank_unit's 12 um lv switch and the 381 um band switch see up to 1.99 V between terminals and
+       -0.55 V at a node at 1.32 V and -20 C.
+     - high
+     - Stack where the real swing needs it, after the regulated feed halves the swing. Not built yet.
+     - stress bench lv switch figures (signoff/pending: lv-switch-stress)
+   * - R31
+     - pnoise.read_log returned figures from logs ending in "Timestep too small", "operating point
+       could not be found" or a fatal error, which the benches' own log check refuses.
+     - medium
+     - read_log refuses every line that the benches' check refuses, from one list of patterns in
+       pnoise.
+     - tests/test_pnoise_readers.py (a case for each ending)
+   * - R32
+     - doc/datasheet.rst said that the common-mode tank lowers the conversion of the pair's flicker
+       noise, while the tap sweep moved f_cm/f0 from 2.44 to 0.79 with K_cg within 7%.
+     - medium
+     - The description is to say what was measured. Not done yet.
+     - not done yet (runs/tap_sweep, runs/cm_sweep)
+   * - R33
+     - The clean-clone CI run of the model-and-datasheet revision took 122 minutes on 8 cores with
+       44,988 s of simulator cpu.
+     - high
+     - Restarts for the noise runs, settled kicked runs for the model's check, every bench cut to the
+       time its figure needs with start-up margin, the pair as one kit instance a side and the bank
+       as one element a bit (doc/cpu.rst).
+     - .ci/run wall time per step and summed sim_cpu_s; doc/cpu.rst
+   * - R34
+     - The 11.5 mA core budget is band 0 code 16 at pct_sw 0.60 V; band 1 draws 1.10 times that and
+       the worst code 4% more, and the buffer measures 5.6 mW, so pct_sw 0.65 V gives 23.8 mW.
+     - high
+     - The worst code of both bands and the measured buffer are budgeted, and three attempts are to be
+       recorded. Not built yet.
+     - not built yet (signoff/pending: lo:spec:power)
+   * - R35
+     - At 6.4 s a nanosecond the benches from enable alone cost 8,600 s, and the landed run list of
+       about 5,800 ns costs 18,600 s even at 3.2 s a nanosecond.
+     - high
+     - The reduced extraction must cost no more a nanosecond than the schematic; the run list is cut
+       (R33). The reduction is not built yet.
+     - doc/cpu.rst; not built yet (signoff/pending: layout-wiring)
+   * - R36
+     - 170 fF of primary-referred wiring takes band 1's top at ss_cold from 27.73 to 26.9 GHz, and 1
+       ohm straps with the capacitance at their far end take tank Q from 8 to 6.4.
+     - high
+     - A wiring budget net by net in fF and ohms, and the strap resistances in the simulated
+       netlist. Not built yet.
+     - not built yet (signoff/pending: layout-wiring)
+   * - R37
+     - About 800 um of lv PMOS for dropout needs about 1 pC on its gate, 2 ns or more from a 0.5 mA
+       budget, which takes band 0 code 31 at ss_cold from 18 to about 20 ns, while the seed noise stops
+       3 ns after enable.
+     - medium
+     - A switched preset of the pass gate, and seed noise that lasts until the core has grown out of
+       it. Not built yet.
+     - not built yet (signoff/pending: regulator)
+   * - R38
+     - Two runs restarted from one saved state with one deck are identical, so a spread taken between
+       them is zero and the ten-times rule passes any sensitivity.
+     - medium
+     - The two unperturbed runs restart from states 0.35 ns apart, which gave spreads of 1.8 and
+       3.1 kHz at tt. vref, which reaches the switch nodes only through slow followers, is measured
+       from a second settle with vref 10 mV higher.
+     - noise bench (spread_*_khz, kvref_*); tests/test_noise_bench.py

@@ -618,3 +618,51 @@ of one point makes onoise_spectrum a scalar that cannot be indexed. Gmin-steppin
 stderr and can split a line echoed between analyses when both streams share one log (the model's
 cells deck lost a figure that way at ss_cold), so decks keep their figures in vectors and echo them
 after the last analysis.
+
+Restarted runs knocked off their state
+--------------------------------------
+
+The noise runs restart from a settled core with .ic on every circuit node, ic= on every coil and
+uic. At tt, band 0, code 16, a run restarted that way at 13 ns ran at 9.22 GHz against 8.19 GHz for
+the uninterrupted run over the same span, because the OSDI devices (PSP and the r3_cmc resistors)
+begin a uic run with their charges and internal nodes at zero: the pins, the bank's gate feeds and
+the gate-bias reference were pulled towards 0 V in the first femtoseconds, and the reference's loop
+took nanoseconds to recover. .ic cannot name those internal nodes (ngspice ignores them as
+non-existent). Holding every circuit node at its saved value for 0.5 ps left 15 MHz of error, and
+holding it along its saved trajectory for 30 ps left 257 kHz and for 60 ps 19 kHz, so a slow
+internal state with a time constant of about 12 ps remained. The restart now holds each node along
+its saved trajectory (a PWL source on a 1 ps grid) through a conductance that falls linearly from
+100 S to zero over 120 ps. That restarted run matched the uninterrupted one to 0.5 and 3.6 kHz from
+states 0.5 ns apart and to within 0.005 ps in phase, at 12% more cpu than an unheld restart. A
+voltage-controlled switch released abruptly at the end of the hold left 7 kHz.
+
+Gate step settling in a restart
+-------------------------------
+
+After a 10 mV step of both gates, the amplitude moves to its new value within about 1.5 ns. In a
+restart at tt, band 0, the common-gate sensitivity fitted over 50 crossings from 2 ns after the step
+was -756.9 MHz/V against -757.4 MHz/V from 6 ns after it, and 10-crossing windows were within 0.3%
+of the final value from 1.5 ns on. The perturbed restarts therefore fit their 50 crossings from 2 ns
+after the step, where the settled-run method of the second cut waited 6 ns between windows.
+
+Simulation cost of the bank units and the pair
+----------------------------------------------
+
+With the 31 bank units each carrying two node feeds and a switch, and the pair as 26 instances a
+side, 8 ns of the function bench's deck at tt took 33.7 s of analysis, about 4.2 s a nanosecond.
+The pair as one kit instance a side with m=26 took 19.3 s, and the bank as one element a bit on top
+of it 12.5 s (run alone, one ngspice at a time). Replacing every rppd with a plain resistor on the
+m=26 circuit gave 12.3 s, so the unit feeds, each an OSDI resistor with internal nodes, carried
+nearly all of the bank's cost. The bank is now one element a bit, each the unit's plates, switch and
+feeds n times over, and the function bench at tt gives -5.35 dBm and 24.47 and 26.60 GHz at the band
+centres against -5.39 dBm and 26.52 GHz in band 1 before.
+
+Trim table by the common-mode resonance
+---------------------------------------
+
+The common-gate sensitivity keeps one sign and no interior minimum over the trim range at every
+corner, so the trim search by sensitivity always named an end code. make trim now names the code
+whose f_cm/f0 from the trim_fcm deck lies nearest 2.1, as the specification's technique places the
+common-mode resonance. Band 0 keeps code 7 at every corner (f_cm/f0 2.15, 2.11 and 2.20 at tt,
+ss_cold and ff_hot), and band 1 takes 3, 2 and 5 (2.10, 2.08 and 2.10) where the search had named 7,
+7 and 0.
