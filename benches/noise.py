@@ -37,6 +37,14 @@ WINDOW_START = restart.STEP_TIME + STEP_SETTLE
 OFFSETS = np.logspace(3, 8, 501)
 SHARE_OFFSETS = {"100k": 1e5, "1m": 1e6}
 BIAS_TEMPLATE = lo.ROOT / "benches" / "noise_bias.sp"
+STEP_TEMPLATE = lo.ROOT / "benches" / "noise_step.sp"
+# maximum steps tried on lossless tanks, and what each must meet: 1% on a sensitivity is 0.09 dB of
+# phase noise, and the third harmonic's resonance must stay within 1% for the class-F23 waveform
+STEP_CANDIDATES = ("0.5p", "1p", "1.5p", "2p")
+STEP_TOLERANCE = {"k_f0": 1e-2, "f_h3": 1e-2}
+STEP_TANKS = {"f0": 8.5e9, "h3": 25.5e9}
+STEP_INDUCTANCE = 100e-12
+STEP_CAPACITANCE = 1e-3
 # a neighbouring trim code counts as better only by more than this many times the scatter
 RANK_SPREADS = 3
 WORKERS = 3
@@ -131,6 +139,39 @@ def baseband_densities(feed_current, folder):
         found[name] = density_on(OFFSETS, columns["frequency"], columns["onoise_spectrum"] ** 2,
                                  f"{name} noise")
     return found
+
+
+def tank_errors(columns):
+    """Relative errors of the frequency and of df/dC of each lossless tank against the closed form."""
+    errors = {}
+    for name, target in STEP_TANKS.items():
+        fitted = {sign: frequency(columns["time"], columns[f"v({name}{sign})"], CROSSINGS, f"{name} tank")
+                  for sign in "npm"}
+        capacitance = 1 / ((2 * np.pi * target) ** 2 * STEP_INDUCTANCE)
+        slope = (fitted["p"] - fitted["m"]) / (2 * STEP_CAPACITANCE * capacitance)
+        errors[f"f_{name}"] = fitted["n"] / target - 1
+        errors[f"k_{name}"] = slope / (-target / (2 * capacitance)) - 1
+    return errors
+
+
+def step_check(folder):
+    """The largest candidate maximum step that meets STEP_TOLERANCE on the lossless tanks, which
+    must be the one the restarts run at."""
+    passing = []
+    for step in STEP_CANDIDATES:
+        table = folder / f"noise_step_{step}.txt"
+        deck = lo.render(STEP_TEMPLATE, folder / f"noise_step_{step}.sp", {"max_step": step, "table": table})
+        lo.run(deck)
+        errors = tank_errors(read_table(table))
+        label = step.replace(".", "p")[:-1] if "." in step else step[:-1]
+        for name, value in errors.items():
+            lo.report(f"step_{label}ps_{name}_error_pct", value * 100)
+        if all(abs(errors[name]) <= limit for name, limit in STEP_TOLERANCE.items()):
+            passing.append(step)
+    chosen = max(passing, key=lambda step: float(step[:-1]), default=None)
+    if chosen != restart.MAX_STEP:
+        raise lo.BenchError(f"the maximum-step check chose {chosen}, the restarts run at {restart.MAX_STEP}")
+    lo.report("max_step_ps", float(chosen[:-1]))
 
 
 def neighbours(code):
@@ -248,6 +289,7 @@ def main():
         noise_sweeps.main(sys.argv[1:])
         return
     where = lo.corner()
+    step_check(where["dir"])
     cells = where["dir"] / "noise_cells.sp"
     restart.source_cells(where["netlist"], cells)
     results = restart.side_by_side([lambda band=band: band_noise(band, cells, where["dir"])

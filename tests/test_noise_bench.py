@@ -300,3 +300,49 @@ def test_trim_comparison_reports_a_better_neighbour_and_never_stops(monkeypatch,
     assert f"trim_margin_b0_t{better} = -50" in out and f"trim_margin_b0_t{other} = 20" in out
     assert f"trim {better} has a smaller common-gate sensitivity" in err
     assert f"trim {other} has" not in err
+
+
+# maximum-step check
+
+def tank_columns(scale=1.0):
+    times = np.arange(0, 6.5e-9, 0.1e-12)
+    columns = {"time": times}
+    for name, target in noise.STEP_TANKS.items():
+        for sign, factor in (("n", 1.0), ("p", 1 + noise.STEP_CAPACITANCE), ("m", 1 - noise.STEP_CAPACITANCE)):
+            columns[f"v({name}{sign})"] = np.cos(2 * np.pi * target * scale / np.sqrt(factor) * times)
+    return columns
+
+
+def test_tank_errors_read_the_closed_form():
+    errors = noise.tank_errors(tank_columns())
+    assert all(abs(value) < 2e-5 for value in errors.values())
+    # a tank 1% fast reads 1% high in frequency and in df/dC
+    errors = noise.tank_errors(tank_columns(1.01))
+    assert errors["f_f0"] == pytest.approx(0.01, abs=2e-5)
+    assert errors["k_h3"] == pytest.approx(0.01, abs=1e-4)
+
+
+@pytest.mark.parametrize("errors, chosen", [
+    ({"0.5p": 0.001, "1p": 0.005, "1.5p": 0.02, "2p": 0.04}, "1p"),
+    ({"0.5p": 0.001, "1p": 0.02, "1.5p": 0.005, "2p": 0.04}, "1.5p"),
+])
+def test_step_check_takes_the_largest_passing_step(monkeypatch, tmp_path, capsys, errors, chosen):
+    monkeypatch.setattr(lo, "render", lambda template, target, values: values["max_step"])
+    monkeypatch.setattr(lo, "run", lambda deck: None)
+    monkeypatch.setattr(noise, "read_table", lambda table: table.name.split("_")[-1][:-4])
+    monkeypatch.setattr(noise, "tank_errors", lambda step: {"k_f0": errors[step], "f_h3": errors[step] / 2})
+    if chosen == restart.MAX_STEP:
+        noise.step_check(tmp_path)
+        assert "max_step_ps = 1" in capsys.readouterr().out
+    else:
+        with pytest.raises(lo.BenchError, match=f"chose {chosen}"):
+            noise.step_check(tmp_path)
+
+
+def test_step_check_fails_when_no_step_passes(monkeypatch, tmp_path):
+    monkeypatch.setattr(lo, "render", lambda template, target, values: values["max_step"])
+    monkeypatch.setattr(lo, "run", lambda deck: None)
+    monkeypatch.setattr(noise, "read_table", lambda table: None)
+    monkeypatch.setattr(noise, "tank_errors", lambda columns: {"k_f0": 0.5, "f_h3": 0.5})
+    with pytest.raises(lo.BenchError, match="chose None"):
+        noise.step_check(tmp_path)
