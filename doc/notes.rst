@@ -666,3 +666,24 @@ whose f_cm/f0 from the trim_fcm deck lies nearest 2.1, as the specification's te
 common-mode resonance. Band 0 keeps code 7 at every corner (f_cm/f0 2.15, 2.11 and 2.20 at tt,
 ss_cold and ff_hot), and band 1 takes 3, 2 and 5 (2.10, 2.08 and 2.10) where the search had named 7,
 7 and 0.
+
+Restart check
+-------------
+
+Before the noise bench relied on restarts, the noise bench's --restart-check mode settled each
+band's centre code at tt with the trim table's code, restarted an unperturbed run from the saved
+state, and compared its frequency over 50 crossings with an uninterrupted settle over the same
+span (schematic, signoff sim at tt). Band 0 ran 0.46 kHz low and band 1 0.71 kHz high, against
+spreads of 1.84 and 5.03 kHz between the runs restarted from states a and b, so a restart moves the
+frequency by less than the spread that the ten-times rule judges.
+
+Maximum step of the noise runs
+------------------------------
+
+Every restart runs at a fixed maximum step of 1 ps with gear integration. The noise bench first
+runs lossless LC tanks at 8.5 and 25.5 GHz, with their capacitors 0.1% up and down, at 0.5, 1, 1.5
+and 2 ps, and takes the largest step whose df/dC at f0 lies within 1% of the closed form and whose
+frequency at 3 f0 lies within 1%. At 1 ps the errors were -0.28% and -0.83%, at 1.5 ps -0.63% and
+-1.79%, so 1 ps is the step. Gear's error falls as the square of the step, and the integration
+damps the 25.5 GHz tank to 38% of its amplitude in 6.5 ns at 1 ps, which the oscillator's
+nonlinearity restores in the macro.
