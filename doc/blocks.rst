@@ -306,7 +306,7 @@ Core layout
 -----------
 
 The core is drawn as one cell, ``core``, by layout/core.py from the kit's PCells, and the GDS is
-built under build/gds before every signoff run. The cell is 529.3 um by 635.7 um (336,450 um2). Its
+built under build/gds before every signoff run. The cell is 491.5 um by 503.0 um (247,234 um2). Its
 devices stand in rows, each with a wiring channel above it, from the bottom edge up.
 
 .. image:: core_layout.png
@@ -317,10 +317,11 @@ devices stand in rows, each with a wiring channel above it, from the bottom edge
    * - row
      - contents
    * - pair
-     - the 52 hv instances of 10 um by 0.45 um in ABBA groups, two dummies at each end, the two
-       gate-bias replicas at the right, one thick-oxide region over the row
+     - the two m=26 instances as 52 devices of 10 um by 0.45 um in ABBA groups, two dummies at each
+       end, the two gate-bias replicas at the right, one thick-oxide region over the row
    * - bank, two rows
-     - 16 and 15 code units, each plate, switch, plate, with a dummy unit at both ends of each row
+     - the elements of bits 0 to 3, and the element of bit 4, each plate, switch, plate and its two
+       node feeds, with a dummy unit at both ends of each row
    * - trim
      - elements 0p, 1p, 2p, 2n, 1n, 0n, each plate and switch, with a dummy element at both ends
    * - band
@@ -330,8 +331,8 @@ devices stand in rows, each with a wiring channel above it, from the bottom edge
      - header inverter, level followers, bit inverters, gate-bias start-up
    * - PMOS
      - supply header, gate-bias mirror and start-up, bit inverters, a well tie beside each device
-   * - resistors, two rows
-     - every rppd, a long one as a series string of straight segments of at most 80 um
+   * - resistors
+     - the remaining rppd, a long one as a series string of straight segments of at most 80 um
    * - capacitors, two rows
      - gate-bias filter and switch-node reference, compensation, and the four 50 um decap plates
 
@@ -356,24 +357,24 @@ carry:
      - to the other side
      - estimated load, fF
    * - dp
-     - 99.1
-     - 63.6
+     - 98.7
+     - 63.3
      - 22.1 (dn)
      - 12
    * - dn
-     - 113.9
-     - 51.2
+     - 113.6
+     - 51.0
      - 22.1 (dp)
      - 12
    * - gp
-     - 196.2
-     - 92.2
-     - 51.0 (gn)
+     - 121.0
+     - 59.8
+     - 26.4 (gn)
      - 10, and 5 to gn
    * - gn
-     - 190.2
-     - 95.0
-     - 51.0 (gp)
+     - 129.1
+     - 74.1
+     - 26.4 (gp)
      - 10, and 5 to gp
    * - pct
      - 123.4
@@ -396,9 +397,9 @@ prints one drain's capacitance at 8.5 GHz with the pair running at band 0, code 
      - 852.9
      - 723.9
    * - extracted
-     - 880.6
-     - 949.5
-     - 810.5
+     - 878.2
+     - 946.2
+     - 808.7
 
 The drain_cap row of signoff/core.toml bounds the extracted figure to 900 fF at every corner. It is
 missed at ss_cold and pending.

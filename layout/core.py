@@ -254,7 +254,8 @@ def device_part(model, nets, params):
         return [capacitor(side, side, nets[0], nets[1]) for _ in range(count)]
     if model == "rppd":
         return [resistor(microns(params["w"]), microns(params["l"]), nets[0], nets[1])]
-    return [mos(model, microns(params["w"]), microns(params["l"]), int(params.get("ng", "1")), nets[0], nets[1], nets[2])]
+    part = mos(model, microns(params["w"]), microns(params["l"]), int(params.get("ng", "1")), nets[0], nets[1], nets[2])
+    return [part] * int(params.get("m", "1"))
 
 
 # rows
@@ -276,7 +277,7 @@ def take(pattern):
 def dummy(pattern):
     path = next(path for path in devices if re.fullmatch(pattern, path))
     model, nets, params = devices[path]
-    return device_part(model, ["vss"] * len(nets), params)
+    return device_part(model, ["vss"] * len(nets), params)[:1]
 
 
 def unit(prefix):
@@ -295,20 +296,32 @@ def dummy_trim(prefix):
     return dummy(prefix + r"\.xplate") + dummy(prefix + r"\.xswitch")
 
 
-# pair in ABBA groups between two dummies at each end
-pair_row = dummy(r"xpair\.xm1_1") * 2
+def feeds(prefix):
+    # node feeds stand beside their element in short segments, so its nodes stay in the row
+    parts = []
+    for side in "pn":
+        path = f"{prefix}.xbias{side}"
+        used.add(path)
+        _, nets, params = devices[path]
+        parts.append(resistor(microns(params["w"]), microns(params["l"]), nets[0], nets[1], segment=18.0))
+    return parts
+
+
+# pair in ABBA groups between two dummies at each end, each m=26 instance drawn as its 26 devices
+pair_row = dummy(r"xpair\.xm1") * 2
+first, second = take(r"xpair\.xm1"), take(r"xpair\.xm2")
 for group in range(13):
-    a, b = 2 * group + 1, 2 * group + 2
-    pair_row += take(rf"xpair\.xm1_{a}") + take(rf"xpair\.xm2_{a}") + take(rf"xpair\.xm2_{b}") + take(rf"xpair\.xm1_{b}")
-pair_row += dummy(r"xpair\.xm1_1") * 2
+    a, b = 2 * group, 2 * group + 1
+    pair_row += [first[a], second[a], second[b], first[b]]
+pair_row += dummy(r"xpair\.xm1") * 2
 pair_row += take(r"xpair\.xbias\.xm[12]")
 
-units = ["xbank.xcode0"] + [f"xbank.xcode{bit}_{n}" for bit in range(1, 5) for n in range(1, 2 ** bit + 1)]
+# bits 0 to 3 in one row and bit 4 in the other, as 15 and 16 units of plate area
 bank_rows = []
-for half in (units[:16], units[16:]):
+for bits in ((0, 1, 2, 3), (4,)):
     row = dummy_unit(r"xbank\.xcode0")
-    for prefix in half:
-        row += unit(re.escape(prefix))
+    for bit in bits:
+        row += unit(rf"xbank\.xcode{bit}") + feeds(f"xbank.xcode{bit}")
     bank_rows.append(row + dummy_unit(r"xbank\.xcode0"))
 
 trim_row = dummy_trim(r"xtrim\.xtrim0p")
@@ -317,12 +330,7 @@ for element in ("xtrim0p", "xtrim1p", "xtrim2p", "xtrim2n", "xtrim1n", "xtrim0n"
 trim_row += dummy_trim(r"xtrim\.xtrim0p")
 
 band_row = take(r"xtrim\.xfixedp") + take(r"xcdm\.xc1") + take(r"xcdm\.xc2") + take(r"xtrim\.xfixedn") + unit(r"xbank\.xband")
-
-# the band element's node feeds stand beside it in short segments, so its nodes stay in the row
-for side in "pn":
-    used.add(f"xbank.xband.xbias{side}")
-    _, nets, params = devices[f"xbank.xband.xbias{side}"]
-    band_row.append(resistor(microns(params["w"]), microns(params["l"]), nets[0], nets[1], segment=18.0))
+band_row += feeds("xbank.xband")
 
 nmos_row = []
 for path, (model, _, _) in list(devices.items()):
