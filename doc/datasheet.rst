@@ -12,8 +12,10 @@ between the drains pulls the transformer's second differential resonance towards
 fundamental, so the drain voltage carries a third harmonic. The primary centre tap returns to the
 pair's sources through an embedded decoupling capacitor and a 30 pH tap return. With the drain
 capacitance and the 3-bit common-mode trim bank this forms a common-mode tank that resonates just
-above twice the fundamental, which drives the phase between the first-harmonic current and voltage
-towards zero and lowers the conversion of the pair's flicker noise into phase noise. A two-stage
+above twice the fundamental, placed there by the trim for each band and corner. On this core the
+common-mode tank does not set the pair's common-gate sensitivity, which carries most of the flicker
+noise into phase noise: the tap sweep moved f_cm/f0 from 2.44 to 0.79 with that sensitivity within
+7%, and the common-mode sweep found no null (runs/tap_sweep, runs/cm_sweep). A two-stage
 neutralised npn13G2 buffer tuned at the third harmonic drives 50 ohm through a balun.
 
 The codes are static pins and the macro contains no logic. The coils are lumped models, because the
@@ -165,11 +167,12 @@ Phase noise
 ~~~~~~~~~~~
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise
-is an estimate. The thermal line combines a 16-phase impulse-sensitivity function with device
-densities from .noise. The non-thermal line sums each pair device's flicker density and the
-gate-bias network's density, each through its own frequency sensitivity from transient runs. The
-term of vref is not counted yet. The output figure is the fundamental's plus 9.5 dB, and the flicker corner is the offset where the two
-lines meet.
+is an estimate. Each band's core is settled once, and the short runs restart from its saved state.
+The thermal line combines a 16-phase impulse-sensitivity function with device densities from
+.noise. The non-thermal line sums each pair device's flicker density, and the whole densities of the
+gate bias at sct, of vref and of the drain feed at pct_sw, each through its own frequency
+sensitivity from the restarted runs (vref's from a second settle). The output figure is the
+fundamental's plus 9.5 dB, and the flicker corner is the offset where the two lines meet.
 
 .. figure:: phase_noise.png
 
