@@ -35,7 +35,7 @@ CROSSINGS = 50
 STEP_SETTLE = 2e-9
 WINDOW_START = restart.STEP_TIME + STEP_SETTLE
 OFFSETS = np.logspace(3, 8, 501)
-SHARE_OFFSETS = {"100k": 1e5, "1m": 1e6}
+SHARE_OFFSETS = {"100khz": 1e5, "1mhz": 1e6}
 BIAS_TEMPLATE = lo.ROOT / "benches" / "noise_bias.sp"
 STEP_TEMPLATE = lo.ROOT / "benches" / "noise_step.sp"
 # maximum steps tried on lossless tanks, and what each must meet: 1% on a sensitivity is 0.09 dB of

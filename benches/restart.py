@@ -245,6 +245,10 @@ def settle(name, band, code, trim, cells, folder=None, base=None, extra="", tap=
     settled = Settled(name, band, code, trim, Path(cells), folder, read_raw(raw), extra, tap)
     settled.states = {label: state_at(settled.vectors, time, f"{name} state {label}")
                       for label, time in STATE_TIMES.items() if time < stop}
+    # the restarts of one settle run side by side, so what they include is written here, once
+    for label, saved in settled.states.items():
+        (folder / f"{name}_state_{label}.sp").write_text(state_lines(saved))
+    coil_copies(folder, name)
     return settled
 
 
@@ -277,7 +281,7 @@ def state_at(vectors, time, label):
 
 # restart
 
-def coil_copies(folder):
+def coil_copies(folder, name):
     """Copies of the coil models whose inductors take their initial current from .param."""
     copies = []
     for path in COILS:
@@ -289,7 +293,7 @@ def coil_copies(folder):
             if re.match(r"l\S*\s", line, re.I):
                 line += f" ic={{ic_{subcircuit}_{line.split()[0].lower()}}}"
             lines.append(line)
-        copy = Path(folder) / f"restart_{path.name}"
+        copy = Path(folder) / f"{name}_{path.name}"
         copy.write_text("\n".join(lines) + "\n")
         copies.append(copy)
     return copies
@@ -315,11 +319,10 @@ def restart(settled, state, name, stop, step=None, extra=""):
     """
     where = lo.corner()
     folder = settled.folder
-    saved = settled.states[state]
+    if state not in settled.states:
+        raise lo.BenchError(f"{settled.name}: no saved state {state}")
     state_file = folder / f"{settled.name}_state_{state}.sp"
-    if not state_file.exists():
-        state_file.write_text(state_lines(saved))
-    transformer, buffer_coils = coil_copies(folder)
+    transformer, buffer_coils = (folder / f"{settled.name}_{path.name}" for path in COILS)
     table = folder / f"{name}.txt"
     deck = lo.render(RESTART_TEMPLATE, folder / f"{name}.sp", {
         "band": settled.band, "code": settled.code, "trim": settled.trim,

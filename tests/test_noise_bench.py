@@ -196,7 +196,8 @@ def test_state_lines_set_ic_and_hold_each_node():
 
 
 def test_coil_copies_take_each_current_from_a_param(tmp_path):
-    transformer, buffer_coils = restart.coil_copies(tmp_path)
+    transformer, buffer_coils = restart.coil_copies(tmp_path, "settle")
+    assert transformer.name == "settle_transformer.sp"
     text = transformer.read_text()
     assert "lp1 dp p1 55.454p ic={ic_transformer_lp1}" in text
     assert "l1 a n1 1n ic={ic_feed_coil_l1}" in text

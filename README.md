@@ -97,10 +97,10 @@ On a fresh machine with the tools below:
     make lo      # the function bench at tt: output frequency and power of both band centres
     make test    # what CI runs: pytest, then signoff on every configuration in signoff/
 
-`make trim` regenerates `cal/cm_trim.csv` from the trim search at each corner, `make cm-sweep` records
+`make trim` regenerates `cal/cm_trim.csv` at each corner with the trim code whose f_cm/f0 lies nearest 2.1, `make cm-sweep` records
 the common-gate sensitivity against f_cm/f0 beyond the trim range in `runs/cm_sweep/`,
 `make noise-edges` records the noise estimate at the lowest, centre and highest code of each band in
-`runs/noise_edges/`, `make tap-sweep` records the trim search and the noise at tap returns of 20 to
+`runs/noise_edges/`, `make tap-sweep` records the trim code chosen the same way and the noise at tap returns of 20 to
 400 pH in `runs/tap_sweep/`, `make model-table` records the model against the transistors at every
 corner in `runs/model/`, and `make crossings` records the block benches at the corners between the
 locked ones in `runs/crossings/`. `make model-test` runs the model's own testbench in Icarus.
