@@ -4,8 +4,8 @@ Each band's core is settled once, and every short run restarts from its saved st
 unperturbed runs from states a few periods apart, the pair's gates stepped together and in
 opposite directions by +10 and -10 mV, the drain feed stepped the same way, and the impulse run of
 the thermal estimate. vref moves the frequency only through slow filters, so its sensitivity comes
-from a second settle with vref 10 mV higher. On a nominal corner the table's trim code is compared
-with its neighbours against the scatter of its own sensitivity between the two states.
+from a second settle with vref 10 mV higher. At the typical corner the table's trim code is
+compared with its neighbours against the scatter of its own sensitivity between the two states.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate: device densities come from .noise, and the transient runs give the
@@ -47,6 +47,9 @@ STEP_INDUCTANCE = 100e-12
 STEP_CAPACITANCE = 1e-3
 # a neighbouring trim code counts as better only by more than this many times the scatter
 RANK_SPREADS = 3
+# the comparison settles both neighbours again, about 80 ns a band, so it runs at the typical corner
+# only, where the trim table's codes come from the same f_cm/f0 rule as at the other corners
+TRIM_CHECK_CORNERS = ("tt",)
 WORKERS = 3
 
 PERTURBATIONS = {
@@ -211,14 +214,16 @@ def trim_comparison(band, trim, cells, folder, f, common, tag):
 def band_noise(band, cells, folder, code=lo.CENTRE_CODE, trim=None, tag=None, checked=None, tap=None):
     """Noise figures at one code, by default the centre code with the table's trim code.
 
-    checked runs the trim comparison (None: on a nominal corner only). Returns the flicker corner
+    checked runs the trim comparison (None: at TRIM_CHECK_CORNERS, not on a mismatch sample). Returns
+    the flicker corner
     (Hz, or None without a crossing), the noise at 1 MHz and the two lines (dBc/Hz at the
     fundamental, on OFFSETS).
     """
     where = lo.corner()
     trim = lo.trim_code(where["name"], band) if trim is None else trim
     tag = tag or f"b{band}"
-    checked = not mismatch_sample() if checked is None else checked
+    if checked is None:
+        checked = where["name"] in TRIM_CHECK_CORNERS and not mismatch_sample()
     folder = Path(folder)
 
     # settles
