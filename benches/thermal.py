@@ -18,10 +18,13 @@ PHASES = 16
 # gave a thermal line 5 dB high, 20 fC 0.6 dB and 50 fC (about 2% of the tank charge) 0.1 dB
 IMPULSE_CHARGE = 50e-15
 IMPULSE_WIDTH = 1e-12
-IMPULSE_EDGE = 1e-13
-IMPULSE_SPACING = 2.5e-9
-SHIFT_SETTLE = 1.2e-9
-SHIFT_CROSSINGS = 10
+# 0.1 ps edges stopped the buffer's npn with timestep too small at ff_hot, band 1 code 16
+IMPULSE_EDGE = 2e-13
+# the shifts read from 0.8 ns after each impulse over 6 crossings kept the rms of the ISF within 0.4%
+# of those read from 1.2 ns over 10 crossings in a run of 2.5 ns spacing (tt, both bands)
+IMPULSE_SPACING = 1.6e-9
+SHIFT_SETTLE = 0.8e-9
+SHIFT_CROSSINGS = 6
 # the line that each shift is read against is fitted after the hold and before the first impulse
 REFERENCE_START = restart.HOLD + 0.1e-9
 REFERENCE_CROSSINGS = 25
