@@ -687,3 +687,15 @@ frequency at 3 f0 lies within 1%. At 1 ps the errors were -0.28% and -0.83%, at 
 -1.79%, so 1 ps is the step. Gear's error falls as the square of the step, and the integration
 damps the 25.5 GHz tank to 38% of its amplitude in 6.5 ns at 1 ps, which the oscillator's
 nonlinearity restores in the macro.
+
+Impulse spacing
+---------------
+
+The thermal estimate's 16 impulses followed each other 2.5 ns apart, with each shift read over 10
+crossings from 1.2 ns after its impulse. Read again from the restarted impulse runs of the noise
+bench at tt, the shifts taken over 6 crossings from 0.8 ns after each impulse, ending 1.6 ns after
+it, kept the rms of the impulse-sensitivity function within 0.4% in both bands, and no phase moved
+by more than 4.3% of that rms, so the amplitude has recovered within 0.8 ns. The impulses are now
+1.6 ns apart, which takes 14 ns off each impulse run. Their edges are 0.2 ps, because a 0.1 ps edge
+of the 50 mA pulse stopped one run with timestep too small in the buffer's first-stage npn at
+ff_hot, band 1, code 16.
