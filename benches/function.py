@@ -9,7 +9,7 @@ from benches import lo
 from pnoise import MeasurementError, frequency, worst_min
 from pnoise.waveform import dbm, harmonic
 
-STOP = "32n"
+STOP = "31n"  # rf_out settles to 1% by 20.7 ns at ff_hot, band 0; the tail starts 16% later
 # the drains must be running and steady over the last 7 ns, or no figure is printed
 TAIL = 7e-9
 HARMONIC_PERIODS = 40

@@ -16,18 +16,6 @@ TRIM_TABLE = ROOT / "cal" / "cm_trim.csv"
 CENTRE_CODE = 16
 EDGE_CODES = (0, CENTRE_CODE, 31)
 
-# ngspice prints these on a failed or voided run, often with exit status 0
-FAILURE_PATTERNS = (
-    r"^\s*error",
-    r"\berror:",
-    r"simulation\(s\) aborted",
-    r"timestep too small",
-    r"no such vector",
-    r"fatal",
-    r"out of interval",
-)
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -165,29 +153,13 @@ def run(deck, log=None):
     return log
 
 
-# a singular matrix during the operating point is recovered when a gmin or source stepping that
-# follows it completes before the analysis starts; anywhere else it voids the run
-RECOVERED = r"(gmin|source) stepping completed"
-ANALYSIS = r"initial transient solution"
-
-
 def check_log(log, text):
-    lines = text.splitlines()
-    for number, line in enumerate(lines, start=1):
-        for pattern in FAILURE_PATTERNS:
-            if re.search(pattern, line, re.IGNORECASE):
-                raise BenchError(f"{log}:{number}: {line.strip()}")
-        if re.search(r"singular matrix", line, re.IGNORECASE) and not recovered(lines[number:]):
-            raise BenchError(f"{log}:{number}: {line.strip()}")
+    """Fail on the first line that voids the run, by the same patterns as pnoise.read_log."""
+    from pnoise.readers import log_failure
 
-
-def recovered(following):
-    for line in following:
-        if re.search(RECOVERED, line, re.IGNORECASE):
-            return True
-        if re.search(ANALYSIS, line, re.IGNORECASE):
-            return False
-    return False
+    failure = log_failure(text.splitlines())
+    if failure:
+        raise BenchError(f"{log}:{failure[0]}: {failure[1]}")
 
 
 # a window is an oscillation only with this differential drain swing, steady to within 5%

@@ -17,8 +17,11 @@ from pnoise import MeasurementError, frequency, worst_max
 
 STEP_V = 0.02
 SUPPLIES = ("vdd", f"vdd + {STEP_V}")
-STOP = "20n"
-WINDOW = (13e-9, 20e-9)
+# the drains settle to 1e-4 in frequency by 11.2 ns at ss_cold, band 0 code 31, and the window starts
+# 25% later; a 4 ns window resolves the pushing to about 0.4 MHz/V
+STOP = "18n"
+WINDOW = (14e-9, 18e-9)
+CROSSINGS = 25  # 3.2 ns at 7.57 GHz, inside the window down to about 6.2 GHz
 GATE_BIAS = "v(xtop.xcore.sct)"
 
 
@@ -28,7 +31,8 @@ def settled(columns, label):
     inside = (time > WINDOW[0]) & (time < WINDOW[1])
     drains = columns[lo.DRAIN][inside]
     lo.steady_swing(time[inside], drains, label)
-    return frequency(time[inside], drains, label=label), float(np.mean(columns[GATE_BIAS][inside]))
+    return (frequency(time[inside], drains, count=CROSSINGS, label=label),
+            float(np.mean(columns[GATE_BIAS][inside])))
 
 
 def main():

@@ -15,7 +15,7 @@ ENABLE = 1.025e-9
 # two periods of the drains' settled frequency
 PERIODS = 2
 SETTLED_WINDOWS = 12
-STOP = "32n"
+STOP = "32n"  # band 0 code 31 at ss_cold settles only by 23.9 ns, 3 ns before the tail starts
 # a dead or still-growing core gives a small envelope that settles early, so the drains must be
 # running and steady over the last 5 ns before an envelope time counts
 TAIL = 5e-9

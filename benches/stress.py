@@ -13,8 +13,9 @@ from pnoise import MeasurementError, worst_max, worst_min
 CORE = "xtop.xcore"
 DRAWN = f"{CORE}.xcore"
 BUFFER = "xtop.xbuf"
-# the swing is largest once settled, so a code counts only where the drains are steady at the end
-STOP = "32n"
+# the largest voltages come in the start-up overshoot, and a code counts only where the drains are
+# steady at the end
+STOP = "24n"  # at ss, 1.32 V and -20 C the drains settle by 16.4 ns and the last peak comes at 18.2 ns
 TAIL = 5e-9
 NODES = ["xtop.dp", "xtop.dn", f"{CORE}.gp", f"{CORE}.gn",
     "xtop.c1p", "xtop.c1n", "xtop.c2p", "xtop.c2n", f"{BUFFER}.e1", f"{BUFFER}.e2"]
@@ -22,7 +23,7 @@ NODES = ["xtop.dp", "xtop.dn", f"{CORE}.gp", f"{CORE}.gn",
 # element, and the trim's smallest and largest element on one drain; bulks sit on vss
 SWITCHES = {
     "bank lsb": (f"{DRAWN}.xbank.xcode0.np", f"{DRAWN}.xbank.gate0", f"{DRAWN}.xbank.xcode0.nn"),
-    "bank msb": (f"{DRAWN}.xbank.xcode4_1.np", f"{DRAWN}.xbank.gate4", f"{DRAWN}.xbank.xcode4_1.nn"),
+    "bank msb": (f"{DRAWN}.xbank.xcode4.np", f"{DRAWN}.xbank.gate4", f"{DRAWN}.xbank.xcode4.nn"),
     "bank band": (f"{DRAWN}.xbank.xband.np", f"{DRAWN}.xbank.gateband", f"{DRAWN}.xbank.xband.nn"),
     "trim lsb": (f"{DRAWN}.xtrim.xtrim0p.node", f"{DRAWN}.xtrim.gate0", "0"),
     "trim msb": (f"{DRAWN}.xtrim.xtrim2p.node", f"{DRAWN}.xtrim.gate2", "0"),

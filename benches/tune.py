@@ -17,10 +17,10 @@ from pnoise.waveform import dbm, harmonic
 
 PERIODS = 40
 # a code step within one run collapsed the swing at the low-gain codes, so each code starts from
-# enable with a kick; the drains are steady by about 12 ns and the buffer output by about 15 ns at
-# ss_cold, and the window of 7 ns holds 50 periods down to 7.2 GHz
+# enable with a kick; the drains settle by about 10 ns at ss_cold, and the window of 7 ns holds 50
+# periods down to 7.2 GHz
 WINDOW = (15e-9, 22e-9)
-STOP = "22n"
+STOP = "22n"  # not shorter: h3 at rf_out still rises 0.024 dB/ns at 22 ns at ss_cold, 0.04 dB/ns at tt
 
 
 def measure(columns, window, vdd, label):

@@ -10,6 +10,24 @@ NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S*)")
 
+# ngspice prints these on a failed or voided run, often with exit status 0
+FAILURE_PATTERNS = (
+    r"^\s*error",
+    r"\berror:",
+    r"simulation\(s\) aborted",
+    r"timestep too small",
+    r"no such vector",
+    r"fatal",
+    r"out of interval",
+    r"operating point could not be found",
+)
+
+# a singular matrix during the operating point is recovered when a gmin or source stepping that
+# follows it completes before the analysis starts; anywhere else it voids the run
+SINGULAR = r"singular matrix"
+RECOVERED = r"(gmin|source) stepping completed"
+ANALYSIS = r"initial transient solution"
+
 
 def _lines(path):
     path = Path(path)
@@ -41,6 +59,25 @@ def _number(token, where):
     if NOT_FINITE.fullmatch(token):
         raise ReadError(f"{where}: {token} is not a finite number")
     raise ReadError(f"{where}: {token!r} is not a number")
+
+
+def log_failure(lines):
+    """Line number and text of the first line that voids an ngspice run, or None."""
+    for number, line in enumerate(lines, 1):
+        if any(re.search(pattern, line, re.IGNORECASE) for pattern in FAILURE_PATTERNS):
+            return number, line.strip()
+        if re.search(SINGULAR, line, re.IGNORECASE) and not _recovered(lines[number:]):
+            return number, line.strip()
+    return None
+
+
+def _recovered(following):
+    for line in following:
+        if re.search(RECOVERED, line, re.IGNORECASE):
+            return True
+        if re.search(ANALYSIS, line, re.IGNORECASE):
+            return False
+    return False
 
 
 def read_table(path, names=None):
@@ -113,13 +150,18 @@ def read_log(path, names):
     """Values of `name = value` lines (from .meas, meas, print or echo) of an ngspice log.
 
     Each name must appear exactly once with a finite number, compared without case.
-    The log must be UTF-8 and end with a newline.
+    The log must be UTF-8, end with a newline and hold no line of FAILURE_PATTERNS nor an
+    unrecovered singular matrix.
     """
     names = [names] if isinstance(names, str) else list(names)
     path, lines = _lines(path)
     wanted = {name.lower(): name for name in names}
     if len(wanted) != len(names):
         raise ReadError(f"{path}: a name is asked for twice in {list(names)}")
+    failure = log_failure(lines)
+    if failure:
+        number, text = failure
+        raise ReadError(f"{path}:{number}: the run failed: {text}")
     found = {}
     for number, line in enumerate(lines, 1):
         match = ASSIGNMENT.match(line)

@@ -4,8 +4,11 @@ from pathlib import Path
 import pytest
 
 from benches import lo
+from pnoise import ReadError, read_log
+from pnoise.readers import log_failure
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 TEMPLATES = sorted((ROOT / "benches").glob("*.sp"))
 
 
@@ -89,3 +92,16 @@ def test_a_singular_matrix_recovered_by_source_stepping_passes():
     unrecovered = text.replace("Note: Source stepping completed\n", "")
     with pytest.raises(lo.BenchError, match="singular matrix"):
         lo.check_log("run.log", unrecovered)
+
+
+@pytest.mark.parametrize("path", sorted(CASES.glob("*.log")), ids=lambda path: path.name)
+def test_read_log_and_the_bench_check_refuse_the_same_logs(path):
+    text = path.read_text(errors="replace")
+    try:
+        lo.check_log(path, text)
+    except lo.BenchError as error:
+        line = re.match(r".*?:(\d+): ", str(error)).group(1)
+        with pytest.raises(ReadError, match=rf"{re.escape(path.name)}:{line}: the run failed"):
+            read_log(path, "tank_g")
+    else:
+        assert log_failure(text.splitlines()) is None

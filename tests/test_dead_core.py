@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import function, lo, startup, stress
+from benches import function, lo, pushing, startup, stress
 from pnoise import MeasurementError
 
 F0 = 8.5e9
@@ -95,3 +95,21 @@ def test_switch_figures_take_every_terminal_pair_and_the_lowest_node():
     largest, lowest = stress.switch_figures(nodes)
     assert largest == pytest.approx(1.3, abs=1e-3)
     assert lowest == pytest.approx(0.0, abs=1e-3)
+
+
+def pushing_columns(drain):
+    return {"time": TIME, lo.DRAIN: drain, pushing.GATE_BIAS: 0.97 + 0 * TIME}
+
+
+@pytest.mark.parametrize("frequency", [6.3e9, 7.57e9, 9.4e9])
+def test_pushing_fits_its_window_down_to_the_lowest_frequency(frequency):
+    # 7.57 GHz is band 0 code 31 at ss_cold
+    fitted, bias = pushing.settled(pushing_columns(0.6 * np.sin(2 * np.pi * frequency * TIME)), "steady")
+    assert fitted == pytest.approx(frequency, rel=1e-6)
+    assert bias == pytest.approx(0.97)
+
+
+@pytest.mark.parametrize("swing", [drains(1e-3), growing()], ids=["dead", "growing"])
+def test_pushing_fails_on_a_core_that_is_not_running_and_steady(swing):
+    with pytest.raises(MeasurementError):
+        pushing.settled(pushing_columns(swing), "dead")

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -67,7 +68,15 @@ def test_log_values():
 @pytest.mark.parametrize(
     "name, wanted, message",
     [
-        ("pnoise_failed.log", "t_first", r"pnoise_failed\.log: t_first not found, the measure failed at line 10"),
+        ("pnoise_failed.log", "vdiff_pk",
+         r"pnoise_failed\.log:9: the run failed: Error: measure  t_first  when\(WHEN\) : out of interval$"),
+        ("pnoise_measure_failed.log", "t_first",
+         r"pnoise_measure_failed\.log: t_first not found, the measure failed at line 8$"),
+        ("pnoise_timestep.log", "tank_g",
+         r"pnoise_timestep\.log:17: the run failed: doAnalyses: TRAN:  Timestep too small; time = 1\.236087e-08"),
+        ("pnoise_no_op.log", "tank_g",
+         r"pnoise_no_op\.log:16: the run failed: Warning: Operating point could not be found$"),
+        ("pnoise_fatal.log", "tank_g", r"pnoise_fatal\.log:6: the run failed: OSDI\(fatal\) psp103va: "),
         ("pnoise_good.log", "freq_hz", r"pnoise_good\.log: freq_hz not found$"),
         ("pnoise_repeated.log", "vdiff_pk", r"pnoise_repeated\.log:13: vdiff_pk repeated \(first at line 6\)"),
         ("pnoise_garbled.log", "vdiff_pk", r"pnoise_garbled\.log:6: vdiff_pk: '6\.01x345e-01' is not a number"),
@@ -84,6 +93,42 @@ def test_log_values():
 def test_bad_logs(name, wanted, message):
     with pytest.raises(ReadError, match=message):
         read_log(CASES / name, [wanted])
+
+
+def test_log_with_a_recovered_singular_matrix_reads():
+    assert read_log(CASES / "pnoise_recovered.log", "tank_g") == {"tank_g": 1.52e-3}
+
+
+def test_log_with_an_unrecovered_singular_matrix_fails(tmp_path):
+    text = (CASES / "pnoise_recovered.log").read_text()
+    log = tmp_path / "unrecovered.log"
+    log.write_text(text.replace("Note: Dynamic gmin stepping completed\n", ""))
+    with pytest.raises(ReadError, match=r"unrecovered\.log:8: the run failed: Warning: singular matrix"):
+        read_log(log, "tank_g")
+    log.write_text(text + "Warning: singular matrix:  check node xtop.dp\n\ntran simulation(s) aborted\n")
+    with pytest.raises(ReadError, match=r"unrecovered\.log:24: the run failed: Warning: singular matrix"):
+        read_log(log, "tank_g")
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: no such vector v(xtop.dq)",
+        "   error on line 12 of the deck",
+        "tran: error: unknown option",
+        "tran simulation(s) aborted",
+        "doAnalyses: TRAN:  TIMESTEP TOO SMALL",
+        "no such vector v(xtop.dq)",
+        "Fatal error",
+        "Error: measure  t90  when(WHEN) : out of interval",
+        "Warning: the OPERATING POINT could not be found",
+    ],
+)
+def test_log_with_a_failure_line_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"tank_g = 1.52e-03\n\n{line}\n")
+    with pytest.raises(ReadError, match=rf"run\.log:3: the run failed: {re.escape(line.strip())}$"):
+        read_log(log, "tank_g")
 
 
 def test_command_line_frequency(capsys):
