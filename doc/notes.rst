@@ -699,3 +699,23 @@ by more than 4.3% of that rms, so the amplitude has recovered within 0.8 ns. The
 1.6 ns apart, which takes 14 ns off each impulse run. Their edges are 0.2 ps, because a 0.1 ps edge
 of the 50 mA pulse stopped one run with timestep too small in the buffer's first-stage npn at
 ff_hot, band 1, code 16.
+
+Tone at rf_out with band 1 at trim 7
+------------------------------------
+
+With band 1 at trim 7, the trim table's code before it was chosen by f_cm/f0, band 1 code 0 at
+ss_cold grew a 22.6 GHz tone at rf_out from about 22 ns, by about 1.45 times a nanosecond, while the
+drains carried none of it, so the startup bench failed with an envelope that did not settle. At the
+table's trim 2 the tone is absent and the bench passes. The tone lies near 2.5 f0, between the
+common-mode resonance and the third harmonic, so it is taken to be the buffer's common-mode loop
+closing through the core's common-mode tank at a trim that puts that tank lower; the stability bench,
+whose mu stays above 1.12, drives the buffer from a fixed model of that impedance. It is not mended
+here and stands in signoff/pending (buffer-tone).
+
+Failed logs that still read
+---------------------------
+
+pnoise.read_log took figures from logs that ended in "Timestep too small", "operating point could
+not be found" or a fatal error, which the benches' own log check refused. Both now use one list of
+failure patterns in pnoise, with the operating-point message added, and read_log names the line of
+the failure. A log whose singular matrix was recovered by gmin or source stepping still reads.
