@@ -8,6 +8,7 @@ zero and would otherwise knock the bias network off its settled point.
 """
 
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -49,6 +50,10 @@ COIL_INSTANCES = {"xtop.xcore.xtf": "transformer", "xtop.xcore.xfeed": "feed_coi
 SOURCES = ("g1", "g2", "vref", "drain")
 STEP_TIME = HOLD + 30e-12
 STEP_EDGE = 20e-12
+# a uic run starts the buffer npns' internal nodes at 0 V, and about one restart in fifty stops with
+# timestep too small in one of them within its first 100 ps; another first step passed every such
+# deck tried, and moved the restarted frequency by 1.1 kHz at most, under the spread of two states
+FIRST_STEPS = ("0.05p", "0.5p", "0.2p", "0.02p")
 
 
 # raw files
@@ -324,7 +329,7 @@ def restart(settled, state, name, stop, step=None, extra=""):
     state_file = folder / f"{settled.name}_state_{state}.sp"
     transformer, buffer_coils = (folder / f"{settled.name}_{path.name}" for path in COILS)
     table = folder / f"{name}.txt"
-    deck = lo.render(RESTART_TEMPLATE, folder / f"{name}.sp", {
+    values = {
         "band": settled.band, "code": settled.code, "trim": settled.trim,
         "header": where["header"], "netlist": settled.cells, "root": lo.ROOT,
         "transformer": transformer, "buffer_coils": buffer_coils,
@@ -333,8 +338,19 @@ def restart(settled, state, name, stop, step=None, extra=""):
         "extra": "\n".join(line for line in (settled.extra, extra) if line),
         "stop": f"{stop:.6e}", "max_step": MAX_STEP, "table": table,
         "saves": " ".join(SAVES[:3]), "vectors": f"{DRAIN} {' '.join(SAVES[:3])}",
-    })
-    lo.run(with_tap(deck, settled.tap))
+    }
+    for attempt, first_step in enumerate(FIRST_STEPS):
+        deck = lo.render(RESTART_TEMPLATE, folder / f"{name}.sp", {**values, "first_step": first_step})
+        try:
+            lo.run(with_tap(deck, settled.tap))
+            break
+        except lo.BenchError as error:
+            log = deck.with_suffix(".log")
+            stalled = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stalled or attempt + 1 == len(FIRST_STEPS):
+                raise
+            print(f"{name}: {error}; run again with a first step of {FIRST_STEPS[attempt + 1]}",
+                  file=sys.stderr)
     from pnoise import read_table
 
     return read_table(table)

@@ -25,10 +25,8 @@ rport rf_out 0 50
 @params@
 @extra@
 
-* a first step of 0.05 ps, because at 0.5 ps one restart in a hundred stopped on a buffer npn
-* whose internal nodes a uic run starts at 0 V
 .options method=gear
-.tran 0.05p @stop@ 0 @max_step@ uic
+.tran @first_step@ @stop@ 0 @max_step@ uic
 .save @saves@
 .control
 set wr_singlescale

@@ -347,3 +347,43 @@ def test_step_check_fails_when_no_step_passes(monkeypatch, tmp_path):
     monkeypatch.setattr(noise, "tank_errors", lambda columns: {"k_f0": 0.5, "f_h3": 0.5})
     with pytest.raises(lo.BenchError, match="chose None"):
         noise.step_check(tmp_path)
+
+
+@pytest.mark.parametrize("stalls, used", [(0, ["0.05p"]), (2, ["0.05p", "0.5p", "0.2p"])])
+def test_a_stalled_restart_runs_again_with_another_first_step(monkeypatch, tmp_path, capsys, stalls, used):
+    settled = restart.Settled("settle", 0, 16, 7, tmp_path / "cells.sp", tmp_path, {},
+                              states={"a": {}})
+    monkeypatch.setattr(lo, "corner", lambda: {"header": "h", "netlist": "n"})
+    steps = []
+
+    def render(template, target, values):
+        steps.append(values["first_step"])
+        return target
+
+    def run(deck):
+        if len(steps) <= stalls:
+            deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5e-14\n")
+            raise lo.BenchError(f"{deck}: ngspice exited with status 1")
+        (tmp_path / "restart.txt").write_text("time v(xtop.dp,xtop.dn)\n0 0\n1e-12 1\n")
+
+    monkeypatch.setattr(lo, "render", render)
+    monkeypatch.setattr(lo, "run", run)
+    columns = restart.restart(settled, "a", "restart", 1e-9)
+    assert steps == used and columns["time"][-1] == 1e-12
+
+
+def test_a_restart_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    settled = restart.Settled("settle", 0, 16, 7, tmp_path / "cells.sp", tmp_path, {},
+                              states={"a": {}})
+    monkeypatch.setattr(lo, "corner", lambda: {"header": "h", "netlist": "n"})
+    monkeypatch.setattr(lo, "render", lambda template, target, values: target)
+
+    def run(deck):
+        deck.with_suffix(".log").write_text("Error: unknown subckt\n")
+        raise lo.BenchError(f"{deck}: ngspice exited with status 1")
+
+    monkeypatch.setattr(lo, "run", run)
+    with pytest.raises(lo.BenchError, match="status 1"):
+        restart.restart(settled, "a", "restart", 1e-9)
+    with pytest.raises(lo.BenchError, match="no saved state b"):
+        restart.restart(settled, "b", "restart", 1e-9)
