@@ -20,7 +20,9 @@ from benches import lo
 SETTLE_TEMPLATE = lo.ROOT / "benches" / "settle_run.sp"
 RESTART_TEMPLATE = lo.ROOT / "benches" / "restart_run.sp"
 COILS = [lo.ROOT / "coils" / "transformer.sp", lo.ROOT / "coils" / "buffer_coils.sp"]
-LO_CORE = lo.ROOT / "spice" / "lo_core.sp"
+LO_TOP = lo.ROOT / "spice" / "lo_top.sp"
+# the nets of the deck's one lo_top instance, xtop, in the order of its ports
+TOP_NETS = "en band code0 code1 code2 code3 code4 trim0 trim1 trim2 rf_out vdd 0".split()
 MAX_STEP = "1p"
 
 # a kicked centre code settles in amplitude within about 12 ns of enable at every corner
@@ -267,13 +269,16 @@ def state_at(vectors, time, label):
         raise lo.BenchError(f"{label}: the saved window ends {times[-1] - at:.3g} s after the "
                             f"state, {HOLD:.3g} s of trajectory needed")
     grid = np.arange(0.0, HOLD + HOLD_GRID / 2, HOLD_GRID)
-    nodes, coils = {}, {}
+    nodes, coils, devices = {}, {}, {}
     for name, values in vectors.items():
         node = re.fullmatch(r"v\(([^()#]+)\)", name)
         coil = re.fullmatch(r"i\(l\.(.+)\.(\w+)\)", name)
+        internal = re.fullmatch(r"v\((q\.[^()]+#\w+)\)", name)
         # OSDI devices' internal nodes (n.DEVICE#node) cannot be named by .ic
         if node and not re.match(r"[nq]\.", node.group(1)):
             nodes[node.group(1)] = np.interp(at + grid, times, values)
+        elif internal:
+            devices[internal.group(1)] = float(values[index])
         elif coil:
             if coil.group(1) not in COIL_INSTANCES:
                 raise lo.BenchError(f"{label}: coil {name} lies in no known coil instance")
@@ -281,7 +286,47 @@ def state_at(vectors, time, label):
     missing = set(COIL_INSTANCES.values()) - {key.split("_", 1)[1].rsplit("_", 1)[0] for key in coils}
     if not nodes or missing:
         raise lo.BenchError(f"{label}: {len(nodes)} nodes saved, no coil current of {sorted(missing)}")
-    return {"time": at, "nodes": nodes, "coils": coils, "grid": grid}
+    return {"time": at, "nodes": nodes, "coils": coils, "grid": grid, "devices": devices}
+
+
+# buffer npns
+
+def subcircuit_ports(text, name):
+    found = re.search(rf"^\.subckt {name}\s+(.*)$", text, re.M | re.I)
+    return [word for word in found.group(1).lower().split() if "=" not in word] if found else None
+
+
+def buffer_npns(cells):
+    """Each buffer npn13G2 as (VBIC instance, base node, emitter node), by their names in the deck.
+
+    A uic run starts a VBIC's junctions at its icvbe and icvce, 0 V unless set, while its terminals
+    start at their .ic; a restart sets them from the saved state, because that jump stopped about a
+    third of the restarts at ff_hot with timestep too small.
+    """
+    text = Path(cells).read_text()
+    top = LO_TOP.read_text()
+    ports = subcircuit_ports(text, "buffer")
+    top_ports = subcircuit_ports(top, "lo_top")
+    instance = re.search(r"^(x\S+)\s+(.*)\sbuffer\s*$", top, re.M | re.I)
+    body = re.search(r"^\.subckt buffer\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not ports or not top_ports or not instance or not body:
+        return []
+    path = f"xtop.{instance.group(1).lower()}"
+    outer = dict(zip(ports, instance.group(2).lower().split()))
+    top_nets = dict(zip(top_ports, TOP_NETS))
+
+    def node(net):
+        if net not in outer:
+            return f"{path}.{net}"
+        parent = outer[net]
+        return top_nets.get(parent, f"xtop.{parent}")
+
+    found = []
+    for line in body.group(1).lower().splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[5] == "npn13g2":
+            found.append((f"q.{path}.{fields[0]}.qnpn13g2", node(fields[2]), node(fields[3])))
+    return found
 
 
 # restart
@@ -316,6 +361,21 @@ def state_lines(state):
     return "\n".join(lines) + "\n"
 
 
+def junction_lines(state, npns):
+    """alter lines that start each buffer npn's junctions at the saved state."""
+    lines = []
+    for device, base, emitter in npns:
+        nodes = state["nodes"]
+        collector = state["devices"].get(f"{device}#collci")
+        if base not in nodes or emitter not in nodes or collector is None:
+            raise lo.BenchError(f"{device}: base {base}, emitter {emitter} or its internal collector "
+                                "not in the saved state")
+        vbe = nodes[base][0] - nodes[emitter][0]
+        lines.append(f"alter @{device}[icvbe] = {vbe:.6f}")
+        lines.append(f"alter @{device}[icvce] = {collector - nodes[emitter][0]:.6f}")
+    return "\n".join(lines)
+
+
 def restart(settled, state, name, stop, step=None, extra=""):
     """Run the settled circuit from one of its states for stop seconds; returns the table.
 
@@ -338,6 +398,7 @@ def restart(settled, state, name, stop, step=None, extra=""):
         "extra": "\n".join(line for line in (settled.extra, extra) if line),
         "stop": f"{stop:.6e}", "max_step": MAX_STEP, "table": table,
         "saves": " ".join(SAVES[:3]), "vectors": f"{DRAIN} {' '.join(SAVES[:3])}",
+        "junctions": junction_lines(settled.states[state], buffer_npns(settled.cells)),
     }
     for attempt, first_step in enumerate(FIRST_STEPS):
         deck = lo.render(RESTART_TEMPLATE, folder / f"{name}.sp", {**values, "first_step": first_step})

@@ -31,6 +31,7 @@ rport rf_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+@junctions@
 run
 wrdata @table@ @vectors@
 .endc

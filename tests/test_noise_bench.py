@@ -351,8 +351,9 @@ def test_step_check_fails_when_no_step_passes(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("stalls, used", [(0, ["0.05p"]), (2, ["0.05p", "0.5p", "0.2p"])])
 def test_a_stalled_restart_runs_again_with_another_first_step(monkeypatch, tmp_path, capsys, stalls, used):
+    (tmp_path / "cells.sp").write_text(".subckt pair dp dn\n.ends\n")
     settled = restart.Settled("settle", 0, 16, 7, tmp_path / "cells.sp", tmp_path, {},
-                              states={"a": {}})
+                              states={"a": {"nodes": {}, "devices": {}}})
     monkeypatch.setattr(lo, "corner", lambda: {"header": "h", "netlist": "n"})
     steps = []
 
@@ -373,8 +374,9 @@ def test_a_stalled_restart_runs_again_with_another_first_step(monkeypatch, tmp_p
 
 
 def test_a_restart_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    (tmp_path / "cells.sp").write_text(".subckt pair dp dn\n.ends\n")
     settled = restart.Settled("settle", 0, 16, 7, tmp_path / "cells.sp", tmp_path, {},
-                              states={"a": {}})
+                              states={"a": {"nodes": {}, "devices": {}}})
     monkeypatch.setattr(lo, "corner", lambda: {"header": "h", "netlist": "n"})
     monkeypatch.setattr(lo, "render", lambda template, target, values: target)
 
@@ -387,3 +389,24 @@ def test_a_restart_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
         restart.restart(settled, "a", "restart", 1e-9)
     with pytest.raises(lo.BenchError, match="no saved state b"):
         restart.restart(settled, "b", "restart", 1e-9)
+
+
+def test_buffer_npns_name_each_device_and_its_nodes_in_the_deck():
+    found = restart.buffer_npns(CASES / "restart_buffer_cells.sp")
+    assert found == [("q.xtop.xbuf.xq1p.qnpn13g2", "xtop.xbuf.b1p", "xtop.xbuf.e1"),
+                     ("q.xtop.xbuf.xq2p.qnpn13g2", "xtop.c1p", "xtop.xbuf.e2")]
+
+
+def test_junction_lines_start_each_npn_at_its_saved_voltages():
+    state = {"nodes": {"xtop.xbuf.b1p": [0.9], "xtop.xbuf.e1": [0.1], "xtop.c1p": [1.25],
+                       "xtop.xbuf.e2": [0.4]},
+             "devices": {"q.xtop.xbuf.xq1p.qnpn13g2#collci": 1.2, "q.xtop.xbuf.xq2p.qnpn13g2#collci": 1.3}}
+    npns = restart.buffer_npns(CASES / "restart_buffer_cells.sp")
+    lines = restart.junction_lines(state, npns).splitlines()
+    assert lines == ["alter @q.xtop.xbuf.xq1p.qnpn13g2[icvbe] = 0.800000",
+                     "alter @q.xtop.xbuf.xq1p.qnpn13g2[icvce] = 1.100000",
+                     "alter @q.xtop.xbuf.xq2p.qnpn13g2[icvbe] = 0.850000",
+                     "alter @q.xtop.xbuf.xq2p.qnpn13g2[icvce] = 0.900000"]
+    del state["devices"]["q.xtop.xbuf.xq2p.qnpn13g2#collci"]
+    with pytest.raises(lo.BenchError, match="internal collector"):
+        restart.junction_lines(state, npns)
