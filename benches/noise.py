@@ -126,11 +126,11 @@ def slow_sensitivity(f_step, f_rest, f, label):
         return RESOLUTION * abs(f["a"] - f["b"]) / STEP_V, False
 
 
-def baseband_densities(feed_current, folder):
+def baseband_densities(feed_current, folder, tag):
     """Noise densities (V^2/Hz) on OFFSETS at sct, vref and the drain feed, from .noise."""
     where = lo.corner()
-    tables = {name: folder / f"noise_{name}.txt" for name in ("sct", "vref", "drain")}
-    deck = lo.render(BIAS_TEMPLATE, folder / "noise_bias.sp", {
+    tables = {name: folder / f"noise_{tag}_{name}.txt" for name in ("sct", "vref", "drain")}
+    deck = lo.render(BIAS_TEMPLATE, folder / f"noise_{tag}_bias.sp", {
         "header": where["header"], "netlist": where["netlist"],
         "feed_current": f"{feed_current:.6e}",
         **{f"table_{name}": table for name, table in tables.items()},
@@ -256,7 +256,7 @@ def band_noise(band, cells, folder, code=lo.CENTRE_CODE, trim=None, tag=None, ch
     # non-thermal line, every baseband source with its whole density
     feed_current = abs(settled.mean("i(l.xtop.xcore.xfeed.l1)"))
     lo.report(f"feed_current_{tag}_ma", feed_current * 1e3)
-    density = baseband_densities(feed_current, folder)
+    density = baseband_densities(feed_current, folder, tag)
     terms = {
         "pair": flicker_noise([k1, k2], [estimate["flicker_1hz"]] * 2, OFFSETS, estimate["exponent"]),
         "sct": baseband_noise(common, density["sct"], OFFSETS),

@@ -113,8 +113,10 @@ def phase_bias(settled, f0):
     return list(zip(drain, gate))
 
 
-def densities(band_bias, folder):
-    """Drain thermal noise of each pair side at 16 phases, and gate-referred flicker at rest."""
+def densities(band_bias, folder, name="noise"):
+    """Drain thermal noise of each pair side at 16 phases, and gate-referred flicker at rest.
+
+    name prefixes the deck, so that runs of several bands can share a folder."""
     where = lo.corner()
     lines = []
     for index, (drain, gate) in enumerate(band_bias):
@@ -123,7 +125,7 @@ def densities(band_bias, folder):
         lines.append("noise v(out) vgate lin 1 1e9 1e9")
         lines.append("let thermal = onoise_spectrum")
         lines.append(f'echo "thermal{index} = $&thermal"')
-    deck = lo.render(DENSITY_TEMPLATE, folder / "noise_density.sp", {
+    deck = lo.render(DENSITY_TEMPLATE, folder / f"{name}_density.sp", {
         "header": where["header"], "netlist": where["netlist"], "sweep": "\n".join(lines),
     })
     log = lo.run(deck)
@@ -158,7 +160,7 @@ def estimate(settled, f0, state="a"):
     """
     times, columns, line = impulse_run(settled, f0, state)
     values = isf(impulse_shifts(times, columns, line), IMPULSE_CHARGE)
-    side, flicker_1hz, exponent = densities(phase_bias(settled, f0), settled.folder)
+    side, flicker_1hz, exponent = densities(phase_bias(settled, f0), settled.folder, settled.name)
     tank = tank_density(settled, f0)
     coefficient = thermal_coefficient(values, [side, np.roll(side, PHASES // 2), tank],
                                       [0.25, 0.25, 1.0])
