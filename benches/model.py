@@ -2,8 +2,9 @@
 
 The model's frequency is the low resonance of the transformer tank. Its capacitances come from AC
 runs of the cells (bank and trim at every code, the pair with its loads as a two-port), its coils
-from coils/transformer.sp, and one whole-macro run at each band's centre code sets one effective
-capacitance offset a band. The lowest and highest codes of both bands are then predictions.
+from coils/transformer.sp, and one settled whole-macro run at each band's centre code sets one
+effective capacitance offset a band. The lowest and highest codes of both bands are then
+predictions, checked against short kicked runs.
 """
 
 import os
@@ -11,18 +12,18 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from benches import lo, noise, startup
-from pnoise import MeasurementError, at_output, frequency, read_log, thermal_coefficient
+from benches import lo, restart, startup, thermal
+from pnoise import MeasurementError, at_output, frequency, read_log, read_table, rising_crossings
 from pnoise.waveform import harmonic
 
 CELLS_TEMPLATE = lo.ROOT / "benches" / "model_cells.sp"
+GROWTH_TEMPLATE = lo.ROOT / "benches" / "model_growth.sp"
 TRANSFORMER = lo.ROOT / "coils" / "transformer.sp"
 MODEL = lo.ROOT / "model" / "lo_model.sv"
 SWEEP = lo.ROOT / "model" / "lo_sweep.sv"
@@ -33,6 +34,15 @@ BANK_BITS = 5
 TRIM_BITS = 3
 OUTPUT_PERIODS = 30
 WORKERS = 2
+
+# the loop gain is swept across every band's fundamental at every corner, and fitted within 3% of
+# its zero-phase frequency
+GROWTH_SWEEP = (6e9, 11e9, 501)
+GROWTH_SPAN = 0.03
+# band 0 code 31 settles slowest after the kick: at ss_cold its frequency over the last 50
+# crossings lay 155 ppm off the 32 ns run from enable at 14 ns and 29 ppm at 16 ns
+KICK_STOP = 16e-9
+CROSSINGS = 50
 
 PARAMETER_ORDER = (
     "L_PRIMARY", "L_SECONDARY", "L_MUTUAL", "C_PRIMARY", "C_SECONDARY", "C_MUTUAL",
@@ -199,55 +209,127 @@ def band_offset(p, band, code, trim, target, span=500e-15):
     return (low + high) / 2
 
 
+# start-up growth
+
+def growth_cases(trims, vdd, folder):
+    """Control lines of the growth deck: the loop gain at each band's edge codes, one table each."""
+    lines, tables = [], {}
+    for band in (0, 1):
+        for code in lo.EDGE_CODES:
+            for pin, level in lo.pin_levels(band, code, trims[band]).items():
+                lines.append(f"alter v{pin} dc = {level * vdd:.4f}")
+            tables[band, code] = Path(folder) / f"model_growth_b{band}_c{code}.txt"
+            lines += [f"ac lin {GROWTH_SWEEP[2]} {GROWTH_SWEEP[0]:.4e} {GROWTH_SWEEP[1]:.4e}",
+                      "let loop = v(sp) - v(sn)", "let loop_re = real(loop)", "let loop_im = imag(loop)",
+                      f"wrdata {tables[band, code]} loop_re loop_im", "destroy $curplot"]
+    return "\n".join(lines), tables
+
+
+def growth_runs(where, trims):
+    cases, tables = growth_cases(trims, where["vdd"], where["dir"])
+    deck = lo.render(GROWTH_TEMPLATE, where["dir"] / "model_growth.sp", {
+        "header": where["header"], "netlist": where["netlist"], "root": lo.ROOT,
+        "pins": "\n".join(f"v{pin} {pin} 0 0" for pin in lo.pin_levels(0, 0, 0)), "cases": cases,
+    })
+    lo.run(deck)
+    loops = {}
+    for key, table in tables.items():
+        columns = read_table(table, ["loop_re", "loop_im"])
+        loops[key] = (columns["frequency"], columns["loop_re"] + 1j * columns["loop_im"])
+    return loops
+
+
+def growth_rate(frequencies, loop, span=GROWTH_SPAN, label="loop"):
+    """Growth rate (1/s) and frequency (Hz) of the closed loop's oscillating pole, from the loop
+    gain L(jw) with the loop broken at the gates.
+
+    jw (1/L - 1) is fitted as a quadratic in w about the zero-phase frequency, which is exact for
+    one parallel tank, and its root nearest that frequency is the pole.
+    """
+    frequencies, loop = np.asarray(frequencies, float), np.asarray(loop, complex)
+    falling = np.flatnonzero((loop.imag[:-1] > 0) & (loop.imag[1:] <= 0) & (loop.real[1:] > 0))
+    if not falling.size:
+        raise MeasurementError(f"{label}: the loop phase never falls through zero")
+    centre = frequencies[falling[0]]
+    inside = np.abs(frequencies / centre - 1) <= span
+    if np.count_nonzero(inside) < 5:
+        raise MeasurementError(f"{label}: {np.count_nonzero(inside)} points within {span:.0%} of "
+                               f"{centre / 1e9:.4g} GHz, at least 5 needed")
+    offset = frequencies[inside] / centre - 1
+    target = 2j * np.pi * frequencies[inside] * (1 / loop[inside] - 1)
+    roots = np.roots(np.polyfit(offset, target, 2))
+    root = roots[np.argmin(np.abs(roots))]
+    return -2 * np.pi * centre * root.imag, centre * (1 + root.real)
+
+
+def start_delays(rates, measured):
+    """Enable-to-90% time (s) at every code, t0 + K / rate through the two codes run from enable.
+
+    Growth from the seeded tank noise takes about the same number K of e-folds at every code, and t0
+    holds what does not scale with the rate: enable, the header and the buffer. The noise leaves
+    each code its own starting amplitude and band 1 code 0 waits on the buffer, so a derived delay
+    lay 0.5 ns early to 2.6 ns late of the code's own run from enable at tt, ss_cold and ff_hot.
+    """
+    if len(measured) != 2:
+        raise lo.BenchError(f"{len(measured)} codes from enable, 2 expected")
+    slow = [key for key, rate in rates.items() if not rate > 0]
+    if slow:
+        raise MeasurementError(f"no small-signal growth at {slow}, so the core does not start there")
+    (first, first_time), (second, second_time) = measured.items()
+    if np.isclose(rates[first], rates[second], rtol=1e-3):
+        raise MeasurementError(f"{first} and {second} grow alike, so they fix no slope")
+    slope = (first_time - second_time) / (1 / rates[first] - 1 / rates[second])
+    base = first_time - slope / rates[first]
+    return {key: base + slope / rate for key, rate in rates.items()}
+
+
 # transistor runs
 
-def macro_point(job):
-    """Start-up time, settled fundamental and output amplitude at one code, from enable."""
-    band, code, trim = job
-    label = f"band {band} code {code}"
-    columns = lo.macro_run(f"model_b{band}_c{code}", band, code, trim, stop=startup.STOP,
-                           vectors=(lo.DRAIN, "v(rf_out)"))
-    time, drains, out = columns["time"], columns[lo.DRAIN], columns["v(rf_out)"]
-    elapsed = startup.start_time(time, drains, out, label)
-    tail = time > time[-1] - startup.TAIL
-    f0 = frequency(time[tail], drains[tail], count=startup.TAIL_CROSSINGS, label=f"{label} drains")
-    amplitude = harmonic(time[tail], out[tail], f0, HARMONIC, OUTPUT_PERIODS, label="rf_out")
-    return {"t90": elapsed, "f0": f0, "amplitude": amplitude}
-
-
-def quiet_cells(netlist, target):
-    """The gate-source cells with the slow sources at rest."""
-    text = Path(netlist).read_text().replace("@offset@", "0")
-    target.write_text(text.replace("@flicker1@", "0 0").replace("@flicker2@", "0 0"))
-    return target
-
-
-def reference_run(job):
-    """A kick-started run up to the first impulse, whose settled line places the impulses."""
-    band, trim, netlist, f0 = job
+def centre_point(band, trim):
+    """The settled centre code's fundamental, output amplitude and thermal line."""
     where = lo.corner()
-    cells = quiet_cells(netlist, where["dir"] / f"model_reference_b{band}_cells.sp")
-    columns = noise.run_macro(f"model_reference_b{band}", band, trim, lo.kick(), "",
-                              noise.IMPULSE_START, cells)
-    window = (noise.IMPULSE_START - (noise.REFERENCE_CROSSINGS + 3) / f0, noise.IMPULSE_START)
-    inside = (columns["time"] > window[0]) & (columns["time"] < window[1])
-    lo.steady_swing(columns["time"][inside], columns[lo.DRAIN][inside], f"band {band} reference")
-    return columns, noise.settled_phase(columns, window, noise.REFERENCE_CROSSINGS)
+    # each band settles in its own folder, because the thermal estimate writes its density deck
+    # under one name beside the settle
+    folder = where["dir"] / f"band{band}"
+    folder.mkdir(exist_ok=True)
+    settled = restart.settle(f"model_b{band}_c{lo.CENTRE_CODE}", band, lo.CENTRE_CODE, trim,
+                             where["netlist"], folder=folder)
+    f0 = settled.frequency()
+    columns = settled.columns()
+    amplitude = harmonic(columns["time"], columns["v(rf_out)"], f0, HARMONIC, OUTPUT_PERIODS,
+                         label=f"band {band} rf_out")
+
+    # a restart can stop on a buffer npn whose internal nodes uic starts at 0 V, as band 0 did
+    # from state a at ff_hot, so the second saved state stands in
+    try:
+        line = thermal.estimate(settled, f0)
+    except lo.BenchError as error:
+        print(f"band {band} restarted from state b: {error}", file=sys.stderr)
+        line = thermal.estimate(settled, f0, state="b")
+    return {"f0": f0, "amplitude": amplitude, "thermal": line}
 
 
-def impulse_point(job):
-    band, trim, netlist, reference = job
-    return noise.impulse_run(band, trim, netlist, reference)
+def settled_frequency(time, drains, label):
+    """Frequency (Hz) over the last 50 crossings, where the drains must be running and steady."""
+    crossings = rising_crossings(time, drains, label)
+    if crossings.size < CROSSINGS + 2:
+        raise MeasurementError(f"{label}: {crossings.size} rising crossings, {CROSSINGS + 2} needed")
+    inside = np.asarray(time) >= crossings[-CROSSINGS - 2]
+    lo.steady_swing(np.asarray(time)[inside], np.asarray(drains)[inside], label)
+    return frequency(np.asarray(time)[inside], np.asarray(drains)[inside], CROSSINGS, label)
 
 
-def thermal_line(band, trim, reference_columns, reference, impulse):
-    """Coefficient A (Hz) of the fundamental's thermal phase noise A / fm^2, by the noise bench's method."""
-    times, columns, own = impulse
-    shifts = noise.impulse_shifts(times, columns, own["line"])
-    values = noise.isf(shifts, noise.IMPULSE_CHARGE)
-    side, _, _ = noise.densities(noise.phase_bias(reference_columns, reference))
-    tank = noise.tank_density(band, trim, lo.corner()["temp"], 1 / reference["period"])
-    return thermal_coefficient(values, [side, np.roll(side, noise.PHASES // 2), tank], [0.25, 0.25, 1.0])
+def kicked_point(band, code, trim):
+    columns = lo.macro_run(f"model_b{band}_c{code}", band, code, trim, stop=f"{KICK_STOP:.4e}",
+                           vectors=(lo.DRAIN,), start="kick")
+    return settled_frequency(columns["time"], columns[lo.DRAIN], f"band {band} code {code}")
+
+
+def enable_point(band, code, trim):
+    columns = lo.macro_run(f"model_enable_b{band}_c{code}", band, code, trim, stop=startup.STOP,
+                           vectors=(lo.DRAIN, "v(rf_out)"))
+    return startup.start_time(columns["time"], columns[lo.DRAIN], columns["v(rf_out)"],
+                              f"band {band} code {code} from enable")
 
 
 # icarus
@@ -305,41 +387,51 @@ def main():
     where = lo.corner()
     folder = where["dir"]
     trims = {band: lo.trim_code(where["name"], band) for band in (0, 1)}
-    netlist = folder / "noise_cells.sp"
-    noise.gate_sources(where["netlist"], netlist)
 
     # cells
     parameters, bank_residual, trim_residual = cell_parameters(cell_runs(where), transformer_inductance())
     lo.report("bank_fit_residual_ff", bank_residual * 1e15)
     lo.report("trim_fit_residual_ff", trim_residual * 1e15)
 
-    # transistors from enable at six codes
-    jobs = [(band, code, trims[band]) for band in (0, 1) for code in lo.EDGE_CODES]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        points = dict(zip([(band, code) for band, code, _ in jobs], pool.map(macro_point, jobs)))
-        references = list(pool.map(reference_run, [(band, trims[band], netlist,
-                                                     points[band, lo.CENTRE_CODE]["f0"]) for band in (0, 1)]))
-        impulses = list(pool.map(impulse_point, [(band, trims[band], netlist, references[band][1])
-                                                 for band in (0, 1)]))
-    macro = {key: HARMONIC * point["f0"] for key, point in points.items()}
+    # small-signal growth at six codes
+    rates = {}
+    for (band, code), (frequencies, loop) in growth_runs(where, trims).items():
+        rates[band, code], _ = growth_rate(frequencies, loop, label=f"band {band} code {code} loop")
+        lo.report(f"growth_b{band}_c{code}_per_ns", rates[band, code] * 1e-9)
+
+    # transistors: centre codes settled, edge codes kicked, the slowest and fastest growing codes
+    # from enable, so that every other code's start-up delay lies between theirs
+    starting = (min(rates, key=rates.get), max(rates, key=rates.get))
+    jobs = [lambda band=band: centre_point(band, trims[band]) for band in (0, 1)]
+    jobs += [lambda key=key: enable_point(*key, trims[key[0]]) for key in starting]
+    edges = [(band, code) for band in (0, 1) for code in lo.EDGE_CODES if code != lo.CENTRE_CODE]
+    jobs += [lambda key=key: kicked_point(*key, trims[key[0]]) for key in edges]
+    results = restart.side_by_side(jobs, WORKERS)
+    centres = dict(zip((0, 1), results[:2]))
+    enabled = dict(zip(starting, results[2:4]))
+    fundamentals = dict(zip(edges, results[4:]))
+    fundamentals.update({(band, lo.CENTRE_CODE): centres[band]["f0"] for band in (0, 1)})
+    macro = {key: HARMONIC * f0 for key, f0 in fundamentals.items()}
 
     # one offset a band at its centre code
     for band in (0, 1):
         parameters[f"C_OFFSET_BAND{band}"] = band_offset(
-            parameters, band, lo.CENTRE_CODE, trims[band], points[band, lo.CENTRE_CODE]["f0"])
+            parameters, band, lo.CENTRE_CODE, trims[band], centres[band]["f0"])
         lo.report(f"offset_b{band}_ff", parameters[f"C_OFFSET_BAND{band}"] * 1e15)
-        for code in lo.EDGE_CODES:
-            parameters[f"START_BAND{band}_CODE{code}"] = points[band, code]["t90"]
-            lo.report(f"t90_b{band}_c{code}_ns", points[band, code]["t90"] * 1e9)
+
+    # start-up delays from the growth rates through the two runs from enable
+    for (band, code), delay in start_delays(rates, enabled).items():
+        parameters[f"START_BAND{band}_CODE{code}"] = delay
+        lo.report(f"t90_b{band}_c{code}_ns", delay * 1e9)
 
     # thermal jitter at the band centres
     for band in (0, 1):
-        coefficient = thermal_line(band, trims[band], *references[band], impulses[band])
-        f0 = points[band, lo.CENTRE_CODE]["f0"]
+        coefficient = centres[band]["thermal"]["coefficient"]
+        f0 = centres[band]["f0"]
         parameters[f"JITTER_BAND{band}"] = coefficient / f0 ** 2
         lo.report(f"thermal_1mhz_b{band}_dbc", at_output(10 * np.log10(coefficient / 1e12)))
         lo.report(f"jitter_b{band}_fs", np.sqrt(coefficient / f0 ** 2 / (HARMONIC * f0)) * 1e15)
-    parameters["AMPLITUDE"] = min(points[band, lo.CENTRE_CODE]["amplitude"] for band in (0, 1))
+    parameters["AMPLITUDE"] = min(centres[band]["amplitude"] for band in (0, 1))
     for name in PARAMETER_ORDER:
         lo.report(f"parameter_{name.lower()}", parameters[name])
 

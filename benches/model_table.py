@@ -3,7 +3,6 @@
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,8 +55,9 @@ def write(corner):
 
 
 def main(corners):
-    with ThreadPoolExecutor(len(corners)) as pool:
-        list(pool.map(run, corners))
+    # one corner at a time, because each model bench already runs two simulations side by side
+    for corner in corners:
+        run(corner)
     for corner in corners:
         print(write(corner).read_text(), end="")
 

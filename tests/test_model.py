@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import lo, model
-from pnoise import MeasurementError
+from pnoise import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -139,3 +139,143 @@ def test_overlap_and_order():
     assert model.overlap(frequencies, [(0, 0), (0, 31)], [(1, 0), (1, 31)]) == pytest.approx(
         0.5 / 25.75 * 100)
     assert model.order(frequencies, [(0, 31), (0, 0)]) == ((0, 0), (0, 31))
+
+
+# start-up growth
+
+def tank_loop(frequencies, f0=8.5e9, gain=1.4, q=12.0):
+    return gain / (1 + 1j * q * (frequencies / f0 - f0 / frequencies))
+
+
+def test_growth_rate_of_one_tank():
+    frequencies = np.linspace(6e9, 11e9, 501)
+    rate, pole = model.growth_rate(frequencies, tank_loop(frequencies))
+    # 1 - L(s) = 0 at s = w0 ((A - 1) / 2Q +- j sqrt(1 - ((A - 1) / 2Q)^2))
+    damping = 0.4 / 24
+    assert rate == pytest.approx(2 * np.pi * 8.5e9 * damping, rel=1e-6)
+    assert pole == pytest.approx(8.5e9 * np.sqrt(1 - damping ** 2), rel=1e-6)
+
+
+def test_growth_rate_below_unity_gain_is_negative():
+    frequencies = np.linspace(6e9, 11e9, 501)
+    rate, _ = model.growth_rate(frequencies, tank_loop(frequencies, gain=0.8))
+    assert rate == pytest.approx(-2 * np.pi * 8.5e9 * 0.2 / 24, rel=1e-6)
+
+
+def test_growth_rate_without_zero_phase_fails():
+    frequencies = np.linspace(6e9, 7e9, 101)
+    with pytest.raises(MeasurementError, match="never falls through zero"):
+        model.growth_rate(frequencies, tank_loop(frequencies))
+
+
+def test_growth_rate_on_a_coarse_sweep_fails():
+    frequencies = np.linspace(6e9, 11e9, 21)
+    with pytest.raises(MeasurementError, match="at least 5 needed"):
+        model.growth_rate(frequencies, tank_loop(frequencies))
+
+
+def test_growth_rate_of_a_recorded_loop():
+    # band 0 code 31 at tt; the first-order rate ln|L| / (-dphi/dw) at the zero-phase point is 0.803/ns
+    columns = read_table(CASES / "model_growth_b0_c31.txt", ["loop_re", "loop_im"])
+    rate, pole = model.growth_rate(columns["frequency"], columns["loop_re"] + 1j * columns["loop_im"])
+    assert rate == pytest.approx(0.803e9, rel=0.05)
+    assert pole == pytest.approx(7.80e9, rel=0.01)
+
+
+def test_growth_cases_set_every_pin():
+    text, tables = model.growth_cases({0: 7, 1: 2}, 1.2, Path("/run"))
+    assert sorted(tables) == [(band, code) for band in (0, 1) for code in lo.EDGE_CODES]
+    cases = text.split("destroy $curplot")[:-1]
+    assert len(cases) == 6
+    # band 1 code 16 trim 2
+    case = cases[4].splitlines()
+    assert "alter vband dc = 1.2000" in case
+    assert "alter vcode4 dc = 1.2000" in case
+    assert "alter vcode0 dc = 0.0000" in case
+    assert "alter vtrim1 dc = 1.2000" in case
+    assert "alter vtrim0 dc = 0.0000" in case
+    assert sum(line.startswith("alter ") for line in case) == 9
+    assert f"wrdata {Path('/run') / 'model_growth_b1_c16.txt'} loop_re loop_im" in case
+
+
+def test_growth_deck_renders(tmp_path):
+    text, _ = model.growth_cases({0: 7, 1: 7}, 1.2, tmp_path)
+    deck = lo.render(model.GROWTH_TEMPLATE, tmp_path / "deck.sp", {
+        "header": "h.spice", "netlist": "c.spice", "root": ROOT, "cases": text,
+        "pins": "\n".join(f"v{pin} {pin} 0 0" for pin in lo.pin_levels(0, 0, 0))})
+    lines = deck.read_text().splitlines()
+    assert "xpair dp dn ta tb sct pct_sw vref en vdd 0 pair" in lines
+    assert "xbank sp sn code0 code1 code2 code3 code4 band vref vdd 0 bank" in lines
+    assert sum(line.startswith("v") and line.endswith(" 0 0") for line in lines) == 9
+
+
+def rates_and_times(base=4e-9, slope=5.0):
+    rates = {(0, 0): 1.2e9, (0, 16): 0.95e9, (0, 31): 0.79e9,
+             (1, 0): 1.8e9, (1, 16): 1.46e9, (1, 31): 1.22e9}
+    return rates, {key: base + slope / rate for key, rate in rates.items()}
+
+
+def test_start_delays_known_answer():
+    rates, times = rates_and_times()
+    delays = model.start_delays(rates, {(0, 31): times[0, 31], (1, 0): times[1, 0]})
+    assert sorted(delays) == sorted(rates)
+    for key in rates:
+        assert delays[key] == pytest.approx(times[key], rel=1e-12)
+
+
+def test_start_delays_pass_through_the_runs():
+    rates, _ = rates_and_times()
+    delays = model.start_delays(rates, {(0, 31): 11.3e-9, (1, 0): 9.9e-9})
+    assert delays[0, 31] == pytest.approx(11.3e-9, rel=1e-12)
+    assert delays[1, 0] == pytest.approx(9.9e-9, rel=1e-12)
+    assert 9.9e-9 < delays[1, 16] < delays[0, 16] < 11.3e-9
+
+
+def test_start_delays_without_growth_fail():
+    rates, times = rates_and_times()
+    rates[0, 16] = -0.1e9
+    with pytest.raises(MeasurementError, match="does not start"):
+        model.start_delays(rates, {(0, 31): times[0, 31], (1, 0): times[1, 0]})
+
+
+def test_start_delays_from_alike_codes_fail():
+    rates, times = rates_and_times()
+    rates[1, 0] = rates[0, 31]
+    with pytest.raises(MeasurementError, match="grow alike"):
+        model.start_delays(rates, {(0, 31): times[0, 31], (1, 0): times[1, 0]})
+
+
+def test_start_delays_need_two_runs():
+    rates, times = rates_and_times()
+    with pytest.raises(lo.BenchError):
+        model.start_delays(rates, {(0, 31): times[0, 31]})
+
+
+# kicked runs
+
+def sine(frequency, amplitude, stop=16e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, amplitude(time) * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def test_settled_frequency_known_answer():
+    time, drains = sine(8.3e9, lambda t: 0.8 + 0 * t)
+    assert model.settled_frequency(time, drains, "drains") == pytest.approx(8.3e9, rel=1e-6)
+
+
+def test_settled_frequency_of_a_growing_swing_fails():
+    time, drains = sine(8.3e9, lambda t: 0.4 * np.exp(t / 10e-9))
+    with pytest.raises(MeasurementError, match="not settled"):
+        model.settled_frequency(time, drains, "drains")
+
+
+def test_settled_frequency_of_a_dead_core_fails():
+    time, drains = sine(8.3e9, lambda t: 0.01 + 0 * t)
+    with pytest.raises(MeasurementError, match="not running"):
+        model.settled_frequency(time, drains, "drains")
+
+
+def test_settled_frequency_of_a_short_run_fails():
+    time, drains = sine(8.3e9, lambda t: 0.8 + 0 * t, stop=5e-9)
+    with pytest.raises(MeasurementError, match="52 needed"):
+        model.settled_frequency(time, drains, "drains")
