@@ -32,6 +32,10 @@ CROSSINGS = 50
 # states a and b sit a few periods apart at the end of the settle, and each needs HOLD of
 # saved trajectory after it
 STATE_TIMES = {"a": SETTLE - 0.6e-9, "b": SETTLE - 0.25e-9}
+# each state is taken where the buffer npns are furthest from saturation within this span of its
+# nominal time, because a restart from a saturated stage-2 npn stopped at its first step with
+# timestep too small at every first step tried
+STATE_SPAN = 125e-12
 # a 60 ps hold left the restarted frequency 19 kHz off the uninterrupted run, 120 ps under 4 kHz
 HOLD = 120e-12
 HOLD_CONDUCTANCE = 100.0
@@ -250,13 +254,31 @@ def settle(name, band, code, trim, cells, folder=None, base=None, extra="", tap=
     })
     lo.run(with_tap(deck, tap))
     settled = Settled(name, band, code, trim, Path(cells), folder, read_raw(raw), extra, tap)
-    settled.states = {label: state_at(settled.vectors, time, f"{name} state {label}")
+    npns = buffer_npns(cells)
+    settled.states = {label: state_at(settled.vectors, quiet_time(settled.vectors, time, npns),
+                                      f"{name} state {label}")
                       for label, time in STATE_TIMES.items() if time < stop}
     # the restarts of one settle run side by side, so what they include is written here, once
     for label, saved in settled.states.items():
         (folder / f"{name}_state_{label}.sp").write_text(state_lines(saved))
     coil_copies(folder, name)
     return settled
+
+
+def quiet_time(vectors, nominal, npns, span=STATE_SPAN):
+    """The saved time within span of nominal where the smallest internal collector-emitter voltage
+    of the buffer npns is largest; nominal itself without npns."""
+    times = vectors["time"]
+    window = np.flatnonzero(np.abs(times - nominal) <= span / 2)
+    if not npns or not window.size:
+        return nominal
+    margin = np.full(window.size, np.inf)
+    for device, _, emitter in npns:
+        collector, emitter = f"v({device}#collci)", f"v({emitter})"
+        if collector not in vectors or emitter not in vectors:
+            raise lo.BenchError(f"{device}: no {collector} or {emitter} in the saved window")
+        margin = np.minimum(margin, vectors[collector][window] - vectors[emitter][window])
+    return float(times[window[int(np.argmax(margin))]])
 
 
 def state_at(vectors, time, label):

@@ -410,3 +410,19 @@ def test_junction_lines_start_each_npn_at_its_saved_voltages():
     del state["devices"]["q.xtop.xbuf.xq2p.qnpn13g2#collci"]
     with pytest.raises(lo.BenchError, match="internal collector"):
         restart.junction_lines(state, npns)
+
+
+def test_quiet_time_keeps_the_npns_out_of_saturation():
+    times = np.arange(0, 1e-9, 1e-12)
+    swing = np.sin(2 * np.pi * 8e9 * times)
+    vectors = {"time": times, "v(q.xtop.xbuf.xq1p.qnpn13g2#collci)": 1.0 + 0.5 * swing,
+               "v(xtop.xbuf.e1)": 0.2 + 0 * times}
+    npns = [("q.xtop.xbuf.xq1p.qnpn13g2", "xtop.xbuf.b1p", "xtop.xbuf.e1")]
+    chosen = restart.quiet_time(vectors, 0.5e-9, npns)
+    # the span holds one whole period, so the pick is the collector's peak
+    assert abs(chosen - 0.5e-9) <= restart.STATE_SPAN / 2
+    assert vectors["v(q.xtop.xbuf.xq1p.qnpn13g2#collci)"][times == chosen][0] == pytest.approx(1.5, abs=1e-3)
+    assert restart.quiet_time(vectors, 0.5e-9, []) == 0.5e-9
+    del vectors["v(xtop.xbuf.e1)"]
+    with pytest.raises(lo.BenchError, match="in the saved window"):
+        restart.quiet_time(vectors, 0.5e-9, npns)
