@@ -222,7 +222,7 @@ def restart_check(cells):
         f0 = settled.frequency()
         length = noise.run_length(f0)
         longer = restart.settle(f"check_{tag}_long", number, lo.CENTRE_CODE, trim, cells,
-                                stop=restart.STATE_TIMES["a"] + length)
+                                stop=settled.states["a"]["time"] + length)
         runs = restart.side_by_side([noise.restarted(settled, f0, "a"),
                                      noise.restarted(settled, f0, "b", "b")], 2)
         columns = longer.columns()
