@@ -20,11 +20,11 @@ IMPULSE_CHARGE = 50e-15
 IMPULSE_WIDTH = 1e-12
 # 0.1 ps edges stopped the buffer's npn with timestep too small at ff_hot, band 1 code 16
 IMPULSE_EDGE = 2e-13
-# the shifts read from 0.8 ns after each impulse over 6 crossings kept the rms of the ISF within 0.4%
-# of those read from 1.2 ns over 10 crossings in a run of 2.5 ns spacing (tt, both bands)
-IMPULSE_SPACING = 1.6e-9
-SHIFT_SETTLE = 0.8e-9
-SHIFT_CROSSINGS = 6
+# impulses 1.6 ns apart read an ISF with an rms 11% under that of impulses 2.5 ns apart from the
+# same settled state (tt, band 1), so each impulse is left 2.5 ns to settle
+IMPULSE_SPACING = 2.5e-9
+SHIFT_SETTLE = 1.2e-9
+SHIFT_CROSSINGS = 10
 # the line that each shift is read against is fitted after the hold and before the first impulse
 REFERENCE_START = restart.HOLD + 0.1e-9
 REFERENCE_CROSSINGS = 25

@@ -691,14 +691,17 @@ nonlinearity restores in the macro.
 Impulse spacing
 ---------------
 
-The thermal estimate's 16 impulses followed each other 2.5 ns apart, with each shift read over 10
-crossings from 1.2 ns after its impulse. Read again from the restarted impulse runs of the noise
-bench at tt, the shifts taken over 6 crossings from 0.8 ns after each impulse, ending 1.6 ns after
-it, kept the rms of the impulse-sensitivity function within 0.4% in both bands, and no phase moved
-by more than 4.3% of that rms, so the amplitude has recovered within 0.8 ns. The impulses are now
-1.6 ns apart, which takes 14 ns off each impulse run. Their edges are 0.2 ps, because a 0.1 ps edge
-of the 50 mA pulse stopped one run with timestep too small in the buffer's first-stage npn at
-ff_hot, band 1, code 16.
+The thermal estimate's 16 impulses follow each other 2.5 ns apart, with each shift read over 10
+crossings from 1.2 ns after its impulse. Read again from a restarted impulse run of the noise bench
+at tt, shifts taken over 6 crossings from 0.8 ns after each impulse kept the rms of the
+impulse-sensitivity function within 0.4% in both bands, so the impulses were brought 1.6 ns apart.
+A run with that spacing, restarted from the same settled state as one at 2.5 ns (tt, band 1, code
+16, trim 3), then read an rms 11% lower and a thermal line 1.1 dB lower at 1 MHz (-114.6 against
+-113.5 dBc/Hz at the output): an impulse's disturbance still moves the next one's shift when they
+come that close, which the second reading of a widely spaced run could not show. The spacing is
+back at 2.5 ns, and the noise tables were made again with it. The impulse edges are 0.2 ps, because
+a 0.1 ps edge of the 50 mA pulse stopped one run with timestep too small in the buffer's
+first-stage npn at ff_hot, band 1, code 16.
 
 Tone at rf_out with band 1 at trim 7
 ------------------------------------
