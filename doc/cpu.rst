@@ -1,104 +1,158 @@
 Simulation cost
 ===============
 
-The whole macro is about 70 sg13_hv_nmos instances (52 of them the pair's), about 90 lv devices,
-about 130 rppd resistors, 4 VBIC transistors and the lumped coils. An sg13_hv_nmos instance costs
-about 8 us an evaluation, far more than an lv device or a resistor, so the pair's instance count and
-the bank's resistors set the cost. The second cut replaced 41 hv switches with lv devices.
+A signoff run is held to at most 10,000 s of summed simulator cpu, so that CI lands within two hours
+on a 2-core machine and within 30 minutes on 8 cores. Every command bench prints its sim_cpu_s, and
+CI prints the sum. The cut comes from simulated time, never from a row: every row keeps its corners
+and mismatch samples.
 
-Measured at tt with the second cut, with six to ten other simulations sharing the machine's 8 cores
-(sim_cpu_s and sim_points of each bench):
+Cost a nanosecond
+-----------------
 
-.. list-table::
+The transient cost of the macro is in device evaluation, about 85% of the analysis time, and not in
+the matrix. The table replaces one group of devices at a time by idealised stand-ins on a copy of
+the cells (accounting only, never in the product). Each figure is the median of eight runs of the
+function bench's band-0 deck at tt (code 16, trim 7) cut to 8 ns from enable at the 1 ps maximum
+step, one ngspice on one thread at a time, on a machine shared with other simulations (the
+baseline ranged from 11.7 to 17.9 s). Every run took the same 11,018 time points, so the
+differences are cost a Newton iteration. At 8 ns the drains are still growing, and a steady
+oscillation costs more: the whole function bench at tt took about 2.1 s a nanosecond.
+
+.. list-table:: Cost per nanosecond
    :header-rows: 1
 
-   * - run
-     - simulated time
-     - time points
-     - cpu
-   * - function bench, both bands
-     - 2 x 32 ns
-     - 70,699
-     - 198 s
-   * - tune bench, six codes
-     - 6 x 36 ns
-     - 235,810
-     - 714 s
-   * - startup bench, six codes
-     - 6 x 32 ns
-     - 211,504
-     - 621 s
+   * - group replaced
+     - instances
+     - analysis s for 8 ns, median (range)
+     - s a ns
+     - share of the baseline
+   * - none (baseline)
+     - --
+     - 13.99 (11.69 to 17.91)
+     - 1.75
+     - 100%
+   * - every rppd, by a plain resistor
+     - 56
+     - 10.17 (9.39 to 15.64)
+     - 1.27
+     - 73%
+   * - every rppd, by a plain resistor with its two end capacitances
+     - 56
+     - 10.63 (9.09 to 17.25, 5 runs)
+     - 1.33
+     - 76%
+   * - every cap_cmim, by a plain capacitor
+     - 40
+     - 13.47 (11.64 to 16.70)
+     - 1.68
+     - 96%
+   * - bank and trim lv switches, by an ideal switch with its on resistance and junction capacitance
+     - 12
+     - 11.81 (9.46 to 13.84)
+     - 1.48
+     - 84%
+   * - buffer npn13G2 and lv devices, by Gummel-Poon and level-1 devices
+     - 31
+     - 9.41 (8.37 to 12.14)
+     - 1.18
+     - 67%
+   * - buffer npn13G2 only
+     - 4
+     - 12.58 (11.25 to 20.12)
+     - 1.57
+     - 90%
+   * - buffer lv devices only
+     - 27
+     - 10.97 (8.98 to 15.65)
+     - 1.37
+     - 78%
+   * - bias generator, by two sources at its operating point and the 20 ohm series element
+     - 25
+     - 10.68 (9.91 to 13.94)
+     - 1.34
+     - 76%
+   * - pair as 26 repeated instances a side instead of one with m=26
+     - 52 for 2
+     - 19.25 (18.27 to 20.28)
+     - 2.41
+     - 138%
+   * - every group above but the pair
+     - 153
+     - 3.87 (3.59 to 4.35)
+     - 0.48
+     - 28%
 
-That is about 1.1 time points a picosecond and 3.0 ms a time point, or about 3.2 s of cpu for each
-nanosecond of the macro. A maximum step of 2 ps instead of 1 ps cut the points by 27% but only 15% of
-the cpu, and moved the output frequency by 0.13% and the output power by 0.26 dB (function bench at
-tt, against 0.09% and 0.19 dB between 1 ps and 0.5 ps), so the step stays at 1 ps.
+The savings do not add: the groups share the Newton iterations. Repeating the pair's instances costs
+about 4 us an hv evaluation, and the rppd model about 3.8 s of the 14, in the model and not in its
+capacitance, because its iterations fall by 12% with or without the end capacitances. Before the
+bank became one element a bit and the pair one kit instance a side, the same deck took 33.7 s
+(design notes, Simulation cost of the bank units and the pair).
 
-Budget
-------
+Simulated time
+--------------
 
-Every code of the top-level benches starts from enable. Stepping the code within one run was tried
-for tune and pushing, but at the low-gain codes a step left the swing still moving 15 ns later
-(band 0 at tt) or let it die (band 1 at ss_cold). function, startup and stress grow from the seeded
-tank noise, because they judge start-up. tune, pushing and noise start from a fixed differential
-kick of 1 pC at 2 ns, which settles the drains by about 12 ns at ss_cold. The noise bench settles each band once for its
-perturbation windows, which include the trim check, and once more for its impulse run, because
-snapshots cannot restore the OSDI devices (see the design notes).
+Each bench is held to the simulated time below, at every corner and sample. function, startup and
+stress grow from the seeded tank noise from enable, because they judge start-up; tune, pushing and
+the model's check start the tank with a kick at 2 ns; the noise bench settles each band once and
+restarts its short runs from the saved state (design notes, Restarted runs knocked off their
+state). A restart is its 120 ps hold, the step at 150 ps, 2 ns of settling and 53 periods, about
+8.6 ns in band 0 and 8.1 ns in band 1.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - simulated time a corner
-     - minutes allowed
+     - runs a corner or sample
+     - simulated time a corner or sample
+     - runs of a signoff
+     - simulated time a signoff
    * - function
-     - 2 x 32 ns
-     - 40
+     - 2 from enable, 31 ns
+     - 62 ns
+     - 3 corners and the dotting fault at tt
+     - 248 ns
    * - tune
-     - 6 x 22 ns
-     - 60
+     - 6 from a kick, 22 ns
+     - 132 ns
+     - 3 corners and the bank-MSB fault at 3 corners
+     - 792 ns
    * - startup
-     - 6 x 32 ns
-     - 60
+     - 6 from enable, 32 ns
+     - 192 ns
+     - 3 corners
+     - 576 ns
    * - stress
-     - 6 x 32 ns
-     - 60
+     - 6 from enable, 24 ns
+     - 144 ns
+     - 3 corners at 1.32 V and -20 C
+     - 432 ns
    * - pushing
-     - 12 x 20 ns (each code at vdd and at vdd + 20 mV)
-     - 60
-   * - noise, nominal corner
-     - 2 x 131 ns of perturbation run and 2 x 58 ns of impulse run
-     - 120
-   * - noise, mismatch sample (no trim check)
-     - 2 x 61 ns and 2 x 58 ns
-     - 120
+     - 12 from a kick (6 codes at vdd and vdd + 20 mV), 18 ns
+     - 216 ns
+     - 3 corners
+     - 648 ns
+   * - noise, tt
+     - a band: 2 settles of 15 ns, 10 restarts, an impulse run of about 30 ns, and for the trim
+       comparison 2 settles and 4 restarts at the neighbouring codes
+     - about 400 ns
+     - 1
+     - about 400 ns
+   * - noise, ss_cold, ff_hot and each mismatch sample
+     - a band: 2 settles of 15 ns, 8 restarts, an impulse run of about 30 ns
+     - about 250 ns
+     - 2 corners and 5 samples
+     - about 1,750 ns
    * - model
-     - 6 x 32 ns from enable, 2 x 18 ns of reference run and 2 x 58 ns of impulse run
-     - 60
+     - 2 settles of 15 ns at the band centres, their 2 impulse runs of about 29 ns, 4 kicked runs of
+       16 ns at the edge codes, and 2 runs of 32 ns from enable at the slowest and fastest growing
+       codes
+     - about 216 ns
+     - 3 corners
+     - about 650 ns
 
-The model bench repeats the startup bench's six runs, because its start-up delays and its
-transistor frequencies come from them, and the impulse runs of the noise bench's thermal estimate at
-both band centres. It took 2,357 s of cpu at tt with two of its runs at once and about eight other
-simulations on the machine.
-
-Every code now reaches 90% within 20 ns. About 1,200 ns a corner and 240 ns a mismatch sample make
-about 4,800 ns of the macro in a signoff run. The cpu this costs depends on how many runs share the
-machine: the CI run of the previous revision summed 17,474 s of simulator cpu over 24 command-bench
-runs, and the clean-clone run of this revision on the 8-core development machine, with eight runs at
-once, summed 32,365 s over 23 of them (the noise bench at tt stopped early) and took 82 minutes
-of wall time, for example 480 to 560 s for the function bench a corner
-against 198 s measured alone. Either is well over the 10,000 s that lets CI land within two hours on
-2 cores (signoff/pending). The mismatch samples take about 1,600 s each there, because each runs both
-bands' perturbation and impulse runs. The trim search of make trim is one run of about 380 ns a band
-and corner, outside CI, about 4,000 s of cpu a corner. The rows of signoff/crossings.toml add about
-180 s of cpu to a signoff run, because they use five block decks at five corners.
-
-Extracted core
---------------
-
-The extracted core carries about 10,000 wiring capacitors beside its devices. The same 4 ns of the
-macro from enable at tt, band 0, code 16, with a 1 ps maximum step, took 18 s of cpu with the
-schematic core and 1,046 s with the extracted one, for the same 4,030 time points. That is about
-260 s a nanosecond, so the function bench alone would take about 17,000 s a corner, and the
-acceptance benches still simulate the schematic with estimated wire loads (signoff/pending). The
-small-signal core_ac bench takes about 25 minutes of cpu with the extracted core, against 18 s.
+The trim comparison settles both neighbouring codes of each band again, about 64 ns a band, so it
+runs at tt only. The model bench takes the start-up delays of the other four codes from their
+small-signal growth rates (benches/model_growth.sp) between its two runs from enable. tune stays at
+22 ns, because the third harmonic at rf_out still rises 0.024 dB/ns there at ss_cold, and startup at
+32 ns, because band 0 code 31 at ss_cold settles only by 23.9 ns. The crossings configuration adds
+its block decks, which print no cpu figure. In all about 5,500 ns of the macro make a signoff run.

@@ -722,3 +722,13 @@ pnoise.read_log took figures from logs that ended in "Timestep too small", "oper
 not be found" or a fatal error, which the benches' own log check refused. Both now use one list of
 failure patterns in pnoise, with the operating-point message added, and read_log names the line of
 the failure. A log whose singular matrix was recovered by gmin or source stepping still reads.
+
+Model amplitude from a shorter settle
+-------------------------------------
+
+The model bench now takes the output amplitude of its model from the band-centre settles, 15 ns from
+enable with a kick, instead of from the tail of a 32 ns run from enable. rf_out is still rising
+there, and the amplitude read 4 to 5% lower (0.1625 against 0.1708 V at tt, 0.1509 against 0.1579 V
+at ss_cold, 0.1520 against 0.1627 V at ff_hot, model bench runs). No row judges the model's
+amplitude, and its frequency, which model_frequency judges, moved by 0.002 points or less with the
+new method.
