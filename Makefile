@@ -43,7 +43,7 @@ signoff: $(VENV)/installed build/gds/core.gds
 
 test: build/gds/core.gds pytest signoff
 
-# cal/cm_trim.csv, from the trim search at every corner
+# cal/cm_trim.csv: the trim code whose f_cm/f0 lies nearest 2.1, at every corner
 trim: $(VENV)/installed
 	python benches/trim_table.py $(CORNERS)
 
@@ -55,7 +55,7 @@ cm-sweep: $(VENV)/installed
 noise-edges: $(VENV)/installed
 	python benches/noise_edges_table.py $(CORNERS)
 
-# runs/tap_sweep/tt.csv: trim search and noise at tap returns of 20 to 400 pH
+# runs/tap_sweep/tt.csv: trim code by f_cm/f0 and noise at tap returns of 20 to 400 pH
 tap-sweep: $(VENV)/installed
 	python benches/tap_table.py
 
