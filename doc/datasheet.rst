@@ -14,8 +14,9 @@ pair's sources through an embedded decoupling capacitor and a 30 pH tap return. 
 capacitance and the 3-bit common-mode trim bank this forms a common-mode tank that resonates just
 above twice the fundamental, placed there by the trim for each band and corner. On this core the
 common-mode tank does not set the pair's common-gate sensitivity, which carries most of the flicker
-noise into phase noise: the tap sweep moved f_cm/f0 from 2.44 to 0.79 with that sensitivity within
-7%, and the common-mode sweep found no null (runs/tap_sweep, runs/cm_sweep). A two-stage
+noise into phase noise: the tap sweep moved f_cm/f0 from 2.38 to 0.95 in band 0 and from 2.20 to
+0.87 in band 1 with that sensitivity within 11% and 6%, and the common-mode sweep found no null
+(runs/tap_sweep, runs/cm_sweep). A two-stage
 neutralised npn13G2 buffer tuned at the third harmonic drives 50 ohm through a balun.
 
 The codes are static pins and the macro contains no logic. The coils are lumped models, because the
@@ -222,17 +223,16 @@ pair's gate capacitance against its bias does not depend on the common-mode tank
    from the common-mode tank at the gate bias and 60 mV above it, from the common-mode sweep
    (``make cm-sweep``) on the schematic.
 
-The tap sweep varies the tap return from 20 to 400 pH, searches the trim at each, and records
-f_cm/f0 and the flicker corner. It shows what the embedded decoupling capacitor and its short return
-buy against a common-mode tank closed through a longer return. On this core they buy little: f_cm/f0
-moves from 2.44 at 20 pH to 0.79 at 400 pH while K_cg changes by less than 7% and the flicker corner
-stays at 2.6 to 4.0 MHz.
+The tap sweep varies the tap return from 20 to 400 pH, takes at each the trim code whose f_cm/f0
+lies nearest 2.1, and records f_cm/f0 and the flicker corner. It shows what the embedded decoupling
+capacitor and its short return buy against a common-mode tank closed through a longer return. On
+this core they buy little: f_cm/f0 moves from 2.38 at 20 pH to 0.95 at 400 pH in band 0 while K_cg
+changes by less than 11%, and the flicker corner stays at 2.3 to 3.4 MHz in both bands.
 
 .. figure:: tap_sweep.png
 
-   f_cm/f0 at the searched trim and the flicker corner at the output against the tap return at tt,
-   from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv, schematic, made before the
-   impulse-charge fix, with the trim searched at bank code 7).
+   f_cm/f0 at the chosen trim and the flicker corner at the output against the tap return at tt,
+   from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv, estimate on the schematic).
 
 Behavioural model
 -----------------

@@ -252,15 +252,16 @@ where the covering part is not built yet. Severity is the reviewers'.
      - At 30 pH the tap sweep's own trim search found an interior minimum at trim 3 in band 0 at tt,
        while the trim table holds 7 there (nearer end, no sign change).
      - medium
-     - Not settled. The sweep's searches ran at bank code 7 instead of 16 (design notes, Bank code
-       lost to a loop variable), and the trim readings scatter between runs by more than the step
-       between codes, so the sweep is to be rerun (recorded-noise and trim-search in signoff/pending).
-     - make tap-sweep, make trim
+     - Settled by the rule: the trim table and the tap sweep now both take the code whose f_cm/f0
+       lies nearest 2.1 (7 in band 0 at tt, as at 30 pH in the sweep), and the sweep was made again
+       at the centre code with the restarted noise bench.
+     - make tap-sweep (runs/tap_sweep/tt.csv), make trim
    * - M7
-     - Over tap returns of 20 to 400 pH, f_cm/f0 moves from 2.44 to 0.79 at the searched trim while
-       K_cg stays within -681 to -731 MHz/V in band 0 and -768 to -814 MHz/V in band 1, and the
-       flicker corner stays at 2.6 to 4.0 MHz, so on this core the common-mode tank does not set
-       the common-gate sensitivity that the embedded capacitor was meant to null.
+     - Over tap returns of 20 to 400 pH, f_cm/f0 moves from 2.38 to 0.95 (band 0) and 2.20 to 0.87
+       (band 1) at the trim code nearest 2.1 while K_cg stays within -716 to -794 MHz/V in band 0
+       and -812 to -859 MHz/V in band 1, and the flicker corner stays at 2.3 to 3.4 MHz (tap sweep
+       with the restarted noise bench), so on this core the common-mode tank does not set the
+       common-gate sensitivity that the embedded capacitor was meant to null.
      - high
      - Not fixed. The sensitivity follows the pair's gate capacitance against its bias, as the
        common-mode sweep showed, and the remedy is a change of the architecture.
@@ -329,8 +330,9 @@ where the covering part is not built yet. Severity is the reviewers'.
      - doc/datasheet.rst said that the common-mode tank lowers the conversion of the pair's flicker
        noise, while the tap sweep moved f_cm/f0 from 2.44 to 0.79 with K_cg within 7%.
      - medium
-     - The description is to say what was measured. Not done yet.
-     - not done yet (runs/tap_sweep, runs/cm_sweep)
+     - The description says what was measured: the tank is placed just above 2 f0 by the trim and
+       does not set K_cg on this core, with the figures of the tap sweep made again.
+     - doc/datasheet.rst against runs/tap_sweep and runs/cm_sweep
    * - R33
      - The clean-clone CI run of the model-and-datasheet revision took 122 minutes on 8 cores with
        44,988 s of simulator cpu.

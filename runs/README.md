@@ -12,13 +12,12 @@ lumped coils and the schematic buffer). Failed points are rows with their reason
 | cm_sweep/ | `make cm-sweep` | K_cg against f_cm/f0 beyond the trim range |
 | crossings/ | `make crossings` | block benches at the corners between the locked ones (its own README) |
 
-The noise-edge and tap-sweep tables were made with the noise bench as it stood before the
-impulse-charge fix (design notes, Impulses short of their charge). Their thermal line reads 0.92 dB
-low, so their flicker corners read high and their phase noise at 1 MHz reads a little low. The edge codes keep the trim table's code of their band and are
-not checked against neighbouring trim codes. The tap sweep searches the trim at each tap return and
-takes its figures at the searched code. The tap sweep's trim searches also ran at bank code 7 instead of 16 (design notes, Bank code lost to
-a loop variable), so its trim and bracketed columns are not the centre code's, while its noise
-figures were taken at code 16 with the trim so found. The model tables were made after the impulse fix, and the model bench runs no trim neighbours.
+The noise-edge and tap-sweep tables were made with the noise bench that restarts its short runs from
+each band's settled core (design notes, Restarted runs knocked off their state), on the bank of one
+element a bit and the pair as one kit instance a side, with the trim table by f_cm/f0. The edge
+codes keep the trim table's code of their band and are not compared with neighbouring trim codes.
+The tap sweep takes at each tap return the code whose f_cm/f0 lies nearest 2.1, and its figures at
+that code. The model tables come from the model bench on settled and kicked runs.
 
 Every phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. Device densities from .noise are combined with frequency sensitivities and a
@@ -42,11 +41,12 @@ output, 4 points a decade from 1 kHz to 100 MHz, for the datasheet's phase-noise
 the estimate no longer holds.
 
 The recorded tables come from `python benches/noise_edges_table.py --workers 1`, one code at a time
-in each corner because the machine was shared, with `cal/cm_trim.csv` as committed. The three
-corners took 89 minutes of wall time and 14,500 s of simulator cpu, and every code ran. The
-common-gate sensitivity grows in magnitude towards code 0 (the highest frequency) in every band and
-corner, from -661 to -1003 MHz/V, and the noise at 1 MHz degrades with it, from -111.4 to
--106.1 dBc/Hz. The flicker corner lies at 1.3 to 5.8 MHz.
+in each corner, with `cal/cm_trim.csv` as committed, on a machine shared with the tap sweep. The
+three corners took about 23 minutes of wall time. The common-gate sensitivity grows in magnitude
+towards code 0 (the highest frequency) in every band and corner, from -666 to -1100 MHz/V, and the
+noise at 1 MHz degrades with it, from -110.9 to -106.5 dBc/Hz. The flicker corner lies at 1.7 to
+11.8 MHz, highest at ss_cold in band 1, whose trim code 2 puts f_cm/f0 at 2.08 and K_cg at
+-979 MHz/V at the centre code.
 
 ## Tap return sweep
 
@@ -55,12 +55,11 @@ starts one
 `signoff sim signoff/lo.toml noise --corner tt -D noise_mode=--tap=PH --samples 0 --out build/tap_sweep/PHph`
 for each tap return of 20, 30, 50, 100, 200 and 400 pH, at most four at once. The value is set as
 `ltap` on the one instance of lo_top, lo_core or tap_return in each rendered deck, so the product's
-30 pH in `spice/` is left as it is. For each value the bench runs the trim search of `make trim` in
-both bands, then the noise estimate at the centre code with the chosen trim code, which gives the
+30 pH in `spice/` is left as it is. For each value the bench takes, in
+both bands, the trim code whose f_cm/f0 lies nearest 2.1 from the trim_fcm deck with the widened
+window below, then the noise estimate at the centre code with that code, which gives the
 common-gate sensitivity K_cg, the flicker corner and the noise at 1 MHz. The chosen code is not
-checked against its neighbours again. The bracketed column says how the search chose: a sign change of
-K_cg between trim codes 0 and 7, an interior minimum of its fitted magnitude, or the nearer end where
-neither holds.
+compared with its neighbours. The bracketed column says f_cm nearest 2.1 f0 for every row.
 
 f_cm/f0 at the chosen codes comes from a second, short run
 (`-D noise_mode=--fcm=PH:T0,T1 --out build/tap_sweep/PHph_fcm`). It widens the common-mode window of
@@ -70,20 +69,9 @@ frequency. At 400 pH the common-mode resonance lies below the fundamental. Tap r
 arguments are run again and the rows of the others are kept. With `--recorded` only the f_cm/f0 run
 is repeated, from the trim codes in the runs already in `build/tap_sweep`.
 
-Across the four tap returns that ran, f_cm/f0 moves from 2.44 to 0.79 while K_cg stays within
--681 to -731 MHz/V in band 0 and -768 to -814 MHz/V in band 1. The search finds no sign change at any
-of them, and the flicker corner stays at 2.6 to 4.0 MHz, so the common-mode tank does not set the
-common-gate sensitivity in this core.
-
-The recorded rows come from the runs below, one tap return at a time with both bands at once, on a
-shared machine. The rows at 50 and 200 pH hold no figures, because those runs did not fit in the
-machine time given to the sweep (each costs about 47 minutes and 5,000 s of simulator cpu). Their
-status names the missing log.
-
-| run | tap return | wall | simulator cpu |
-|---|---|---|---|
-| `python benches/tap_table.py --jobs 1 30 400 100` | 30 pH | 46 min | 5,164 s |
-| | 400 pH | 47 min | 5,105 s |
-| | 100 pH | 40 min | 4,558 s |
-| `python benches/tap_table.py --jobs 1 20` | 20 pH | 38 min | 4,529 s |
-| `python benches/tap_table.py --recorded 20 30 50 100 200 400` | f_cm/f0 at the four run | 12 s | about 25 s |
+Across the six tap returns, f_cm/f0 at the chosen code moves from 2.38 to 0.95 in band 0 and from
+2.20 to 0.87 in band 1, while K_cg stays within -716 to -794 MHz/V in band 0 and -812 to -859 MHz/V
+in band 1, and the flicker corner stays at 2.3 to 3.4 MHz. The common-mode tank does not set the
+common-gate sensitivity in this core. The rows come from `python benches/tap_table.py --jobs 2`, two
+tap returns at a time with both bands at once, on a machine shared with the edge-code runs, in
+about 23 minutes of wall time.
