@@ -156,3 +156,56 @@ small-signal growth rates (benches/model_growth.sp) between its two runs from en
 22 ns, because the third harmonic at rf_out still rises 0.024 dB/ns there at ss_cold, and startup at
 32 ns, because band 0 code 31 at ss_cold settles only by 23.9 ns. The crossings configuration adds
 its block decks, which print no cpu figure. In all about 5,500 ns of the macro make a signoff run.
+
+Measured
+--------
+
+The signoff run of make test at revision 6806a3c on the 8-core development machine, with make
+model-table running beside it, summed 11,920 s of simulator cpu over 31 runs, against 44,988 s in
+the clean-clone CI run of the landed second cut. The lo configuration took 27 minutes of wall time,
+of which the planted faults took 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - sim_cpu_s before (clean-clone CI run of the second cut, 23 runs once the noise bench stopped early)
+     - sim_cpu_s now
+   * - noise
+     - 3 corners and 5 samples
+     - 8,409
+     - 5,311 (871 at tt, 665 and 684 at ss_cold and ff_hot, 597 to 652 a sample)
+   * - model
+     - 3 corners
+     - 3,972
+     - 1,480
+   * - pushing
+     - 3 corners
+     - 2,683
+     - 1,131
+   * - startup
+     - 3 corners
+     - 2,417
+     - 1,052
+   * - stress
+     - 3 corners
+     - 2,684
+     - 945
+   * - tune
+     - 3 corners
+     - 1,241
+     - 722
+   * - function
+     - 3 corners
+     - 628
+     - 342
+   * - planted faults
+     - bank MSB (tune at 3 corners), dotting (function at tt)
+     - about 1,400
+     - 802
+
+The run is still 19% over the budget, and the noise bench is 45% of it. Its mismatch samples alone
+cost about 3,100 s. Levers not yet taken are one-sided steps for the drain feed, unperturbed restarts
+fitted from the end of the hold instead of after the step's settling, and shorter settles where the
+steady-swing check allows (signoff/pending, ci-cpu-budget).

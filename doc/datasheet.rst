@@ -110,10 +110,9 @@ on the secondary and lowers the frequency. The two bands overlap, and together t
 24.25 to 27.5 GHz at every corner (rows freq_low, freq_high and band_overlap below).
 
 trim[2:0] sets the common-mode resonance. It must be set to the code of the trim table for the band
-and the corner. The table holds the three corners of the specification only. The table below is the trim table as written by ``make trim`` (in
-cal/cm_trim.csv), with f_cm/f0 at the chosen code. At every corner the common-gate sensitivity of
-the core kept one sign over the whole trim range, so the search chose the end nearer to a null
-rather than a bracketed optimum.
+and the corner. The table holds the three corners of the specification only. The table below is the
+trim table as written by ``make trim`` (in cal/cm_trim.csv): at each corner and band the code whose
+f_cm/f0 lies nearest 2.1, with f_cm/f0 at that code.
 
 .. list-table::
    :header-rows: 1
@@ -125,19 +124,19 @@ rather than a bracketed optimum.
      - band 1 f_cm/f0
    * - tt
      - 7
-     - 2.157
-     - 7
-     - 1.995
+     - 2.151
+     - 3
+     - 2.100
    * - ss_cold
      - 7
-     - 2.118
-     - 7
-     - 1.946
+     - 2.114
+     - 2
+     - 2.084
    * - ff_hot
      - 7
-     - 2.201
-     - 0
-     - 2.259
+     - 2.196
+     - 5
+     - 2.097
 
 Figures
 -------
@@ -179,8 +178,7 @@ fundamental's plus 9.5 dB, and the flicker corner is the offset where the two li
 
    Phase noise at the output against offset at the centre code of both bands at tt, with the
    thermal and non-thermal lines and the flicker corner, from the noise rows in runs/noise_edges/
-   (``make noise-edges``, estimate on the schematic). These runs were made before the impulse-charge
-   fix, so their thermal line is 0.92 dB low and their corners read high.
+   (``make noise-edges``, estimate on the schematic).
 
 Output spectrum
 ~~~~~~~~~~~~~~~
@@ -280,10 +278,13 @@ enable-to-90% times at codes 0, 16 and 31.
 The model bench (``signoff sim signoff/lo.toml model --corner CORNER``) fits every parameter at the
 corner. The coils come from coils/transformer.sp. One AC run at 8.6 GHz gives the pair with its loads
 as a two-port and the bank and trim at every code, and the bit weights are a least-squares fit
-whose largest residual is under 0.04 fF. Six runs of the macro from enable at codes 0, 16 and 31 of
-both bands give the start-up delays and the transistors' frequencies, and the centre code of each
-band sets that band's offset. The other four codes are predictions. Impulse runs at both centres
-give the thermal line by the noise bench's method. The bench then runs the model over all 64 codes
+whose largest residual is under 0.04 fF. The transistors' frequencies at codes 0, 16 and 31 of
+both bands come from settled runs started by a kick (the centre codes settled and saved as the noise
+bench does, the edge codes run for 16 ns), and the centre code of each band sets that band's
+offset. The other four codes are predictions. The start-up delays come from two runs from enable,
+at the slowest and the fastest growing code, and the small-signal growth rate of each code between
+them (benches/model_growth.sp). An impulse run restarted from each centre's saved state gives the
+thermal line by the noise bench's method. The bench then runs the model over all 64 codes
 in Icarus and prints the largest error, the overlap of both and whether the model's codes fall
 monotonically. A self-checking testbench (model/lo_model_tb.sv, ``make model-test``) checks the
 outputs at rest and after disable, the monotonic order of codes, the edges against the frequency
@@ -305,44 +306,44 @@ runs/model/). The error at the centre codes is zero because the offset is set th
      - overlap, model and transistors
      - jitter a period, band 0 and band 1
    * - tt
-     - -0.23%
-     - 0.11%
-     - 0.07%
-     - 0.16%
+     - -0.25%
+     - 0.12%
+     - -0.22%
      - 0.23%
-     - -13.8, -17.7 fF
-     - 1.75%, 2.14%
-     - 0.46, 0.40 fs
+     - 0.25%
+     - -14.0, -16.3 fF
+     - 1.89%, 2.37%
+     - 0.46, 0.48 fs
    * - ss_cold
      - -0.22%
-     - 0.11%
      - 0.12%
-     - 0.11%
-     - 0.22%
-     - -15.5, -19.1 fF
-     - 1.92%, 2.25%
-     - 0.51, 0.41 fs
+     - -0.19%
+     - 0.25%
+     - 0.25%
+     - -15.7, -18.0 fF
+     - 1.86%, 2.33%
+     - 0.51, 0.46 fs
    * - ff_hot
-     - -0.20%
-     - 0.08%
-     - -0.28%
-     - 0.11%
-     - 0.28%
-     - -10.9, -9.8 fF
-     - 0.96%, 1.27%
-     - 0.44, 0.62 fs
+     - -0.22%
+     - 0.09%
+     - -0.21%
+     - 0.23%
+     - 0.23%
+     - -11.1, -13.6 fF
+     - 2.01%, 2.46%
+     - 0.44, 0.52 fs
 
-The specification allows 0.5%. The model's overlap reads 0.3 to 0.4 points under the transistors',
-because its errors at band 0 code 0 and band 1 code 31 add there, so the overlap row is judged on
-the transistors (tune bench) and the model's figure is printed beside it. The thermal line behind
-the jitter is -115.2 dBc/Hz at 1 MHz at tt at the output.
+The specification allows 0.5%. The model's overlap reads 0.45 to 0.48 points under the
+transistors', because its errors at band 0 code 0 and band 1 code 31 add there, so the overlap row is
+judged on the transistors (tune bench) and the model's figure is printed beside it. The thermal line
+behind the jitter is -115.0 dBc/Hz (band 0) and -113.5 dBc/Hz (band 1) at 1 MHz at tt at the output.
 
 Layout
 ------
 
 The core (pair, bank, trim, floating capacitor and decoupling capacitor, with the gate-bias
-network) is drawn as one cell, ``core``, from the kit's parameterised cells. In the clean-clone CI run
-of revision 0aef1e0 it passes DRC and LVS and has an area of 336,450 um2. Its rows are described in
+network) is drawn as one cell, ``core``, from the kit's parameterised cells. In the signoff run of
+make test at revision 6806a3c it passes DRC and LVS and has an area of 247,234 um2. Its rows are described in
 the block-bench notes (Block benches, section Core layout).
 
 .. image:: core_layout.png
@@ -350,7 +351,8 @@ the block-bench notes (Block benches, section Core layout).
 Not met
 -------
 
-The items below are not met in the runs named. Each stays open until it is met.
+The items below are not met in the runs named, all on the schematic in the signoff run of make test
+at revision 6806a3c unless another run is named. Each stays open until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -360,39 +362,28 @@ The items below are not met in the runs named. Each stays open until it is met.
      - figure
      - reason
    * - total power at tt, at most 20 mW
-     - 37.55 mW (tune, CI run)
+     - 36.4 mW (tune)
      - The running current of the voltage-biased pair follows its steady swing, which grows until
-       the pair enters triode. The pair width that starts band 0 at ss_cold draws about 29 mA in
-       the core. A narrower pair meets the power row but does not start at ss_cold, and a
-       current-limited header needs a change of the architecture.
+       the pair enters triode, and the drains are fed from the supply through a header switch. The
+       regulated drain feed of the plan is not built yet.
    * - supply pushing, at most 100 MHz/V
-     - 304.2, 481.2 and 223.0 MHz/V at tt, ss_cold and ff_hot (pushing, CI run)
-     - The gate bias moves with the supply within the run by enough to explain up to about
-       65 MHz/V through the common-gate sensitivity. The rest is attributed to the drains and
-       collectors on the supply, and the mechanisms are not yet separated.
+     - 310, 570 and 237 MHz/V at tt, ss_cold and ff_hot (pushing)
+     - The header and the feed coil let the drain voltage follow the supply at about 0.8 V/V, and
+       f0 moves about 94 MHz/V per volt of it. The regulated drain feed is not built yet.
    * - flicker corner, at most 1 MHz (and the 200 kHz stretch)
-     - no row figure in the CI run, whose noise bench printed 2.89 MHz (band 0 at tt), 3.05 and
-       4.92 MHz (ss_cold), 3.60 and 1.34 MHz (ff_hot) in its logs
-     - The pair's own flicker sets the corner, 69 to 77% of the non-thermal line at 1 MHz. The
-       common-gate sensitivity of -0.73 to -0.85 GHz/V has no null within or beyond the trim range.
+     - 2.54 MHz at tt, 6.87 MHz at ss_cold and 2.80 MHz at ff_hot, the worse band (noise)
+     - The pair's own flicker sets 55 to 69% of the non-thermal line at 1 MHz and the gate bias at
+       sct most of the rest. The common-gate sensitivity of -744 to -979 MHz/V has no null within or
+       beyond the trim range.
    * - flicker corner over mismatch at tt
-     - 3.63 to 4.17 MHz, the worse band of each of five samples (noise, CI run)
+     - 2.55 to 2.77 MHz, the worse band of each of five samples (noise)
      - The pair's own flicker sets the corner, as at the nominal corners.
-   * - phase noise at 1 MHz, at most -93 dBc/Hz
-     - no row figure in the CI run, whose noise bench printed -110.5 dBc/Hz (band 0 at tt) and
-       -109.7 and -107.7 dBc/Hz as the worse band at ss_cold and ff_hot in its logs
-     - At tt the noise bench stops after band 0, where its neighbour check finds trim 6 better
-       than the table's 7 by 1.6 MHz/V, against a resolution of 1.15 MHz/V. The trim search's own
-       readings scatter by more than that from one run of a code to the next, so band 1 at tt
-       waits for the settling of a trim step to be found. Every figure measured meets the limit.
    * - extracted core
      - none of the figures above
-     - The acceptance benches still simulate the core's schematic, because the extracted core
-       costs about 260 s of cpu a nanosecond of the macro. Its wiring lowers f0 by 9 to 12% against
-       the schematic at tt (core_ac with the extracted core), which the bank and the frequency plan
-       must absorb first.
+     - The acceptance benches still simulate the core's schematic with estimated wire loads. The
+       drawn core's wiring is several times larger and the layout is not yet a 9 GHz floorplan.
    * - bank and trim switch stress at 1.32 V and -20 C
-     - up to 1.99 V between terminals, nodes down to -0.55 V (stress, ss_cold)
+     - up to 2.03 V between terminals, nodes down to -0.58 V (stress, ss_cold)
      - The secondary swings further than the 1 V a side that the single lv switch was sized for. A
        stack with a biased mid-node is needed. The plan's bound is 1.32 V and -0.3 V.
    * - gate bias against the supply with slow MOS and fast resistors
@@ -405,20 +396,12 @@ The items below are not met in the runs named. Each stays open until it is met.
        carry 15 to 16% less current. The buffer bench drives a weaker third harmonic than the core
        does, and the whole macro has not been run at this crossing.
 
-The tap sweep is recorded at 20, 30, 100 and 400 pH. The runs at 50 and 200 pH were not made, and
-its trim searches ran at bank code 7 instead of 16 (design notes, Bank code lost to a loop variable).
-The recorded noise tables are to be rerun with the fixed impulse charge and the fixed code.
-
-The crossing corners are from the ``make crossings`` run recorded in runs/crossings/, and the switch
-stress from the stress bench of the CI run.
-
-The noise figures of the CI run were made before the impulse-charge fix (design notes, Impulses short
-of their charge). Their thermal line reads 0.92 dB low, so their flicker corners read high and their
-phase noise at 1 MHz reads slightly low. The model bench and later noise runs carry the fix.
+The phase noise at 1 MHz meets its row at every corner (-108.4, -107.6 and -107.7 dBc/Hz at tt,
+ss_cold and ff_hot, the worse band). The crossing corners are from the ``make crossings`` run
+recorded in runs/crossings/.
 
 Some figures of the design plan are also missed without breaking a row of the specification. The
 second differential resonance lies at 3.3 to 3.6 f0 instead of 2.8 to 3.2 f0, because the floating
 capacitor that would place it takes the tuning range below the specification. Band 0 code 31 takes
-18.0 ns to start at ss_cold, inside the 20 ns row but over the plan's 16 ns target. The phase-noise
-estimate runs at a fixed 1 ps maximum step that has not yet been checked for convergence against a
-known answer, and it leaves out the vref term.
+18.3 ns to start at ss_cold, inside the 20 ns row but over the plan's 16 ns target. The noise bench
+compares the trim table's code with its neighbours at tt only.

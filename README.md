@@ -38,11 +38,10 @@ process and temperature.
 
 ## Results
 
-Schematic figures from the clean-clone CI run of the revision that added the drawn core (`.ci/run`,
-which runs `make test`). The core is drawn and passes DRC and LVS (`signoff/core.toml`), but the
-acceptance benches still simulate its schematic with estimated wire loads, because the extracted core
-costs about 260 s of cpu a nanosecond and its wiring lowers f0 by 9 to 12% (`signoff/pending`,
-`doc/cpu.rst`). Each figure comes from the bench named in brackets, which
+Schematic figures from the signoff run of `make test` (what `.ci/run` runs) at revision 6806a3c on
+the 8-core development machine. The core is drawn and passes DRC and LVS (`signoff/core.toml`), but
+the acceptance benches still simulate its schematic with estimated wire loads (`signoff/pending`).
+Each figure comes from the bench named in brackets, which
 `signoff sim signoff/lo.toml BENCH --corner CORNER` also runs (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V,
 -20 C; ff_hot: ff, 1.32 V, 85 C; stress at 1.32 V and -20 C). The signoff run prints every row, met or
 pending, at its end. Block-bench figures, the crossing corners and the extracted wiring are in
@@ -50,45 +49,44 @@ pending, at its end. Block-bench figures, the crossing corners and the extracted
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| output power, band 0 and band 1 centre (function) | -5.4, -4.5 dBm | -6.1, -5.4 dBm | -5.8, -4.8 dBm | at least -12 dBm |
-| output range, lowest to highest code (tune) | 23.35 to 28.11 GHz | 22.72 to 27.73 GHz | 24.03 to 28.81 GHz | 24.25 to 27.5 GHz |
-| band overlap (tune) | 2.14% | 2.24% | 1.26% | at least 1% |
-| third harmonic, worst code (tune) | -7.2 dBm | -8.3 dBm | -7.7 dBm | at least -12 dBm |
-| first-, second-harmonic rejection, worst code (tune) | 22.6, 75.3 dB | 20.8, 76.6 dB | 27.3, 71.0 dB | at least 20 dB |
-| drain H3 over H1 at the six codes (tune) | -28.7 to -23.2 dB | -29.1 to -23.9 dB | -27.1 to -24.9 dB | |
-| total power, worst code (tune) | 37.5 mW | 28.2 mW | 42.4 mW | at most 20 mW at tt |
-| enable to 90%, worst code (startup) | 11.3 ns | 18.0 ns | 11.7 ns | at most 20 ns |
-| supply pushing, worst code (pushing) | 304 MHz/V | 481 MHz/V | 223 MHz/V | at most 100 MHz/V |
-| pair, npn stress at 1.32 V, -20 C (stress) | 2.42, 1.31 V | 2.38, 1.29 V | 2.14, 1.42 V | at most 3.3, 1.5 V |
-| lv switch terminals, lowest node (stress) | 1.89, -0.53 V | 1.99, -0.55 V | 1.69, -0.50 V | plan: 1.32 V, -0.3 V |
-| phase noise at 1 MHz, band 0 and band 1 (noise) | -110.5 dBc/Hz, no figure | -110.0, -109.7 dBc/Hz | -109.8, -107.7 dBc/Hz | at most -93 dBc/Hz |
-| flicker corner, band 0 and band 1 (noise) | 2.89 MHz, no figure | 3.05, 4.92 MHz | 3.60, 1.34 MHz | at most 1 MHz (200 kHz stretch) |
-| flicker corner, five mismatch samples at tt (noise) | 2.89 to 3.51 MHz in band 0, 3.63 to 4.17 MHz in band 1 | | | at most 1 MHz |
+| output power, band 0 and band 1 centre (function) | -5.35, -4.43 dBm | -6.03, -5.19 dBm | -5.77, -4.82 dBm | at least -12 dBm |
+| output range, lowest to highest code (tune) | 23.35 to 28.61 GHz | 22.71 to 28.34 GHz | 24.04 to 28.83 GHz | 24.25 to 27.5 GHz |
+| band overlap (tune) | 2.37% | 2.33% | 2.46% | at least 1% |
+| third harmonic, worst code (tune) | -7.3 dBm | -8.4 dBm | -7.7 dBm | at least -12 dBm |
+| first-, second-harmonic rejection, worst code (tune) | 22.1, 73.6 dB | 20.5, 68.1 dB | 23.6, 73.5 dB | at least 20 dB |
+| drain H3 over H1 at the six codes (tune) | -26.2 to -22.9 dB | -26.9 to -22.6 dB | -29.3 to -25.3 dB | |
+| total power, worst code (tune) | 36.4 mW | 27.7 mW | 43.0 mW | at most 20 mW at tt |
+| enable to 90%, worst code (startup) | 11.3 ns | 18.3 ns | 11.6 ns | at most 20 ns |
+| supply pushing, worst code (pushing) | 310 MHz/V | 570 MHz/V | 237 MHz/V | at most 100 MHz/V |
+| pair, npn stress at 1.32 V, -20 C (stress) | 2.29, 1.35 V | 2.32, 1.30 V | 2.34, 1.38 V | at most 3.3, 1.5 V |
+| lv switch terminals, lowest node (stress) | 1.93, -0.57 V | 2.03, -0.58 V | 1.84, -0.55 V | plan: 1.32 V, -0.3 V |
+| phase noise at 1 MHz, band 0 and band 1 (noise) | -109.8, -108.4 dBc/Hz | -108.8, -107.6 dBc/Hz | -109.3, -107.7 dBc/Hz | at most -93 dBc/Hz |
+| phase noise at 100 kHz, band 0 and band 1 (noise) | -76.3, -74.3 dBc/Hz | -76.2, -74.5 dBc/Hz | -74.3, -72.2 dBc/Hz | |
+| flicker corner, band 0 and band 1 (noise) | 2.54, 2.33 MHz | 3.82, 6.87 MHz | 2.80, 2.02 MHz | at most 1 MHz (200 kHz stretch) |
+| flicker corner, five mismatch samples at tt, worse band (noise) | 2.55 to 2.77 MHz | | | at most 1 MHz |
 | loop gain at band 0 code 31 (loop_gain) | 1.39 | 1.29 | 1.39 | |
 | buffer mu, both modes (stability) | 1.126 | 1.128 | 1.122 | at least 1 |
 | gate bias from a dead supply (bias_startup) | 0.92 V | 0.97 V | 0.86 V | at least 0.6 V |
-| model frequency error, largest of six codes (model) | 0.23% | 0.22% | 0.28% | at most 0.5% |
-| band overlap, model and transistors (model) | 1.75%, 2.14% | 1.92%, 2.25% | 0.96%, 1.27% | |
+| model frequency error, largest of six codes (model) | 0.25% | 0.25% | 0.23% | at most 0.5% |
+| band overlap, model and transistors (model) | 1.89%, 2.37% | 1.86%, 2.33% | 2.01%, 2.46% | |
 
-The loop-gain and gate-bias figures come from `signoff sim` runs of their block benches, and the model
+The loop-gain figures come from `signoff sim` runs of the loop_gain block bench, and the model
 figures from the runs of `make model-table` (`runs/model/`). The timed real-number model
 (`model/lo_model.sv`, Icarus Verilog) takes its coils from `coils/transformer.sp`, its capacitances
-from AC runs of the cells, one offset a band from the transistors at the band's centre code, its
-start-up delays from runs from enable and its jitter from the thermal phase-noise estimate, all at
-the corner; `doc/datasheet.rst` describes it. At tt the
-noise bench stops after band 0, where its check finds trim 6 better than the table's 7 by 1.6 MHz/V
-against a resolution of 1.15 MHz/V. A trim step scatters the sensitivity by more than that, so the
-check is kept and band 1 at tt is pending with the trim search (design notes).
+from AC runs of the cells, one offset a band from a settled run at the band's centre code, its
+start-up delays from two runs from enable and the codes' small-signal growth rates, and its jitter
+from the thermal phase-noise estimate, all at the corner; `doc/datasheet.rst` describes it.
 
 Phase-noise figures are estimates: ngspice has no periodic noise analysis and its devices are
 silent in transient, so device densities from .noise are combined with sensitivities from
-transient runs (`pnoise/`, `benches/noise.py`). The pair's own flicker, through a common-gate
-sensitivity of -0.73 to -0.85 GHz/V, sets 69 to 77% of the non-thermal line at 1 MHz, and the
-gate-bias network the rest, so the flicker corner lies at 1.3 to 4.9 MHz. These noise figures were
-made before the impulse-charge fix, with a thermal line 0.92 dB low (design notes). Power at tt,
-pushing, the flicker corner and the lv switch stress are not met, and `signoff/pending` gives each
-reason with the parts not finished (the tap sweep at two of its six tap returns, and a rerun of the
-recorded noise tables).
+transient runs restarted from each band's settled core (`pnoise/`, `benches/noise.py`). At 1 MHz the
+pair's own flicker, through a common-gate sensitivity of -744 to -979 MHz/V, sets 55 to 69% of the
+non-thermal line, the gate bias at sct 16 to 30%, the drain feed 2 to 27% and vref up to 6%; at
+100 kHz the gate bias at sct sets 57 to 82%. The flicker corner lies at 2.0 to 6.9 MHz. Power at
+tt, pushing, the flicker corner and the lv switch stress are not met, and `signoff/pending` gives
+each reason with the parts not built yet (the regulated drain feed, the drawn 9 GHz core and its
+extraction). The summed simulator cpu of the signoff run was 11,920 s, over the 10,000 s budget
+(`doc/cpu.rst`).
 
 ## Use
 
