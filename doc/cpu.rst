@@ -161,8 +161,9 @@ Measured
 --------
 
 The signoff run of make test at revision 6806a3c on the 8-core development machine, with make
-model-table running beside it, summed 11,920 s of simulator cpu over 31 runs, against 44,988 s in
-the clean-clone CI run of the landed second cut. The lo configuration took 27 minutes of wall time,
+model-table running beside it, summed 11,920 s of simulator cpu over 31 runs, against 23,478 s over
+30 runs in a clean-clone run of revision f28cf46 (whose noise bench stopped early at tt) and 44,988 s
+in the clean-clone CI run of revision 53fb28f. The lo configuration took 27 minutes of wall time,
 of which the planted faults took 4.
 
 .. list-table::
@@ -170,7 +171,7 @@ of which the planted faults took 4.
 
    * - bench
      - runs
-     - sim_cpu_s before (clean-clone CI run of the second cut, 23 runs once the noise bench stopped early)
+     - sim_cpu_s in the clean-clone run of f28cf46
      - sim_cpu_s now
    * - noise
      - 3 corners and 5 samples
