@@ -206,7 +206,10 @@ of which the planted faults took 4.
      - about 1,400
      - 802
 
-The run is still 19% over the budget, and the noise bench is 45% of it. Its mismatch samples alone
+The clean-clone CI run of revision 8d80627, with nothing else on the machine, summed 11,096 s over 30
+runs (noise 4,970, model 1,350, pushing 1,062, startup 996, stress 856, tune 699, function 369 and the
+planted faults 795 s) and took 27.5 minutes from a fresh clone. The run is still 11% over the
+budget, and the noise bench is 45% of it. Its mismatch samples alone
 cost about 3,100 s. Levers not yet taken are one-sided steps for the drain feed, unperturbed restarts
 fitted from the end of the hold instead of after the step's settling, and shorter settles where the
 steady-swing check allows (signoff/pending, ci-cpu-budget).
