@@ -1,5 +1,6 @@
 """Enable to 90% of the settled output amplitude, lowest, centre and highest codes of both bands."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -32,23 +33,35 @@ def start_time(time, drains, out, label):
     return elapsed
 
 
+def cases(arguments, corner_name):
+    """(band, code, trim) of every run: each band's edge codes at the table's trim, or one given case."""
+    if arguments.band is None:
+        return [(band, code, lo.trim_code(corner_name, band)) for band in (0, 1) for code in lo.EDGE_CODES]
+    if arguments.code is None or arguments.trim is None:
+        raise lo.BenchError("--band needs --code and --trim")
+    return [(arguments.band, arguments.code, arguments.trim)]
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", type=int, choices=(0, 1))
+    parser.add_argument("--code", type=int, choices=range(32), metavar="0..31")
+    parser.add_argument("--trim", type=int, choices=range(8), metavar="0..7")
+    arguments = parser.parse_args()
     where = lo.corner()
     times, missing = {}, []
-    for band in (0, 1):
-        trim = lo.trim_code(where["name"], band)
-        for code in lo.EDGE_CODES:
-            columns = lo.macro_run(f"startup_b{band}_c{code}", band, code, trim, stop=STOP,
-                                   vectors=(lo.DRAIN, "v(rf_out)"))
-            try:
-                elapsed = start_time(columns["time"], columns[lo.DRAIN], columns["v(rf_out)"],
-                                     f"band {band} code {code}")
-            except MeasurementError as error:
-                missing.append((band, code))
-                print(error, file=sys.stderr)
-                continue
-            times[band, code] = elapsed * 1e9
-            lo.report(f"t90_b{band}_c{code}_ns", times[band, code])
+    for band, code, trim in cases(arguments, where["name"]):
+        columns = lo.macro_run(f"startup_b{band}_c{code}", band, code, trim, stop=STOP,
+                               vectors=(lo.DRAIN, "v(rf_out)"))
+        try:
+            elapsed = start_time(columns["time"], columns[lo.DRAIN], columns["v(rf_out)"],
+                                 f"band {band} code {code}")
+        except MeasurementError as error:
+            missing.append((band, code))
+            print(error, file=sys.stderr)
+            continue
+        times[band, code] = elapsed * 1e9
+        lo.report(f"t90_b{band}_c{code}_ns", times[band, code])
     lo.report_worst("t90_ns", times, missing, worst_max)
 
 

@@ -307,10 +307,10 @@ def feeds(prefix):
     return parts
 
 
-# pair in ABBA groups between two dummies at each end, each m=26 instance drawn as its 26 devices
+# pair in ABBA groups between two dummies at each end, each instance drawn as its m devices
 pair_row = dummy(r"xpair\.xm1") * 2
 first, second = take(r"xpair\.xm1"), take(r"xpair\.xm2")
-for group in range(13):
+for group in range(len(first) // 2):
     a, b = 2 * group, 2 * group + 1
     pair_row += [first[a], second[a], second[b], first[b]]
 pair_row += dummy(r"xpair\.xm1") * 2

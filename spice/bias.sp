@@ -3,11 +3,12 @@
 * threshold-referenced core
 * the rppd carries vb/r and m1 runs at four times that current, so the current density
 * follows vgs/r, which holds the hv gm within a few percent because vgs and r both rise at ss_cold
-* m1 is 2u, one hundred and thirtieth of a 260u side
+* m1 is 2u, one hundred and fortieth of a 280u side
 xm1 d1 vb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-* 1.35u puts d1 level with vb at ss_cold, so p1 and p3 share one triode drop at 1.08 v
-* 0.15u narrower gives dvg/dvdd of 0.03 there, 0.3u wider -0.03, and 1.8u latches the core at the rail
-xm2 e d1 vss vss sg13_hv_nmos w=1.35u l=0.45u ng=1
+* 1.4u puts d1 near vb at ss_cold, so p1 and p3 share one triode drop at 1.08 v, and gives
+* dvg/dvdd of -0.02 there; 1.35u gave -0.003 but held the bias 6 mv lower with slow mos at 85 c,
+* 1.5u gives -0.05, and 1.8u latches the core at the rail
+xm2 e d1 vss vss sg13_hv_nmos w=1.4u l=0.45u ng=1
 xrt vb vt vss rppd w=0.5u l=20.7u b=0
 xrb vt vss vss rppd w=0.5u l=200u b=0
 
