@@ -214,8 +214,9 @@ def report_worst(name, values, missing, pick):
         report(name, pick(values, name)[1])
 
 
-# the loop-gain bench's tank noise at tt, 4.0e-22 to 5.7e-22 A^2/Hz, as a gaussian current held
-# 10 ps a sample: sigma = sqrt(S / (2 * 10 ps))
+# the loop-gain bench's tank noise at tt is 5.4e-22 to 6.0e-22 A^2/Hz; this gaussian current held
+# 10 ps a sample, sigma = sqrt(S / (2 * 10 ps)), carries 5.0e-22, sized for the 260 um pair's 4.0e-22
+# to 5.7e-22, and is kept, since less seed noise tends to slow the start-up figures
 TANK_NOISE_SIGMA = 5e-6
 NOISE_STEP = 10e-12
 # the noise runs from enable until the core has grown out of it, then stops

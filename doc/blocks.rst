@@ -2,7 +2,7 @@ Block benches
 =============
 
 The block benches are plain decks in benches/. A signoff run runs those that its rows use
-(stability and bias_startup in signoff/lo.toml, five benches in signoff/crossings.toml), and make
+(stability and bias_startup in signoff/lo.toml, six benches in signoff/crossings.toml), and make
 crossings records all of them at the crossing corners. The
 figures below are schematic figures from ``signoff sim signoff/lo.toml BENCH`` at the three corners
 (tt: 1.2 V, 27 C; ss_cold: ss and wcs, 1.08 V, -20 C; ff_hot: ff and bcs, 1.32 V, 85 C).
@@ -92,9 +92,11 @@ Gate bias (bias_dc, bias_startup)
 ---------------------------------
 
 The gate-bias cell sets the replica's current density to a multiple of Vgs/R, so the hv pair's gm
-holds over the corners and the bias rises at slow-cold. vref is a tap at 0.9 of the bias. The gm is
-read on an hv device of the pair's unit size at the bias with its drain at vdd. bias_startup ramps
-the supply from zero in 1 us with enable low.
+holds at the three corners and the bias rises at slow-cold. It does not hold at 85 C with slow or
+typical MOS, where the gm falls to 0.078 and 0.083 mS/um (Crossing corners below). vref is a tap at
+0.9 of the bias. The gm is read on an hv device of the pair's unit size at the bias with its drain at
+vdd. bias_startup ramps the supply from zero in 1 us with enable low, and its time to settle within
+1% is the wait before en that the datasheet gives.
 
 .. list-table::
    :header-rows: 1
@@ -105,39 +107,40 @@ the supply from zero in 1 us with enable low.
      - ff_hot
    * - gate bias, vref (V)
      - 0.917, 0.830
-     - 0.970, 0.878
-     - 0.863, 0.779
+     - 0.971, 0.879
+     - 0.864, 0.780
    * - pair gm at the bias (mS/um)
      - 0.092
      - 0.091
-     - 0.088
+     - 0.089
    * - dVg/dVdd, dVref/dVdd
-     - 0.0001, 0.0001
-     - -0.003, -0.003
-     - 0.0007, 0.0007
+     - -0.0006, -0.0006
+     - -0.021, -0.019
+     - 0.0005, 0.0004
    * - filter corner (kHz)
      - 3.2
      - 2.7
      - 3.9
    * - sct noise at 100 kHz, 1 MHz, 10 MHz (nV/rtHz)
-     - 8.9, 2.9, 2.8
-     - 7.4, 2.7, 2.7
-     - 11.7, 3.0, 2.9
+     - 8.5, 0.85, 0.57
+     - 7.1, 0.72, 0.54
+     - 11.3, 1.04, 0.60
    * - bias current (uA)
      - 60
      - 60
      - 62
-   * - gate bias from a dead supply (V), time to 90% (us)
-     - 0.916, 117
-     - 0.968, 141
-     - 0.863, 96
+   * - gate bias from a dead supply (V), time to 90% and 1% (us)
+     - 0.917, 117, 233
+     - 0.969, 141, 274
+     - 0.864, 96, 192
 
 Core capacitance budget
 -----------------------
 
 Differential capacitance referred to the primary at band 0 code 31 at tt, the secondary's elements
 multiplied by the 1:4 inductance ratio. Device figures come from an hv device at the tt bias (Cgg
-1.85 fF/um, Cdd 0.48 fF/um, Cgd 0.31 fF/um), the others from the block benches above.
+1.85 fF/um, Cdd 0.48 fF/um, Cgd 0.31 fF/um, alike within 1.5% for 2 and 4 fingers of a 10 um
+instance), the others from the block benches above.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +148,9 @@ multiplied by the 1:4 inductance ratio. Device figures come from an hv device at
    * - element
      - winding
      - fF
-   * - pair gates, 260 um a side, Miller part included
+   * - pair gates, 280 um a side, Miller part included
      - secondary
-     - 1060
+     - 1140
    * - bank at code 31 in band 0
      - secondary
      - 1730
@@ -156,7 +159,7 @@ multiplied by the 1:4 inductance ratio. Device figures come from an hv device at
      - 40
    * - pair drains with the Miller part of Cgd
      - primary
-     - 140
+     - 150
    * - trim at code 0 with its fixed part
      - primary
      - 280
@@ -169,13 +172,13 @@ multiplied by the 1:4 inductance ratio. Device figures come from an hv device at
    * - primary wires
      - primary
      - 6
-   * - total, against 3.3 pF for 122 pH at 7.89 GHz
+   * - total, against 3.4 pF for 122 pH at 7.85 GHz
      -
-     - 3640
+     - 3730
 
-The gate's share is about 0.29. With a tank Q of 8 (47.9 ohm differential at 7.89 GHz, loop_gain)
-and fT/f0 of 1.0, the bound (Q/n)(fT/f0) times that share is about 1.2, against the 1.39 that the
-loop-gain bench gives. The bank at its largest code holds almost half the budget, so a wider pair
+The gate's share is about 0.31. With a tank Q of 8 (47.7 ohm differential at 7.85 GHz, loop_gain)
+and fT/f0 of 1.0, the bound (Q/n)(fT/f0) times that share is about 1.2, against the 1.64 that the
+loop-gain bench gives, so the bound is a loose one. The bank at its largest code holds almost half the budget, so a wider pair
 buys loop gain only at the cost of tuning range (design notes).
 
 Core common mode and second resonance (core_ac)
@@ -194,25 +197,25 @@ feed coil and header.
      - ss_cold
      - ff_hot
    * - band 0, f_cm/f0 at trim 0 and 7
+     - 2.41, 2.17
      - 2.38, 2.14
-     - 2.34, 2.10
-     - 2.42, 2.19
+     - 2.45, 2.22
    * - band 1, f_cm/f0 at trim 0 and 7
-     - 2.19, 1.98
-     - 2.15, 1.94
-     - 2.24, 2.04
+     - 2.23, 2.01
+     - 2.19, 1.97
+     - 2.28, 2.06
    * - band 0, f_H/f0 at trim 0 and 7
-     - 3.59, 3.47
-     - 3.53, 3.41
-     - 3.66, 3.54
+     - 3.62, 3.50
+     - 3.57, 3.45
+     - 3.69, 3.57
    * - band 1, f_H/f0 at trim 0 and 7
-     - 3.43, 3.33
-     - 3.36, 3.27
-     - 3.51, 3.40
+     - 3.46, 3.36
+     - 3.40, 3.30
+     - 3.54, 3.43
    * - supply share of the common-mode current
-     - 0.07 to 0.13
-     - 0.07 to 0.12
-     - 0.06 to 0.13
+     - 0.06 to 0.12
+     - 0.07 to 0.11
+     - 0.06 to 0.12
 
 The plan asks for f_H at 2.8 to 3.2 f0 and at most 5% of the common-mode current through the supply.
 Neither is met (signoff/pending).
@@ -231,24 +234,28 @@ loop gain where its phase crosses zero, and the frequency there.
      - ss_cold
      - ff_hot
    * - band 0 code 31
-     - 1.39 at 7.89 GHz
-     - 1.29 at 7.65 GHz
-     - 1.39 at 8.14 GHz
+     - 1.64 at 7.85 GHz
+     - 1.62 at 7.62 GHz
+     - 1.56 at 8.10 GHz
    * - band 0 code 16
-     - 1.46 at 8.26 GHz
-     - 1.37 at 8.04 GHz
-     - 1.43 at 8.49 GHz
+     - 1.71 at 8.24 GHz
+     - 1.72 at 8.02 GHz
+     - 1.60 at 8.46 GHz
    * - band 1 code 16
-     - 1.69 at 9.01 GHz
-     - 1.63 at 8.83 GHz
-     - 1.63 at 9.19 GHz
+     - 1.97 at 8.98 GHz
+     - 2.04 at 8.80 GHz
+     - 1.81 at 9.15 GHz
    * - band 1 code 0
-     - 1.79 at 9.60 GHz
-     - 1.79 at 9.46 GHz
-     - 1.69 at 9.73 GHz
+     - 2.08 at 9.61 GHz
+     - 2.24 at 9.48 GHz
+     - 1.88 at 9.73 GHz
+   * - growth at band 0 code 31 (core_growth, 1/ns)
+     - 1.27
+     - 1.26
+     - 1.15
 
-The tank's noise current at the loop frequency, 4.0e-22 to 6.4e-22 A^2/Hz, sizes the seeded start-up
-noise of the top-level benches.
+The tank's noise current at the loop frequency, 4.6e-22 to 6.9e-22 A^2/Hz, sizes the seeded start-up
+noise of the top-level benches, which holds 5.0e-22 A^2/Hz.
 
 Buffer (buffer_drive, buffer_startup, stability)
 ------------------------------------------------
@@ -306,7 +313,7 @@ Core layout
 -----------
 
 The core is drawn as one cell, ``core``, by layout/core.py from the kit's PCells, and the GDS is
-built under build/gds before every signoff run. The cell is 491.5 um by 503.0 um (247,234 um2). Its
+built under build/gds before every signoff run. The cell is 491.5 um by 500.5 um (246,006 um2). Its
 devices stand in rows, each with a wiring channel above it, from the bottom edge up.
 
 .. image:: core_layout.png
@@ -317,8 +324,9 @@ devices stand in rows, each with a wiring channel above it, from the bottom edge
    * - row
      - contents
    * - pair
-     - the two m=26 instances as 52 devices of 10 um by 0.45 um in ABBA groups, two dummies at each
-       end, the two gate-bias replicas at the right, one thick-oxide region over the row
+     - the two m=28 instances as 56 devices of 10 um by 0.45 um in four fingers each, in ABBA groups,
+       two dummies at each end, the two gate-bias replicas at the right, one thick-oxide region over
+       the row
    * - bank, two rows
      - the elements of bits 0 to 3, and the element of bit 4, each plate, switch, plate and its two
        node feeds, with a dummy unit at both ends of each row
@@ -345,8 +353,9 @@ MIM plates over the kit's limit of 5625 um2 per device are drawn as equal square
 141 um filter capacitor as four of 70.5 um, the 82 um reference capacitor as two of 57.98 um.
 
 The wiring capacitance of the RF and centre-tap nets, extracted (capacitance only) from the drawn
-core in the run of signoff/core.toml, against the estimated loads that the acceptance benches still
-carry:
+core with the former pair of 260 um in 5 um fingers in a run of signoff/core.toml, against the
+estimated loads that the acceptance benches still carry. It was not extracted again for the 280 um
+pair, whose row is 4 devices longer.
 
 .. list-table::
    :header-rows: 1
@@ -393,20 +402,22 @@ prints one drain's capacitance at 8.5 GHz with the pair running at band 0, code 
      - ss_cold
      - ff_hot
    * - schematic
-     - 789.2
-     - 852.9
-     - 723.9
+     - 797.2
+     - 863.3
+     - 729.8
    * - extracted
-     - 878.2
-     - 946.2
-     - 808.7
+     - 902.9
+     - 972.2
+     - 832.2
 
-The drain_cap row of signoff/core.toml bounds the extracted figure to 900 fF at every corner. It is
-missed at ss_cold and pending.
+The schematic figures come from ``signoff sim signoff/core.toml core_cap --schematic`` and the
+extracted ones from the signoff run of make test at revision aa21f90. The drain_cap row of
+signoff/core.toml bounds the extracted figure to 900 fF at every corner. It is missed at tt and
+ss_cold and pending.
 
-With the core's layout key set in a copy of signoff/lo.toml, core_ac simulates the extracted core
-with the coils and the buffer at tt. lo_core still adds the estimated loads there, which account for
-about 0.7% of f0.
+With the core's layout key set in a copy of signoff/lo.toml, core_ac simulated the extracted core
+with the coils and the buffer at tt, with the former 260 um pair (not run again). lo_core still adds
+the estimated loads there, which account for about 0.7% of f0.
 
 .. list-table::
    :header-rows: 1
@@ -435,11 +446,12 @@ this before the acceptance benches run the extracted core (signoff/pending).
 Crossing corners
 ----------------
 
-The block benches also run at five corners between the locked ones, from signoff/crossings.toml. The
+The block benches also run at seven corners between the locked ones, from signoff/crossings.toml. The
 npn follows the MOS except at ss_cold_npn_bcs, which differs from the locked ss_cold in its npn alone,
 so there only the buffer benches move (and core_ac and loop_gain, through the buffer's load). ss_bcs
 and ff_wcs are at the typical supply and temperature, so they set the passives against the
-transistors without the other extremes.
+transistors without the other extremes. ss_hot_1v08 and tt_hot_1v08 put slow and typical MOS at the
+hot end of the temperature range and the low end of the supply, where the pair's gm is lowest.
 
 .. list-table::
    :header-rows: 1
@@ -464,6 +476,16 @@ transistors without the other extremes.
      - 1.08 V, 85 C
      - bcs
      - bcs
+   * - ss_hot_1v08
+     - ss
+     - 1.08 V, 85 C
+     - wcs
+     - wcs
+   * - tt_hot_1v08
+     - tt
+     - 1.08 V, 85 C
+     - typical
+     - typical
    * - ss_bcs
      - ss
      - 1.2 V, 27 C
@@ -475,7 +497,7 @@ transistors without the other extremes.
      - wcs
      - bcs
 
-The figures below are schematic figures from the ``make crossings`` run of 2026-12-22 (runs/crossings/,
+The figures below are schematic figures from the ``make crossings`` run of 2026-12-23 (runs/crossings/,
 whose README gives the commands). The tt column comes from signoff/lo.toml in the same run.
 
 .. list-table::
@@ -486,6 +508,8 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - ss_cold_bcs
      - ss_cold_npn_bcs
      - ff_hot_1v08
+     - ss_hot_1v08
+     - tt_hot_1v08
      - ss_bcs
      - ff_wcs
    * - bank unit Q on, Q(r - 1)
@@ -493,6 +517,8 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 33.7, 50.4
      - 27.9, 50.6
      - 33.2, 51.4
+     - 24.2, 44.2
+     - 28.7, 48.5
      - 39.4, 59.0
      - 34.9, 65.3
    * - trim unit Q on, Q(r - 1)
@@ -500,6 +526,8 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 24.9, 41.3
      - 20.5, 41.4
      - 24.7, 42.9
+     - 17.9, 36.1
+     - 21.3, 40.0
      - 29.1, 48.5
      - 25.9, 54.8
    * - largest lv switch terminal voltage (V)
@@ -507,6 +535,8 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 1.208
      - 1.299
      - 1.301
+     - 1.304
+     - 1.295
      - 1.210
      - 1.315
    * - lowest switch node against the bulk (V)
@@ -514,69 +544,89 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - -0.173
      - -0.219
      - -0.050
+     - -0.142
+     - -0.097
      - -0.138
      - -0.135
    * - bank code span, band step (fF, differential)
-     - 151.4, 121.1
-     - 130.4, 104.0
-     - 170.4, 136.6
-     - 132.2, 105.6
-     - 130.7, 104.3
-     - 172.4, 138.3
+     - 161.3, 121.1
+     - 139.2, 104.0
+     - 181.4, 136.6
+     - 141.0, 105.6
+     - 181.9, 137.1
+     - 161.4, 121.3
+     - 139.6, 104.3
+     - 183.3, 138.3
    * - bank at code 31 band 0 (fF), trim span (fF a drain)
      - 432, 172
-     - 390, 147
+     - 389, 147
      - 474, 194
-     - 390, 149
-     - 390, 148
-     - 474, 197
+     - 389, 149
+     - 474, 195
+     - 432, 172
+     - 389, 148
+     - 475, 197
    * - dC/dVdd, bank and trim (fF/V)
-     - 0.95, 1.62
-     - 1.86, 3.20
-     - 3.05, 5.20
-     - 1.13, 1.93
-     - 0.94, 1.61
-     - 0.94, 1.59
+     - 0.93, 1.62
+     - 1.81, 3.20
+     - 3.00, 5.20
+     - 1.10, 1.93
+     - 3.33, 5.70
+     - 1.92, 3.33
+     - 0.92, 1.61
+     - 0.92, 1.59
    * - gate bias at the corner's supply, at 1.08 V (V)
-     - 0.917, 0.917
-     - 0.997, 0.997
-     - 0.970, 0.970
+     - 0.917, 0.918
+     - 1.003, 1.003
+     - 0.971, 0.971
      - 0.864, 0.864
-     - 1.034, 0.990
+     - 1.002, 1.002
+     - 0.937, 0.937
+     - 1.034, 0.996
      - 0.808, 0.808
    * - dVg/dVdd at 1.08 V
+     - -0.0107
+     - 0.3926
+     - -0.0211
      - -0.0070
-     - 0.5080
-     - -0.0032
-     - -0.0053
-     - 1.2114
-     - 0.0004
+     - 0.8938
+     - -0.0617
+     - 1.2036
+     - -0.0002
    * - pair gm at the bias (mS/um), bias current (uA)
      - 0.092, 60
-     - 0.100, 73
+     - 0.102, 76
      - 0.091, 60
      - 0.087, 62
-     - 0.099, 75
+     - 0.078, 61
+     - 0.083, 61
+     - 0.100, 76
      - 0.084, 49
    * - filter corner (kHz)
      - 3.2
      - 4.0
      - 2.7
      - 3.9
+     - 2.6
+     - 3.2
      - 3.9
      - 2.6
-   * - gate bias from a dead supply (V), time to 90% (us)
-     - 0.916, 117
-     - 0.997, 98
-     - 0.968, 141
-     - 0.863, 96
-     - 1.034, 96
-     - 0.806, 140
+   * - gate bias from a dead supply (V), time to 90% and 1% (us)
+     - 0.917, 117, 233
+     - 1.003, 98, 194
+     - 0.969, 141, 274
+     - 0.864, 97, 193
+     - 1.000, 145, 281
+     - 0.937, 118, 234
+     - 1.034, 96, 191
+     - 0.807, 140, 274
    * - buffer third harmonic at 8.08, 8.63, 9.17 GHz (dBm)
      - -10.1, -4.9, -9.2
      - -9.9, -5.3, -7.9
      - -9.5, -4.3, -5.3
      - -15.8, -7.8, -6.0
+     - -7.7, -11.6, -12.8
+     - -10.6, -6.5, -10.9
      - -7.4, -7.3, -7.8
      - -11.0, -5.8, -6.3
    * - first-, second-harmonic rejection (dB)
@@ -584,6 +634,8 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 24.7, 34.6
      - 27.2, 51.3
      - 20.9, 53.0
+     - 20.2, 48.9
+     - 22.4, 35.0
      - 24.1, 28.4
      - 28.2, 50.5
    * - buffer power (mW), largest npn Vce (V)
@@ -591,6 +643,8 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 5.7, 1.13
      - 4.9, 1.14
      - 4.3, 0.99
+     - 4.2, 0.95
+     - 4.3, 0.97
      - 6.8, 1.09
      - 4.6, 1.06
    * - tail current from a dead supply (mA)
@@ -598,6 +652,8 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 4.64
      - 3.79
      - 3.55
+     - 3.59
+     - 3.58
      - 5.19
      - 3.33
    * - mu, smaller of both modes
@@ -605,70 +661,100 @@ whose README gives the commands). The tt column comes from signoff/lo.toml in th
      - 1.119
      - 1.129
      - 1.122
+     - -1.349
+     - 1.125
      - 1.119
      - 1.129
    * - band 0, f_cm/f0 at trim 0 and 7
+     - 2.41, 2.17
+     - 2.44, 2.21
      - 2.38, 2.14
-     - 2.40, 2.17
-     - 2.35, 2.11
-     - 2.42, 2.19
-     - 2.40, 2.17
+     - 2.45, 2.22
      - 2.36, 2.12
+     - 2.40, 2.17
+     - 2.43, 2.21
+     - 2.39, 2.15
    * - band 1, f_cm/f0 at trim 0 and 7
-     - 2.19, 1.98
-     - 2.23, 2.03
-     - 2.15, 1.94
-     - 2.25, 2.04
-     - 2.23, 2.02
+     - 2.23, 2.01
+     - 2.27, 2.06
+     - 2.18, 1.97
+     - 2.28, 2.07
      - 2.17, 1.95
+     - 2.22, 2.00
+     - 2.26, 2.06
+     - 2.20, 1.97
    * - band 0, f_H/f0 at trim 0 and 7
-     - 3.59, 3.47
-     - 3.65, 3.54
-     - 3.53, 3.42
-     - 3.67, 3.55
-     - 3.65, 3.53
-     - 3.55, 3.43
+     - 3.62, 3.50
+     - 3.70, 3.58
+     - 3.57, 3.45
+     - 3.70, 3.58
+     - 3.54, 3.43
+     - 3.62, 3.50
+     - 3.68, 3.56
+     - 3.57, 3.45
    * - band 1, f_H/f0 at trim 0 and 7
-     - 3.43, 3.33
-     - 3.50, 3.40
-     - 3.36, 3.27
-     - 3.51, 3.41
-     - 3.50, 3.39
-     - 3.37, 3.27
+     - 3.46, 3.36
+     - 3.55, 3.44
+     - 3.40, 3.30
+     - 3.54, 3.44
+     - 3.37, 3.28
+     - 3.45, 3.35
+     - 3.53, 3.43
+     - 3.40, 3.30
    * - supply share of the common-mode current
-     - 0.07 to 0.13
-     - 0.06 to 0.13
+     - 0.06 to 0.12
+     - 0.06 to 0.11
+     - 0.07 to 0.11
+     - 0.06 to 0.12
+     - 0.07 to 0.11
+     - 0.06 to 0.12
+     - 0.06 to 0.12
      - 0.07 to 0.12
-     - 0.06 to 0.13
-     - 0.06 to 0.13
-     - 0.07 to 0.13
    * - loop gain, band 0 code 31
-     - 1.39 at 7.89 GHz
-     - 1.56 at 8.18 GHz
-     - 1.29 at 7.65 GHz
-     - 1.32 at 8.12 GHz
-     - 1.58 at 8.19 GHz
+     - 1.64 at 7.85 GHz
+     - 1.93 at 8.14 GHz
+     - 1.62 at 7.62 GHz
+     - 1.48 at 8.08 GHz
      - 1.22 at 7.61 GHz
+     - 1.36 at 7.84 GHz
+     - 1.81 at 8.15 GHz
+     - 1.45 at 7.58 GHz
    * - loop gain, band 1 code 0
-     - 1.78 at 9.60 GHz
-     - 1.94 at 9.79 GHz
-     - 1.79 at 9.46 GHz
-     - 1.63 at 9.70 GHz
-     - 1.94 at 9.81 GHz
-     - 1.62 at 9.39 GHz
+     - 2.08 at 9.61 GHz
+     - 2.39 at 9.78 GHz
+     - 2.23 at 9.48 GHz
+     - 1.82 at 9.70 GHz
+     - 1.72 at 9.49 GHz
+     - 1.79 at 9.60 GHz
+     - 2.21 at 9.81 GHz
+     - 1.93 at 9.41 GHz
+   * - growth at band 0 code 31 (1/ns)
+     - 1.27
+     - 1.92
+     - 1.26
+     - 1.01
+     - 0.46
+     - 0.76
+     - 1.65
+     - 0.90
 
 signoff/crossings.toml holds the two block rows of the specification (buffer mu at least 1, gate
-bias from a dead supply at least 0.6 V) at these corners, and three of its own: the loop gain at band
-0 code 31 at least 1, dVg/dVdd at 1.08 V within 0.037 either way, and the buffer bench's third
-harmonic at least -12 dBm, the output row's level. The bound on dVg/dVdd keeps 3 K_cg dVg/dVdd, with
-K_cg up to 0.90 GHz/V, within the 100 MHz/V pushing row. Its rows use five of the benches, about
-180 s of cpu, so it runs in CI with the other configurations, and the whole target takes about 320 s.
+bias from a dead supply at least 0.6 V) at these corners, and four of its own: the loop gain at band
+0 code 31 at least 1, its small-signal growth rate (core_growth) at least 0.5 per ns, dVg/dVdd at
+1.08 V within 0.037 either way, and the buffer bench's third harmonic at least -12 dBm, the output
+row's level. The bound on dVg/dVdd keeps 3 K_cg dVg/dVdd, with K_cg up to 0.90 GHz/V, within the
+100 MHz/V pushing row. The growth rate is read from the pole of the closed core's differential drain
+admittance, g over db/dw at the fundamental's parallel resonance, and single-code runs from enable
+reached 90% within 20 ns at 0.5 per ns and above (design notes, Start-up with slow MOS at 85 C). Its
+rows use six of the benches, so it runs in CI with the other configurations, and the whole target
+took 355 s of cpu.
 
-Two rows are missed and pending (design notes). With slow MOS and bcs resistors the gate-bias
-reference loses its headroom at 1.08 V, and dVg/dVdd there is 0.51 at ss_cold_bcs and 1.21 at ss_bcs.
-The buffer's lowest third harmonic falls to -15.8 dBm at 8.08 GHz at ff_hot_1v08, against -14.0 dBm at
-ff_hot, since stage 1's tank was tuned high for the first-harmonic rejection at ss_cold. The other figures stay within the rows and the plan's bounds, except f_H/f0 and the supply
-share, which miss the plan at the locked corners as well (signoff/pending). Note that the loop gain at
-band 0 code 31 is 1.22 at ff_wcs, the smallest of any corner simulated and below the 1.29 of ss_cold,
-where that code takes 18.0 ns to start. The startup bench does not run at ff_wcs, because the trim
-table has no code for it.
+Four rows are missed and pending (design notes). With slow MOS at 85 C and 1.08 V the growth rate is
+0.46 per ns, and signoff/hot.toml's run from enable takes 20.8 ns there. The gate-bias reference
+loses its headroom at 1.08 V with slow MOS and bcs resistors, and with slow MOS at 85 C, and dVg/dVdd
+there is 0.39 at ss_cold_bcs, 0.89 at ss_hot_1v08 and 1.20 at ss_bcs, while at tt_hot_1v08 it is
+-0.062. The buffer's lowest third harmonic falls to -15.8 dBm at 8.08 GHz at ff_hot_1v08 and to
+-12.8 dBm at ss_hot_1v08, since stage 1's tank was tuned high for the first-harmonic rejection at
+ss_cold, and its mu is -1.35 at ss_hot_1v08. The other figures stay within the rows and the plan's
+bounds, except f_H/f0 and the supply share, which miss the plan at the locked corners as well
+(signoff/pending).

@@ -160,11 +160,12 @@ its block decks, which print no cpu figure. In all about 5,500 ns of the macro m
 Measured
 --------
 
-The signoff run of make test at revision 6806a3c on the 8-core development machine, with make
-model-table running beside it, summed 11,920 s of simulator cpu over 31 runs, against 23,478 s over
-30 runs in a clean-clone run of revision f28cf46 (whose noise bench stopped early at tt) and 44,988 s
-in the clean-clone CI run of revision 53fb28f. The lo configuration took 27 minutes of wall time,
-of which the planted faults took 4.
+The signoff run of make test at revision aa21f90 on the 8-core development machine, with make
+model-table and make crossings running beside it, summed 12,452 s of simulator cpu over 33 runs,
+against 11,920 s over 31 runs at revision 6806a3c with the former 260 um pair, 23,478 s over 30 runs
+in a clean-clone run of revision f28cf46 (whose noise bench stopped early at tt) and 44,988 s in the
+clean-clone CI run of revision 53fb28f. The run took 36 minutes of wall time, of which the planted
+faults took 4. signoff/hot.toml adds three runs of 32 ns from enable, 155 s.
 
 .. list-table::
    :header-rows: 1
@@ -176,35 +177,35 @@ of which the planted faults took 4.
    * - noise
      - 3 corners and 5 samples
      - 8,409
-     - 5,311 (871 at tt, 665 and 684 at ss_cold and ff_hot, 597 to 652 a sample)
+     - 5,703 (936 at tt, 670 and 698 at ss_cold and ff_hot, 672 to 684 a sample)
    * - model
      - 3 corners
      - 3,972
-     - 1,480
+     - 1,459
    * - pushing
      - 3 corners
      - 2,683
-     - 1,131
+     - 1,144
    * - startup
      - 3 corners
      - 2,417
-     - 1,052
+     - 1,099
    * - stress
      - 3 corners
      - 2,684
-     - 945
+     - 947
    * - tune
      - 3 corners
      - 1,241
-     - 722
+     - 742
    * - function
      - 3 corners
      - 628
-     - 342
+     - 355
    * - planted faults
      - bank MSB (tune at 3 corners), dotting (function at tt)
      - about 1,400
-     - 802
+     - 848
 
 The clean-clone CI run of revision 8d80627, with nothing else on the machine, summed 11,096 s over 30
 runs (noise 4,970, model 1,350, pushing 1,062, startup 996, stress 856, tune 699, function 369 and the
@@ -212,4 +213,6 @@ planted faults 795 s) and took 27.5 minutes from a fresh clone. The run is still
 budget, and the noise bench is 45% of it. Its mismatch samples alone
 cost about 3,100 s. Levers not yet taken are one-sided steps for the drain feed, unperturbed restarts
 fitted from the end of the hold instead of after the step's settling, and shorter settles where the
-steady-swing check allows (signoff/pending, ci-cpu-budget).
+steady-swing check allows (signoff/pending, ci-cpu-budget). The signoff run of revision aa21f90
+is 25% over the budget: the 280 um pair costs up to 7% more a bench, and signoff/hot.toml and the
+wider crossings configuration add about 160 s.

@@ -16,7 +16,7 @@ above twice the fundamental, placed there by the trim for each band and corner. 
 common-mode tank does not set the pair's common-gate sensitivity, which carries most of the flicker
 noise into phase noise: the tap sweep moved f_cm/f0 from 2.38 to 0.95 in band 0 and from 2.20 to
 0.87 in band 1 with that sensitivity within 11% and 6%, and the common-mode sweep found no null
-(runs/tap_sweep, runs/cm_sweep). A two-stage
+(runs/tap_sweep, runs/cm_sweep, both made with the former pair of 260 um in 5 um fingers). A two-stage
 neutralised npn13G2 buffer tuned at the third harmonic drives 50 ohm through a balun.
 
 The codes are static pins and the macro contains no logic. The coils are lumped models, because the
@@ -27,7 +27,7 @@ kit has no inductor model, and every other element is a device of the kit.
    vdd ─[header]─ feed 1 nH ─ pct ─────────┐ primary centre tap
                               │            │
                            [decap]   ┌─ dp ══╗╔══ gp ─┬──────┐
-                              │ ret  │ [cdm] ║║       │      ├─[pair 260 um]─ vss (sources)
+                              │ ret  │ [cdm] ║║       │      ├─[pair 280 um]─ vss (sources)
                          30 pH return├─ dn ══╝╚══ gn ─┼──────┘
                               │      │ 122 pH : 488 pH   ├─[bank 5b + band]─ code[4:0], band
                              vss     │         sct ─ 20 ohm ─ RC filter  ─ [bias] ─ vref
@@ -103,11 +103,18 @@ phase noise is taken at each band's centre code.
 Use
 ---
 
-Assert en once the supply is up. The gate-bias reference starts from a dead supply with en low, and
-the output reaches 90% of its settled amplitude within the start-up figure of the table below after
-en rises. band selects the band and code[4:0] the frequency within it. A higher code adds capacitance
-on the secondary and lowers the frequency. The two bands overlap, and together they cover
-24.25 to 27.5 GHz at every corner (rows freq_low, freq_high and band_overlap below).
+The gate-bias reference starts from a dead supply with en low, and en must be asserted only once
+the gate bias has settled. The bias reaches its RC filter through a corner of 2.6 to 4.0 kHz and
+settles within 1% of its final value 274 us after a 1 us supply ramp at ss_cold, and 281 us at the
+slowest crossing corner (bias_startup, schematic), so en should follow the supply by at least
+300 us. The pair does not start while the bias is still charging, because a gate bias well under
+its threshold leaves the pair without gain. With the bias settled, the output reaches 90% of its
+settled amplitude within the start-up figure of the table below after en rises.
+
+band selects the band and code[4:0] the frequency within it. A higher code adds capacitance on the
+secondary and lowers the frequency. On the schematic the two bands overlap, and together they cover
+24.25 to 27.5 GHz at every corner (rows freq_low, freq_high and band_overlap below). The drawn core
+does not reach 27.5 GHz (see Not met).
 
 trim[2:0] sets the common-mode resonance. It must be set to the code of the trim table for the band
 and the corner. The table holds the three corners of the specification only. The table below is the
@@ -124,19 +131,19 @@ f_cm/f0 lies nearest 2.1, with f_cm/f0 at that code.
      - band 1 f_cm/f0
    * - tt
      - 7
-     - 2.151
-     - 3
-     - 2.100
+     - 2.173
+     - 4
+     - 2.093
    * - ss_cold
      - 7
-     - 2.114
+     - 2.136
      - 2
-     - 2.084
+     - 2.112
    * - ff_hot
      - 7
-     - 2.196
-     - 5
-     - 2.097
+     - 2.217
+     - 6
+     - 2.091
 
 Figures
 -------
@@ -178,7 +185,8 @@ fundamental's plus 9.5 dB, and the flicker corner is the offset where the two li
 
    Phase noise at the output against offset at the centre code of both bands at tt, with the
    thermal and non-thermal lines and the flicker corner, from the noise rows in runs/noise_edges/
-   (``make noise-edges``, estimate on the schematic).
+   (``make noise-edges``, estimate on the schematic with the former pair of 260 um in 5 um fingers,
+   not run again since).
 
 Output spectrum
 ~~~~~~~~~~~~~~~
@@ -219,7 +227,7 @@ pair's gate capacitance against its bias does not depend on the common-mode tank
 
    K_cg against f_cm/f0 at the centre code of both bands at tt, with capacitance added to or taken
    from the common-mode tank at the gate bias and 60 mV above it, from the common-mode sweep
-   (``make cm-sweep``) on the schematic.
+   (``make cm-sweep``) on the schematic with the former 260 um pair, not run again since.
 
 The tap sweep varies the tap return from 20 to 400 pH, takes at each the trim code whose f_cm/f0
 lies nearest 2.1, and records f_cm/f0 and the flicker corner. It shows what the embedded decoupling
@@ -230,7 +238,8 @@ changes by less than 11%, and the flicker corner stays at 2.3 to 3.4 MHz in both
 .. figure:: tap_sweep.png
 
    f_cm/f0 at the chosen trim and the flicker corner at the output against the tap return at tt,
-   from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv, estimate on the schematic).
+   from the tap sweep (``make tap-sweep``, runs/tap_sweep/tt.csv, estimate on the schematic with the
+   former 260 um pair, not run again since).
 
 Behavioural model
 -----------------
@@ -306,44 +315,44 @@ runs/model/). The error at the centre codes is zero because the offset is set th
      - overlap, model and transistors
      - jitter a period, band 0 and band 1
    * - tt
-     - -0.25%
-     - 0.12%
-     - -0.22%
-     - 0.23%
-     - 0.25%
-     - -14.0, -16.3 fF
-     - 1.89%, 2.37%
-     - 0.46, 0.48 fs
+     - -0.24%
+     - 0.13%
+     - -0.11%
+     - 0.22%
+     - 0.24%
+     - -16.2, -19.5 fF
+     - 1.96%, 2.41%
+     - 0.45, 0.49 fs
    * - ss_cold
-     - -0.22%
-     - 0.12%
-     - -0.19%
-     - 0.25%
-     - 0.25%
-     - -15.7, -18.0 fF
-     - 1.86%, 2.33%
-     - 0.51, 0.46 fs
+     - -0.21%
+     - 0.14%
+     - -0.14%
+     - 0.23%
+     - 0.23%
+     - -18.3, -21.3 fF
+     - 1.79%, 2.24%
+     - 0.50, 0.48 fs
    * - ff_hot
      - -0.22%
-     - 0.09%
-     - -0.21%
-     - 0.23%
-     - 0.23%
-     - -11.1, -13.6 fF
-     - 2.01%, 2.46%
-     - 0.44, 0.52 fs
+     - 0.11%
+     - -0.14%
+     - 0.21%
+     - 0.22%
+     - -13.5, -17.1 fF
+     - 2.06%, 2.49%
+     - 0.44, 0.53 fs
 
-The specification allows 0.5%. The model's overlap reads 0.45 to 0.48 points under the
+The specification allows 0.5%. The model's overlap reads 0.43 to 0.46 points under the
 transistors', because its errors at band 0 code 0 and band 1 code 31 add there, so the overlap row is
 judged on the transistors (tune bench) and the model's figure is printed beside it. The thermal line
-behind the jitter is -115.0 dBc/Hz (band 0) and -113.5 dBc/Hz (band 1) at 1 MHz at tt at the output.
+behind the jitter is -115.3 dBc/Hz (band 0) and -113.4 dBc/Hz (band 1) at 1 MHz at tt at the output.
 
 Layout
 ------
 
 The core (pair, bank, trim, floating capacitor and decoupling capacitor, with the gate-bias
 network) is drawn as one cell, ``core``, from the kit's parameterised cells. In the signoff run of
-make test at revision 6806a3c it passes DRC and LVS and has an area of 247,234 um2. Its rows are described in
+make test at revision aa21f90 it passes DRC and LVS and has an area of 246,006 um2. Its rows are described in
 the block-bench notes (Block benches, section Core layout).
 
 .. image:: core_layout.png
@@ -352,7 +361,7 @@ Not met
 -------
 
 The items below are not met in the runs named, all on the schematic in the signoff run of make test
-at revision 6806a3c unless another run is named. Each stays open until it is met.
+at revision aa21f90 unless another run is named. Each stays open until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -362,46 +371,62 @@ at revision 6806a3c unless another run is named. Each stays open until it is met
      - figure
      - reason
    * - total power at tt, at most 20 mW
-     - 36.4 mW (tune)
+     - 39.5 mW (tune)
      - The running current of the voltage-biased pair follows its steady swing, which grows until
        the pair enters triode, and the drains are fed from the supply through a header switch. The
        regulated drain feed of the plan is not built yet.
    * - supply pushing, at most 100 MHz/V
-     - 310, 570 and 237 MHz/V at tt, ss_cold and ff_hot (pushing)
+     - 462, 863 and 402 MHz/V at tt, ss_cold and ff_hot (pushing)
      - The header and the feed coil let the drain voltage follow the supply at about 0.8 V/V, and
-       f0 moves about 94 MHz/V per volt of it. The regulated drain feed is not built yet.
+       f0 follows the drain voltage. The regulated drain feed is not built yet.
    * - flicker corner, at most 1 MHz (and the 200 kHz stretch)
-     - 2.54 MHz at tt, 6.87 MHz at ss_cold and 2.80 MHz at ff_hot, the worse band (noise)
-     - The pair's own flicker sets 55 to 69% of the non-thermal line at 1 MHz and the gate bias at
-       sct most of the rest. The common-gate sensitivity of -744 to -979 MHz/V has no null within or
-       beyond the trim range.
+     - 3.06 MHz at tt, 10.2 MHz at ss_cold and 3.08 MHz at ff_hot, the worse band (noise)
+     - The pair's own flicker sets 48 to 65% of the non-thermal line at 1 MHz, and the gate bias at
+       sct and the drain feed most of the rest. The common-gate sensitivity of -732 to -982 MHz/V has
+       no null within or beyond the trim range.
    * - flicker corner over mismatch at tt
-     - 2.55 to 2.77 MHz, the worse band of each of five samples (noise)
+     - 2.81 to 3.18 MHz, the worse band of each of five samples (noise)
      - The pair's own flicker sets the corner, as at the nominal corners.
-   * - extracted core
-     - none of the figures above
-     - The acceptance benches still simulate the core's schematic with estimated wire loads. The
-       drawn core's wiring is several times larger and the layout is not yet a 9 GHz floorplan.
+   * - start-up with slow MOS at 85 C and 1.08 V, at most 20 ns
+     - 20.8 ns at band 0 code 31 (signoff/hot.toml), growth 0.46 per ns (core_growth at ss_hot_1v08)
+     - The gate bias cannot rise above about 1.0 V from 1.08 V, and a wider pair or a faster header
+       that would start the core in time raises the npn stress at fast MOS, 1.32 V and -20 C past
+       1.5 V or lets the buffer oscillate near 30 GHz (design notes).
+   * - tuning range on the drawn core
+     - 21.71 to 25.33 GHz at the output at tt, against 24.25 to 27.5 GHz (Design review of the LO
+       macro plan, third round, finding R25, a run of the tune bench's codes with the drawn second
+       cut's extracted wire loads and its 260 um pair)
+     - The acceptance benches still simulate the core's schematic with estimated wire loads, so
+       none of the figures above is of the drawn core. The drawn core's wiring is several times
+       larger, the layout is not yet a 9 GHz floorplan, and its capacitance takes the top of band 1
+       below 27.5 GHz.
    * - bank and trim switch stress at 1.32 V and -20 C
-     - up to 2.03 V between terminals, nodes down to -0.58 V (stress, ss_cold)
+     - up to 2.04 V between terminals, nodes down to -0.61 V (stress, ss_cold)
      - The secondary swings further than the 1 V a side that the single lv switch was sized for. A
        stack with a biased mid-node is needed. The plan's bound is 1.32 V and -0.3 V.
-   * - gate bias against the supply with slow MOS and fast resistors
-     - dVg/dVdd of 0.51 (ss_cold_bcs) and 1.21 (ss_bcs) at 1.08 V (crossing corners)
-     - The reference's mirror runs out of drop below 1.10 to 1.14 V at these crossings, so the bias
-       follows the supply there. The core still starts, but pushing is much worse there.
-   * - buffer third harmonic at fast-hot and 1.08 V
-     - -15.8 dBm at 8.08 GHz (buffer bench, ff_hot_1v08)
+   * - gate bias against the supply with slow MOS and fast resistors, or at 85 C
+     - dVg/dVdd at 1.08 V of 0.39 (ss_cold_bcs), 1.20 (ss_bcs), 0.89 (ss_hot_1v08) and -0.062
+       (tt_hot_1v08) (crossing corners)
+     - The reference's mirror runs out of drop at 1.08 V at the first three, so the bias follows the
+       supply there, and at tt_hot_1v08 its two mirror outputs sit at unequal drops. The core still
+       starts, but pushing is much worse there.
+   * - buffer third harmonic at fast-hot and slow-hot at 1.08 V
+     - -15.8 dBm at 8.08 GHz (buffer bench, ff_hot_1v08), -12.8 dBm (ss_hot_1v08)
      - Fast npn and bcs capacitors tune tank3 above the band's low edge, and at 1.08 V the tails
        carry 15 to 16% less current. The buffer bench drives a weaker third harmonic than the core
-       does, and the whole macro has not been run at this crossing.
+       does, and the whole macro has not been run for its spectrum at these crossings.
+   * - buffer stability with slow MOS and npn at 85 C and 1.08 V
+     - mu of -1.35 (stability, ss_hot_1v08)
+     - Not yet analysed. The other corners give 1.12 to 1.13.
 
-The phase noise at 1 MHz meets its row at every corner (-108.4, -107.6 and -107.7 dBc/Hz at tt,
+The phase noise at 1 MHz meets its row at every corner (-107.9, -106.6 and -107.3 dBc/Hz at tt,
 ss_cold and ff_hot, the worse band). The crossing corners are from the ``make crossings`` run
 recorded in runs/crossings/.
 
 Some figures of the design plan are also missed without breaking a row of the specification. The
 second differential resonance lies at 3.3 to 3.6 f0 instead of 2.8 to 3.2 f0, because the floating
-capacitor that would place it takes the tuning range below the specification. Band 0 code 31 takes
-18.3 ns to start at ss_cold, inside the 20 ns row but over the plan's 16 ns target. The noise bench
-compares the trim table's code with its neighbours at tt only.
+capacitor that would place it takes the tuning range below the specification. The noise bench
+compares the trim table's code with its neighbours at tt only. The first-harmonic rejection at band 1
+code 0 at ss_cold is 20.0 dB against its 20 dB row, and the npn stress at fast MOS, 1.32 V and -20 C
+is 1.49 V against 1.5 V and the plan's 1.45 V, both with no margin left after the pair was widened
+for the start-up at 85 C.

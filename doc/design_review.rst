@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it (R1 to R10), a second set of
 cases came from a later reading of the plan and the specification (C1 to C4), the first cut was
 reviewed with the revised plan (R11 to R24), the model and the recorded sweeps added their own
-findings (M1 to M7), and the drawn second cut was reviewed with a revised plan (R25 to R38). The
+findings (M1 to M7), the drawn second cut was reviewed with a revised plan (R25 to R38), and a
+start-up case at the hot end of the ranges came from a later run (S1). The
 table keeps each finding with the fix taken and the test or run that covers it, and says so plainly
 where the covering part is not built yet. Severity is the reviewers'.
 
@@ -28,14 +29,14 @@ where the covering part is not built yet. Severity is the reviewers'.
      - At 2 f0 the header and supply carry about half of the common-mode current, bypassing the tap
        return.
      - high
-     - 1 nH feed coil between header and centre tap, header turned on over about 1 ns.
+     - 1 nH feed coil between header and centre tap, header fully on about 0.6 ns after enable.
      - core_ac bench: supply share of the common-mode current at 2 f0; tap-sweep target (pending)
    * - R3
      - A 40 to 60 um pair gives a loop gain of 1.0 to 1.4 at band 0 code 31 at ss_cold.
      - high
-     - Pair of 260 um in 2-finger instances of 10 um, lv bank and trim switches and a gate bias that
-       holds gm (R11), with the transformer at 122 pH and 488 pH for the band top. The loop gain at
-       band 0 code 31 is 1.29 at ss_cold and 1.39 at tt. The plan's 1.5 was replaced by a start-up
+     - Pair of 280 um in 4-finger instances of 10 um (S1), lv bank and trim switches and a gate bias
+       that holds gm (R11), with the transformer at 122 pH and 488 pH for the band top. The loop gain
+       at band 0 code 31 is 1.62 at ss_cold and 1.64 at tt. The plan's 1.5 was replaced by a start-up
        time target (R20).
      - loop_gain bench (four codes, every corner); startup bench
    * - R4
@@ -378,3 +379,8 @@ where the covering part is not built yet. Severity is the reviewers'.
        3.1 kHz at tt. vref, which reaches the switch nodes only through slow followers, is measured
        from a second settle with vref 10 mV higher.
      - noise bench (spread_*_khz, kvref_*); tests/test_noise_bench.py
+   * - S1
+     - Slow MOS, 85 C, 1.08 V: band 0 code 31 grew at 0.14 per ns, over 60 ns to start.
+     - high
+     - 280 um pair in 2.5 um fingers, faster header, more mirror drop: 20.8 ns, pending.
+     - signoff/hot.toml; crossings core_growth row

@@ -16,7 +16,8 @@ bank and trim the same bench gave 0.96 at band 0 code 31, so no switch design al
 plan's 1.5. Splitting the pair into short instances (next note) and raising the gate bias to about
 1.0 V at tt brought band 0 code 31 to 1.25. The common-mode capacitance added later (below) took it
 back to 1.09 at tt and 0.78 at ss_cold, so band 0 did not start at ss_cold. The second cut (lv
-switches, a gate bias that holds gm, a 260 um pair) gives 1.29 there (last sections).
+switches, a gate bias that holds gm, a 260 um pair) gave 1.29 there, and the 280 um pair of 2.5 um
+fingers gives 1.62 (last sections).
 
 Transformer scaled to 200 pH and 0.8 nH
 ---------------------------------------
@@ -56,8 +57,9 @@ Supply header too slow
 The header gate was charged through 10 kohm of rppd from an inverter with a 0.5 um by 0.5 um NMOS. At
 ss_cold the gate took 7 ns to fall to 0.33 V, the centre tap was still at 0.29 V 7 ns after enable,
 and band 0 code 31 needed 25 ns to reach 90% although its loop gain was 1.38 (a single-code run from
-enable). The gate now charges through 2 kohm from an inverter of 4 um and 2 um at 0.13 um, and the
-same code reached 90% in 11.7 ns in the same run.
+enable). The gate was then charged through 2 kohm from an inverter of 4 um and 2 um at 0.13 um, and
+the same code reached 90% in 11.7 ns in the same run. The header is faster again since the start-up
+with slow MOS at 85 C (below).
 
 Secondary common-mode tank split the resonance
 ----------------------------------------------
@@ -223,9 +225,9 @@ Gate-bias supply sensitivity in triode
 
 At 1.08 V the mirror devices of the reference run in triode. With 20 um mirror devices the bias_dc
 bench gave a dVg/dVdd of 0.064 at ss_cold, because the two mirror outputs sat at drops that differed
-by the core's drain voltage minus the bias. Wider mirror devices and a 1.35 um core device that puts
-that drain level with the bias bring it to 0.003 at ss_cold and under 0.001 at tt. A 1.8 um core
-device latches the core at the rail.
+by the core's drain voltage minus the bias. Wider mirror devices and a 1.35 um core device that put
+that drain level with the bias brought it to 0.003 at ss_cold and under 0.001 at tt. A 1.8 um core
+device latches the core at the rail. The core device is now 1.4 um (Start-up with slow MOS at 85 C).
 
 Gate-bias filter noise
 ----------------------
@@ -271,10 +273,11 @@ With the lv switches and the new bias, the loop gain at band 0 code 31 at ss_col
 160 um pair. Each 20 um a side added about 0.03 to 0.05 of loop gain and cut the tuning ratio, because
 the pair's gate capacitance does not switch. A larger bank and a smaller transformer restore the range
 at a lower loop gain. Over 16 trials of the loop-gain bench (pair 200 to 300 um, bank 1 to 1.5 times,
-transformer 0.58 to 0.97 times its first-cut size) the chosen point is a 260 um pair, the bank 1.5
-times larger and the transformer at 122 pH and 488 pH, which gives a loop gain of 1.29 at ss_cold
+transformer 0.58 to 0.97 times its first-cut size) the chosen point was a 260 um pair, the bank 1.5
+times larger and the transformer at 122 pH and 488 pH, which gave a loop gain of 1.29 at ss_cold
 with the output range at 24.06 GHz (ff_hot) to 28.28 GHz (ss_cold) in single-code runs from enable.
-Two more instances a side gave only 1.30 to 1.33 and took the range below the specification.
+Two more instances a side gave only 1.30 to 1.33 and took the range below the specification. The
+pair has since become 280 um of 2.5 um fingers (Start-up with slow MOS at 85 C).
 
 Second differential resonance above 3.2 f0
 ------------------------------------------
@@ -450,7 +453,7 @@ the unperturbed windows, and the difference is then taken at that resolution, wh
 the pair's term.
 
 Common-gate sensitivity with no common-mode null
------------------------------------------------
+------------------------------------------------
 
 The trim search found no sign change and no interior minimum, so make cm-sweep moved the common-mode
 resonance beyond the trim range with capacitance added to each drain (-400 to +600 fF, tt, each
@@ -732,3 +735,66 @@ there, and the amplitude read 4 to 5% lower (0.1625 against 0.1708 V at tt, 0.15
 at ss_cold, 0.1520 against 0.1627 V at ff_hot, model bench runs). No row judges the model's
 amplitude, and its frequency, which model_frequency judges, moved by 0.002 points or less with the
 new method.
+
+Start-up with slow MOS at 85 C
+------------------------------
+
+With slow MOS, wcs passives and npn at 1.08 V and 85 C (ss_hot_1v08), band 0 code 31 at trim 7 had
+not reached 90% 60 ns after enable. The pair's gm falls with mobility at 85 C, and the reference,
+which holds gm only where slow MOS is cold and fast MOS hot, gave 0.995 V there, where its mirror
+is already out of drop. The probe read 0.077 mS/um against 0.091 at ss_cold. The core_growth bench
+read 0.136 per ns (-1.36 mS at the drains) against 0.577 at ss_cold, and the same fault appeared
+more mildly at tt_hot_1v08 (0.437 per ns, 20.4 ns) and ff_wcs (0.416 per ns, 20.8 ns). No bench
+ran slow MOS at 85 C.
+
+Each trial below is on the schematic at ss_hot_1v08, growth from core_growth, start-up from a
+single-code run from enable with the startup bench's deck and seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - trial
+     - result
+   * - gate bias raised by an ideal 30, 50 and 70 mV
+     - 0.30, 0.41 and 0.51 per ns; 70 mV would put the bias at 1.065 V from 1.08 V
+   * - bias mirror's second device 1.5 um instead of 1.35 um
+     - bias 1.013 V, but dVg/dVdd 1.10 there and -0.048 at ss_cold
+   * - bank switches three times wider, or the band switch alone
+     - 0.37 or 0.22 per ns, with band 1 code 0 4.4% lower for the band switch alone
+   * - buffer removed, or an ideal 1 pC differential kick at 2 ns
+     - 0.21 per ns, or 19.95 ns
+   * - 1, 3, 4, 5, 6, 8 and 10 fingers of the 10 um instances instead of 2
+     - -0.17, 0.26, 0.30, 0.28, 0.26, 0.23 and 0.21 per ns; at 4 fingers gm is 4.7% higher at the
+       same bias and f0 0.4% higher
+   * - 4 fingers with 28, 30 and 32 instances a side (32 with the floating capacitor at 0.8 times)
+     - 0.42, 0.54 and 0.64 per ns, with band 1 code 0 at ss_cold 0.7%, 2.2% and 2.4% lower
+   * - 30 instances
+     - 20.8 ns, the top of band 1 at 27.62 GHz at ss_cold, 40.6 mW at tt, and a 29.4 GHz tone 10 dB
+       under the third harmonic at rf_out at tt, which the drains do not carry
+   * - header fully on 0.6 ns after enable instead of 2 ns, with 30, 29 and 28 instances
+     - 17.0, 18.8 and 20.8 ns; 29 instances brought a 30.5 GHz tone 11.5 dB under the third
+       harmonic at ff_hot
+   * - 28 instances, the 0.6 ns header and the mirror's second device at 1.4 um
+     - bias 1.0015 V, 0.46 per ns, 19.48 ns, but an npn Vce of 1.501 V at ff_hot with 1.32 V and
+       -20 C in the start-up overshoot (stress bench), against 1.5 V
+   * - the same with the header fully on 1 to 1.5 ns after enable, or with the former header
+     - 20.81 ns and an npn Vce of 1.486 V, or 24.27 ns and 1.455 V
+   * - the seeded noise held to 12 ns instead of 4 ns, 0.6 ns header or former header
+     - 20.55 or 21.34 ns, so the noise's draw moves the figure by about 1 ns
+
+The design keeps 280 um a side in 10 um instances of four 2.5 um fingers, the header gate fed
+through 1 kohm of 0.5 um by 2 um from an inverter of 8 um and 4 um, and the mirror's second device at
+1.4 um. signoff/hot.toml gives band 0 code 31 20.81 ns at ss_hot_1v08, 14.08 ns at ss_hot_1v32 and
+12.19 ns at tt_hot_1v08, so the row at ss_hot_1v08 stays pending with the growth row there (0.461 per
+ns). A header that needs 2 ns leaves the pair idle through most of the seeded noise, which the bench
+holds from 1 to 4 ns after enable, while a header on within 0.6 ns raises the start-up overshoot
+that the buffer's npn sees at ff with 1.32 V and -20 C. The pair's width is bounded by the buffer's
+tone near 30 GHz and by the top of band 1 at ss_cold, and the gate bias at slow MOS, 85 C and 1.08 V
+by the supply. The regulated drain feed of the plan, which sets the swing at every corner, is what
+would let a wider pair and a faster feed through without the stress and the tone.
+
+The growth row of the crossing corners asks for 0.5 per ns. Every single-code run from enable at
+0.5 per ns or more reached 90% within 20 ns (18.3 ns at 0.577 per ns at ss_cold with the former
+pair), and the runs at 0.42 to 0.46 per ns took 19.5 to 20.8 ns, the 19.5 ns with the 0.6 ns
+header alone.

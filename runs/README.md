@@ -12,9 +12,11 @@ lumped coils and the schematic buffer). Failed points are rows with their reason
 | cm_sweep/ | `make cm-sweep` | K_cg against f_cm/f0 beyond the trim range |
 | crossings/ | `make crossings` | block benches at the corners between the locked ones (its own README) |
 
-The noise-edge and tap-sweep tables were made with the noise bench that restarts its short runs from
-each band's settled core (design notes, Restarted runs knocked off their state), on the bank of one
-element a bit and the pair as one kit instance a side, with the trim table by f_cm/f0. The edge
+The noise-edge, tap-sweep and common-mode sweep tables were made with the noise bench that restarts
+its short runs from each band's settled core (design notes, Restarted runs knocked off their state),
+on the bank of one element a bit and the former pair of 260 um a side in 5 um fingers as one kit
+instance a side, with the trim table by f_cm/f0 of that pair. They have not been made again for the
+280 um pair in 2.5 um fingers; the model and crossings tables have. The edge
 codes keep the trim table's code of their band and are not compared with neighbouring trim codes.
 The tap sweep takes at each tap return the code whose f_cm/f0 lies nearest 2.1, and its figures at
 that code. The model tables come from the model bench on settled and kicked runs.
