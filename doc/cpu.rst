@@ -215,4 +215,5 @@ cost about 3,100 s. Levers not yet taken are one-sided steps for the drain feed,
 fitted from the end of the hold instead of after the step's settling, and shorter settles where the
 steady-swing check allows (signoff/pending, ci-cpu-budget). The signoff run of revision aa21f90
 is 25% over the budget: the 280 um pair costs up to 7% more a bench, and signoff/hot.toml and the
-wider crossings configuration add about 160 s.
+wider crossings configuration add about 160 s. The clean-clone CI run of revision 27c8699, with
+nothing else on the machine, summed 12,517 s over 33 runs and took 31.5 minutes from a fresh clone.

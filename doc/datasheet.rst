@@ -104,10 +104,10 @@ Use
 ---
 
 The gate-bias reference starts from a dead supply with en low, and en must be asserted only once
-the gate bias has settled. The bias reaches its RC filter through a corner of 2.6 to 4.0 kHz and
-settles within 1% of its final value 274 us after a 1 us supply ramp at ss_cold, and 281 us at the
-slowest crossing corner (bias_startup, schematic), so en should follow the supply by at least
-300 us. The pair does not start while the bias is still charging, because a gate bias well under
+the gate bias has settled. The bias reaches the centre tap through an RC filter with a corner of
+2.6 to 4.0 kHz, and settles within 1% of its final value 274 us after a 1 us supply ramp at ss_cold
+and 281 us at the slowest crossing corner (bias_startup, schematic), so en should follow the supply
+by at least 300 us. The pair does not start while the bias is still charging, because a gate bias well under
 its threshold leaves the pair without gain. With the bias settled, the output reaches 90% of its
 settled amplitude within the start-up figure of the table below after en rises.
 
