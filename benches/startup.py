@@ -1,4 +1,5 @@
-"""Enable to 90% of the settled output amplitude, lowest, centre and highest codes of both bands."""
+"""Enable to 90% of the settled output amplitude: the lowest, centre and highest codes of both bands, or
+one band, code and trim given on the command line."""
 
 import argparse
 import sys
