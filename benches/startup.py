@@ -36,11 +36,12 @@ def start_time(time, drains, out, label):
 
 def cases(arguments, corner_name):
     """(band, code, trim) of every run: each band's edge codes at the table's trim, or one given case."""
-    if arguments.band is None:
+    given = [arguments.band, arguments.code, arguments.trim]
+    if all(value is None for value in given):
         return [(band, code, lo.trim_code(corner_name, band)) for band in (0, 1) for code in lo.EDGE_CODES]
-    if arguments.code is None or arguments.trim is None:
-        raise lo.BenchError("--band needs --code and --trim")
-    return [(arguments.band, arguments.code, arguments.trim)]
+    if any(value is None for value in given):
+        raise lo.BenchError("--band, --code and --trim go together")
+    return [tuple(given)]
 
 
 def main():

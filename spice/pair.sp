@@ -7,7 +7,7 @@
 * twenty-eight 10u devices a side as one kit instance with m, because the model's gate resistance has
 * a 35 ohm term per instance that does not fall with ng but is divided by m
 * 2.5u fingers give about 5% more gm than 5u ones at the same bias, which slow mos at 85 c and 1.08 v
-* needs to start within 20 ns; a 290u pair let the buffer oscillate near 30 ghz at ff_hot
+* needs to start near 20 ns; a 290u pair let the buffer oscillate near 30 ghz at ff_hot
 xm1 dp gn vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=28
 xm2 dn gp vss vss sg13_hv_nmos w=10u l=0.45u ng=4 m=28
 
